@@ -1,0 +1,57 @@
+# Ormeld make targets
+
+CORNER ?= tt
+N ?= 31
+BLOCK ?= osc
+PYTHON ?= python3
+CONFIG := signoff/ormeld.toml
+BENCHES := osc pump divider monitor outbuf
+bench_of_vco := osc
+bench_of_coil := osc
+bench_of_vcobuf := osc
+bench_of_pfd := pump
+bench_of_cp := pump
+bench_of_cpdac := pump
+bench_of_bias := pump
+bench_of_lpf := pump
+bench_of_vforce := pump
+bench_of_prescaler := divider
+bench_of_counters := divider
+bench_of_refbuf := monitor
+$(foreach b,$(BENCHES),$(eval bench_of_$(b) := $(b)))
+BENCH = $(bench_of_$(BLOCK))
+CORNERS := tt ss ff
+export PIP_ROOT_USER_ACTION := ignore
+
+.PHONY: setup loop bench test pytest signoff check-corner check-n check-block
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER must be one of $(CORNERS), not '$(CORNER)'" >&2; exit 2;; esac
+
+check-n:
+	@case "$(N)" in 31|32) ;; *) echo "error: N must be 31 or 32, not '$(N)'" >&2; exit 2;; esac
+
+check-block:
+	@if [ -z "$(BENCH)" ]; then echo "error: BLOCK '$(BLOCK)' has no bench; use a block name or one of $(BENCHES)" >&2; exit 2; fi
+
+loop: check-corner check-n
+	@$(MAKE) --no-print-directory setup
+	ORMELD_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench: check-corner check-block
+	@$(MAKE) --no-print-directory setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest
+	@$(MAKE) --no-print-directory signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

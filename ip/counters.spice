@@ -1,0 +1,91 @@
+* Ormeld program and swallow counters
+
+.subckt counters pre_out s0 s1 mc fb vdd vss
+
+* divide by 3 at the prescaler rate
+* q0 is high for one prescaler period in three and opens the swallow window.
+XMa1 a1 q0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; three in series with the clock
+XMa2 a2 q1 a1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMa3 ax pre_out a2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMa4 ax q0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMa5 ax q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMa6 ay pre_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMa7 ay ax a7 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMa8 a7 pre_out vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMa9 q0 ay vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMa10 q0 ay a10 vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMa11 a10 pre_out vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+
+XMi1 q0b q0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; slow clock and the window gate
+XMi2 q0b q0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+
+XMb1 b1 q0b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMb2 bx pre_out b1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMb3 bx q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMb4 by pre_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMb5 by bx b5 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMb6 b5 pre_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMb7 q1 by vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMb8 q1 by b8 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMb9 b8 pre_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Cw_q0 q0 vss 2f ; 10 um
+Cw_q0b q0b vss 4f ; 20 um to the slow counter
+
+* divide by 5 on the falling edge of q0
+* p1b doubles as fb, high for two of the five states.
+XMc1 c1 p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc2 cx q0b c1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc3 cx p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc4 cy q0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMc5 cy cx c5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMc6 c5 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMc7 p0 cy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc8 p0 cy c8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMc9 c8 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+XMd1 d1 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMd2 dx q0b d1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMd3 dx p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd4 dy q0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMd5 dy dx d5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd6 d5 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd7 p1 dy vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMd8 p1 dy d8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd9 d8 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+XMe1 e1 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMe2 e2 fb e1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMe3 ex q0b e2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMe4 ex p0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMe5 ex fb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMe6 ey q0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMe7 ey ex e7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMe8 e7 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMe9 p2 ey vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMe10 p2 ey e10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMe11 e10 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+XMf1 fb p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 40 fF of PFD, monitor and wire
+XMf2 fb p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* select the swallowed states
+* sel is low in state 011 when s0 is set and in states 100 and 110 when s1 is set.
+XMg1 sel s1 g1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMg2 g1 p0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMg3 sel s0 g3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMg4 g3 p1 g4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMg5 g4 p2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMg6 g6 s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMg7 g6 p0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMg8 sel s0 g6 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMg9 sel p1 g6 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMg10 sel p2 g6 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* open the swallow window
+* The slow counter moves just after q0 falls, so sel is settled whenever q0b is low.
+XMh1 mc q0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMh2 mc sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMh3 h3 sel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMh4 mc q0b h3 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+.ends counters

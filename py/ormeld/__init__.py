@@ -1,0 +1,1 @@
+"""Ormeld measurement, calibration and loop analysis."""

@@ -1,0 +1,64 @@
+from dataclasses import replace
+
+import pytest
+
+from ormeld.loop import Filter, Loop, filter_poles, gain_for_bandwidth, unity_gain
+
+
+def reviewed_first_values():
+    return Loop(icp=150e-6, kv_hz_per_v=325e6, n=31, delay=0.0,
+                loopfilter=Filter(r1=8e3, c1=48e-12, c2=2e-12, r3=8e3, c3=1e-12))
+
+
+def test_hand_worked_case():
+    crossover, margin = unity_gain(reviewed_first_values())
+    assert crossover == pytest.approx(1.85e6, rel=0.01)
+    assert 57.0 <= margin <= 58.0
+    poles = filter_poles(reviewed_first_values())
+    assert poles[0] == pytest.approx(6.2e6, rel=0.02)
+    assert poles[1] == pytest.approx(34e6, rel=0.02)
+
+
+def test_gain_moves_crossover_the_right_way():
+    base = reviewed_first_values()
+    double = replace(base, icp=2 * base.icp)
+    assert unity_gain(double)[0] > 1.5 * unity_gain(base)[0]
+    assert unity_gain(replace(base, n=62))[0] < unity_gain(base)[0]
+
+
+def test_delay_costs_margin():
+    base = Loop(c_varactor=0.2e-12)
+    delayed = unity_gain(base)[1]
+    prompt = unity_gain(replace(base, delay=0.0))[1]
+    # 2.5 ns at 2 MHz is 1.8 degrees
+    assert prompt - delayed == pytest.approx(1.8, abs=0.3)
+
+
+def test_built_filter_meets_margin():
+    base = Loop(c_varactor=0.2e-12)
+    product = gain_for_bandwidth(base, 2e6)
+    tuned = replace(base, icp=product / base.kv_hz_per_v)
+    crossover, margin = unity_gain(tuned)
+    assert crossover == pytest.approx(2e6, rel=1e-3)
+    assert margin > 61
+
+
+def test_margin_from_measured_response_matches_analysis():
+    import math
+
+    import numpy as np
+
+    from ormeld.loop import margin_at, open_loop_response
+
+    loop = Loop(c_varactor=0.5e-12)
+    product = gain_for_bandwidth(loop, 2e6)
+    tuned = replace(loop, icp=product / loop.kv_hz_per_v)
+    freq = np.logspace(5, 8, 301)
+    # recover the filter's transimpedance from the loop gain
+    s = 2j * math.pi * freq
+    z = open_loop_response(replace(tuned, delay=0.0), freq) * tuned.n * s / (tuned.icp * tuned.kv_hz_per_v)
+    assert margin_at(freq, z, 2e6) == pytest.approx(unity_gain(tuned)[1], abs=0.05)
+    # a later crossover loses margin past the peak of the phase
+    assert margin_at(freq, z, 6e6) < margin_at(freq, z, 2e6) - 5
+    with pytest.raises(ValueError):
+        margin_at(freq, z, 1e9)
