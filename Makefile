@@ -23,7 +23,7 @@ BENCH = $(bench_of_$(BLOCK))
 CORNERS := tt ss ff
 export PIP_ROOT_USER_ACTION := ignore
 
-.PHONY: setup loop bench test pytest signoff check-corner check-n check-block
+.PHONY: setup loop bench test pytest signoff plots check-corner check-n check-block
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -55,3 +55,11 @@ test: pytest
 	@$(MAKE) --no-print-directory signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Redraw the committed plots from the last sign-off run
+RUN := build/signoff/ormeld/spec
+plots:
+	$(PYTHON) py/plot_lock.py $(RUN)/loop/tt/phase_error.csv doc/plots/lock_transient.png \
+		"Whole loop on transistors, tt, schematic (loop bench); written by py/plot_lock.py"
+	$(PYTHON) py/plot_tuning.py $(RUN)/osc/tt/run.log doc/plots/tuning_tt.png \
+		"Tuning curves, tt, schematic (osc bench); written by py/plot_tuning.py" 1.2

@@ -176,7 +176,7 @@ for (cs, rd, expect) in count_cases:
     ctrl.append("let state = q0[r] + 2*q1[r]\n")
     # decoding: q1 q0 = 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3 counted as -1 since cnt_clk rose on entering it
     ctrl.append("let low = (state eq 1) + 2*(state eq 3) - (state eq 2)\n")
-    ctrl.append(f"let counted = 4*edges + low\n")
+    ctrl.append("let counted = 4*edges + low\n")
     ctrl.append(f"echo count {expect} read $&counted\n")
     ctrl.append(f"let count_errors = count_errors + (counted ne {expect})\n")
 ctrl.append("""

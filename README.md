@@ -36,7 +36,42 @@ built yet; `signoff/pending` lists them.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with junction areas and estimated wire loads. Each names its bench;
+the benches are the decks that `signoff run` runs, at tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and
+capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency over all bands | 5.4 to 6.2 GHz | 5.91 | 5.76 | 6.05 | osc |
+| Highest frequency over all bands | 6.4 to 7.2 GHz | 6.80 | 6.62 | 6.93 | osc |
+| Least overlap of adjacent bands | at least 20 % | 45.8 | 29.2 | 55.7 | osc |
+| Varactor load on vtune | | 572 fF | 541 fF | 605 fF | osc |
+| Margin of the built filter at a 2.4 MHz crossover, with that load and 2.5 ns of delay | at least 55 deg (model row) | 60.1 | 58.8 | 60.6 | osc |
+| Static phase error, worst of 30 mismatch samples | at most 50 ps | 32.2 | 45.7 | 31.5 | pump |
+| Calibration step against Icp x R1 x design ratio | at most 5 % (own row) | 0.46 | 3.11 | 1.35 | pump |
+| Monitor threshold, reference and feedback leading | 50 to 250 ps | 130, 130 | 180, 190 | 90, 100 | monitor |
+| Monitor false flags, missed flags, count errors, stopped fb missed | 0 | 0 | 0 | 0 | monitor |
+| Wrong divider periods at 5.4 to 7.2 GHz, N = 31 and 32 | 0 | 0 | 12 | 0 | divider |
+| Output swing at 6.4 GHz into 100 fF per side | at least 400 mV | 907 | 624 | 1172 | outbuf |
+| Whole loop: phase error at the first comparison | at least 150 ps | 205 | | | loop |
+| Whole loop: largest phase error over the last 20 cycles | at most 50 ps | 34.1 | | | loop |
+| Whole loop: power from the 1.2 V supply, locked, output buffer included | at most 36 mW | 21.3 mW | | | loop |
+
+The divider misses at ss because the prescaler stops dividing a 7.2 GHz input there; 5.4 to 6.4 GHz divide
+correctly. The bandwidth, phase margin, spur, jitter and lock-time rows need the fitted model, and the lock flag needs
+the logic; none of these is built yet.
+
+In the loop bench the calibration runs on the transistors first. At Vmid the band search visits bands 4, 2 and 1
+(6.374, 6.206 and 6.117 GHz) and keeps band 2. Forcing V1 = 0.448 V and then V1 + Icp x Rcal = 0.719 V gives 6.1266
+and 6.2618 GHz, a count difference of 131 for a 30 us gate against a target of 98, so the pump code is 6. The loop
+then starts from that band and code with vctrl preset to 0.586 V and the reference 205 ps ahead, and settles to a
+static offset of -33 ps (feedback leading) after 1.2 us. The loop bench took 57.8 CPU minutes.
+
+![Phase error of the whole loop](doc/plots/lock_transient.png)
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The plots are drawn by `make plots` from the last `signoff run` (py/plot_lock.py and py/plot_tuning.py).
 
 ## Commands
 
