@@ -14,17 +14,23 @@ from ormeld.measure import MeasureError, read_wrdata  # noqa: E402
 CROSSOVERS = {"low": 1.6e6, "mid": 2.0e6, "high": 2.4e6}
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_wrdata(folder / "lpf_ac.dat")
-    freq = data["frequency"]
+def margins(path):
+    """Margins at each planned crossover from the filter response the osc bench wrote."""
+    data = read_wrdata(path)
+    if not {"frequency", "zr", "zi"} <= set(data):
+        raise MeasureError(f"{path} lacks the columns frequency, zr and zi")
     z = data["zr"] + 1j * data["zi"]
     if np.any(np.abs(z) <= 0):
         raise MeasureError("the filter response has a zero magnitude")
-    margins = {name: margin_at(freq, z, f) for name, f in CROSSOVERS.items()}
-    for name, value in margins.items():
+    found = {name: margin_at(data["frequency"], z, f) for name, f in CROSSOVERS.items()}
+    found["min"] = min(found.values())
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in margins(folder / "lpf_ac.dat").items():
         print(f"filter_pm_{name}_deg = {value:.2f}")
-    print(f"filter_pm_min_deg = {min(margins.values()):.2f}")
 
 
 if __name__ == "__main__":

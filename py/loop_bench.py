@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ormeld import calibration  # noqa: E402
 from ormeld.measure import (MeasureError, crossings, frequency,  # noqa: E402
-                            mean_power, phase_errors, read_wrdata)
+                            mean_power, phase_errors, read_wrdata,
+                            worst_error)
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -164,7 +165,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.2f}")
-    print(f"final_error_ps = {max(abs(e) for e in errors[-20:]) * 1e12:.2f}")
+    print(f"final_error_ps = {worst_error(errors, 20)[0] * 1e12:.2f}")
     print(f"final_mean_error_ps = {sum(errors[-20:]) / 20 * 1e12:.2f}")
     print(f"vctrl_final_v = {float(data['v(xdut.vctrl)'][-1]):.4f}")
     print(f"power_mw = {power * 1e3:.3f}")

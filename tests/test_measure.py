@@ -93,3 +93,20 @@ def test_read_wrdata_refuses_bad_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.dat")
+
+
+def test_worst_error_takes_magnitude_in_either_sign():
+    from ormeld.measure import worst_error
+
+    assert worst_error([500e-12, 10e-12, -40e-12, 30e-12], 3) == (40e-12, -40e-12)
+    assert worst_error([500e-12, 10e-12, 40e-12, -30e-12], 3) == (40e-12, 40e-12)
+    assert worst_error([-30e-12, 40e-12], 2) == (40e-12, 40e-12)
+
+
+def test_worst_error_needs_enough_cycles():
+    from ormeld.measure import worst_error
+
+    with pytest.raises(MeasureError):
+        worst_error([1e-12] * 19, 20)
+    with pytest.raises(MeasureError):
+        worst_error([1e-12], 0)

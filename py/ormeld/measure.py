@@ -76,6 +76,16 @@ def phase_errors(t, ref, fb, level, start=0.0):
     return ref_edges, np.array(errors)
 
 
+def worst_error(errors, last):
+    """Largest magnitude among the last entries of errors, with its signed value."""
+    errors = np.asarray(errors, dtype=float)
+    if last <= 0 or len(errors) < last:
+        raise MeasureError(f"need {last} errors, have {len(errors)}")
+    tail = errors[-last:]
+    worst = tail[np.argmax(np.abs(tail))]
+    return abs(worst), worst
+
+
 def mean_power(t, supply_current, vdd, start, stop):
     """Power drawn from a supply source over [start, stop].
 
