@@ -1,18 +1,16 @@
-import math
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from filter_margin import margins
-from ormeld.loop import Filter, Loop, open_loop_response, unity_gain
+from ormeld.loop import Filter, Loop, filter_response, gain_for_bandwidth, unity_gain
 from ormeld.measure import MeasureError
 
 
 def write_response(path, loop):
     freq = np.logspace(5, 8, 121)
-    s = 2j * math.pi * freq
-    z = open_loop_response(replace(loop, delay=0.0), freq) * loop.n * s / (loop.icp * loop.kv_hz_per_v)
+    z = filter_response(loop, freq)
     rows = "".join(f" {f:.10e} {v.real:.10e} {v.imag:.10e}\n" for f, v in zip(freq, z))
     path.write_text(" frequency zr zi\n" + rows)
 
@@ -25,13 +23,8 @@ def test_margins_of_a_known_filter(tmp_path):
     assert found["min"] == found["high"]
     assert found["low"] > found["high"]
     for name, crossover in (("mid", 2.0e6), ("high", 2.4e6)):
-        icp = 1.0
-        while True:
-            crossing, margin = unity_gain(replace(loop, icp=icp))
-            if abs(crossing / crossover - 1) < 1e-4:
-                break
-            icp *= crossover / crossing
-        assert found[name] == pytest.approx(margin, abs=0.05)
+        tuned = replace(loop, icp=gain_for_bandwidth(loop, crossover) / loop.kv_hz_per_v)
+        assert found[name] == pytest.approx(unity_gain(tuned)[1], abs=0.05)
 
 
 def test_margins_pick_the_lowest_whichever_crossover(tmp_path):

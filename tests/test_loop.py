@@ -44,19 +44,15 @@ def test_built_filter_meets_margin():
 
 
 def test_margin_from_measured_response_matches_analysis():
-    import math
-
     import numpy as np
 
-    from ormeld.loop import margin_at, open_loop_response
+    from ormeld.loop import filter_response, margin_at
 
     loop = Loop(c_varactor=0.5e-12)
     product = gain_for_bandwidth(loop, 2e6)
     tuned = replace(loop, icp=product / loop.kv_hz_per_v)
     freq = np.logspace(5, 8, 301)
-    # recover the filter's transimpedance from the loop gain
-    s = 2j * math.pi * freq
-    z = open_loop_response(replace(tuned, delay=0.0), freq) * tuned.n * s / (tuned.icp * tuned.kv_hz_per_v)
+    z = filter_response(tuned, freq)
     assert margin_at(freq, z, 2e6) == pytest.approx(unity_gain(tuned)[1], abs=0.05)
     # a later crossover loses margin past the peak of the phase
     assert margin_at(freq, z, 6e6) < margin_at(freq, z, 2e6) - 5

@@ -47,14 +47,20 @@ def open_loop(loop, pade_order=6):
     return forward
 
 
-def open_loop_response(loop, freq_hz):
-    """Exact open-loop gain at the given frequencies, delay included."""
+def filter_response(loop, freq_hz):
+    """Filter transimpedance from pump current to vtune at the given frequencies."""
     f = loop.loopfilter
     s = 2j * math.pi * np.asarray(freq_hz, dtype=float)
     c3 = f.c3 + loop.c_varactor
     y1 = s * f.c1 / (1 + s * f.r1 * f.c1)
     y3 = s * c3 / (1 + s * f.r3 * c3)
-    z = 1 / (y1 + s * f.c2 + y3) / (1 + s * f.r3 * c3)
+    return 1 / (y1 + s * f.c2 + y3) / (1 + s * f.r3 * c3)
+
+
+def open_loop_response(loop, freq_hz):
+    """Exact open-loop gain at the given frequencies, delay included."""
+    s = 2j * math.pi * np.asarray(freq_hz, dtype=float)
+    z = filter_response(loop, freq_hz)
     return loop.icp / (2 * math.pi) * z * 2 * math.pi * loop.kv_hz_per_v / (loop.n * s) * np.exp(-s * loop.delay)
 
 
