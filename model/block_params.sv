@@ -1,0 +1,178 @@
+// Block parameters of the model
+
+package block_params;
+    timeunit 1ns;
+    timeprecision 1fs;
+
+    real value[string];
+    string text[string];
+    string source = "";
+
+    function automatic bit is_space(byte c);
+        return c == " " || c == "\t" || c == "\r" || c == "\n";
+    endfunction
+
+    function automatic bit is_digit(byte c);
+        return c >= "0" && c <= "9";
+    endfunction
+
+    // Accept plain decimal and exponent forms only, so that a unit suffix or a stray character fails
+    function automatic bit is_number(string word);
+        int i = 0;
+        int digits = 0;
+        if (i < word.len() && (word[i] == "+" || word[i] == "-")) i++;
+        while (i < word.len() && is_digit(word[i])) begin
+            i++;
+            digits++;
+        end
+        if (i < word.len() && word[i] == ".") begin
+            i++;
+            while (i < word.len() && is_digit(word[i])) begin
+                i++;
+                digits++;
+            end
+        end
+        if (digits == 0) return 0;
+        if (i < word.len() && (word[i] == "e" || word[i] == "E")) begin
+            int exponent_digits = 0;
+            i++;
+            if (i < word.len() && (word[i] == "+" || word[i] == "-")) i++;
+            while (i < word.len() && is_digit(word[i])) begin
+                i++;
+                exponent_digits++;
+            end
+            if (exponent_digits == 0) return 0;
+        end
+        return i == word.len();
+    endfunction
+
+    // Split prefix, a whole number without leading zeros, and the rest
+    function automatic bit take_index(string name, string prefix, output int index, output string rest);
+        int i = prefix.len();
+        index = 0;
+        rest = "";
+        if (name.len() <= i || name.substr(0, i - 1) != prefix || !is_digit(name[i])) return 0;
+        if (name[i] == "0" && i + 1 < name.len() && is_digit(name[i + 1])) return 0;
+        while (i < name.len() && is_digit(name[i])) begin
+            index = index * 10 + int'(name[i]) - int'("0");
+            i++;
+            if (index > 999) return 0;
+        end
+        if (i < name.len()) rest = name.substr(i, name.len() - 1);
+        return 1;
+    endfunction
+
+    function automatic bit is_known(string name);
+        int band;
+        int index;
+        string rest;
+        string tail;
+        case (name)
+            "corner", "vdd", "f_ref_hz", "pfd_reset_s", "pfd_delay_s", "static_offset_s",
+            "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "c_varactor_f",
+            "v_mid_v", "v_minus_v", "v_plus_v", "r_force_ohm", "threshold_up_s", "threshold_dn_s",
+            "expect_band_n31", "expect_band_n32", "expect_code_n31", "expect_code_n32",
+            "preset", "preset_n", "preset_band", "preset_code", "preset_v_zero", "preset_v_ctrl",
+            "preset_v_tune", "preset_phase_s", "stop_s", "ref_start_s":
+                return 1;
+            default: ;
+        endcase
+        if (take_index(name, "curve_b", band, rest) && band < 8) begin
+            if (rest == "_n") return 1;
+            if (take_index(rest, "_v", index, tail) && tail == "") return 1;
+            if (take_index(rest, "_f", index, tail) && tail == "") return 1;
+            return 0;
+        end
+        if (take_index(name, "icp_up_c", index, rest) && rest == "") return index < 32;
+        if (take_index(name, "icp_dn_c", index, rest) && rest == "") return index < 32;
+        return 0;
+    endfunction
+
+    function automatic void load(string path);
+        int fd;
+        int line_number = 0;
+        string line;
+        value.delete();
+        text.delete();
+        source = path;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "cannot open the parameter file %s", path);
+        while ($fgets(line, fd) != 0) begin
+            string words[$];
+            string word = "";
+            int cut;
+            line_number++;
+
+            // drop the comment, then split at blanks
+            cut = line.len();
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "#") begin
+                    cut = i;
+                    break;
+                end
+            for (int i = 0; i <= cut; i++) begin
+                if (i == cut || is_space(line[i])) begin
+                    if (word.len() > 0) words.push_back(word);
+                    word = "";
+                end else begin
+                    word = {word, string'(line[i])};
+                end
+            end
+            if (words.size() == 0) continue;
+
+            // check the pair
+            if (words.size() != 2)
+                $fatal(1, "%s:%0d: expected 'name value', got '%s'", path, line_number, line);
+            if (!is_known(words[0]))
+                $fatal(1, "%s:%0d: unknown parameter '%s'", path, line_number, words[0]);
+            if (value.exists(words[0]) || text.exists(words[0]))
+                $fatal(1, "%s:%0d: parameter '%s' is given twice", path, line_number, words[0]);
+            if (words[0] == "corner") begin
+                text[words[0]] = words[1];
+            end else begin
+                real number;
+                if (!is_number(words[1]))
+                    $fatal(1, "%s:%0d: '%s' is not a number", path, line_number, words[1]);
+                number = words[1].atoreal();
+                if (number != number || number > 1e300 || number < -1e300)
+                    $fatal(1, "%s:%0d: '%s' is not a finite number", path, line_number, words[1]);
+                value[words[0]] = number;
+            end
+        end
+        $fclose(fd);
+        if (value.size() == 0) $fatal(1, "the parameter file %s holds no parameter", path);
+    endfunction
+
+    function automatic bit has(string name);
+        return value.exists(name);
+    endfunction
+
+    function automatic real get(string name);
+        if (!value.exists(name))
+            $fatal(1, "parameter %s is missing from %s", name, source);
+        return value[name];
+    endfunction
+
+    function automatic real get_or(string name, real fallback);
+        return value.exists(name) ? value[name] : fallback;
+    endfunction
+
+    function automatic real get_positive(string name);
+        real number = get(name);
+        if (number <= 0) $fatal(1, "parameter %s must be positive, not %g", name, number);
+        return number;
+    endfunction
+
+    function automatic int get_int(string name);
+        real number = get(name);
+        if (number != $rtoi(number))
+            $fatal(1, "parameter %s must be a whole number, not %g", name, number);
+        return $rtoi(number);
+    endfunction
+
+    function automatic void set(string name, real number);
+        if (!is_known(name)) $fatal(1, "unknown parameter '%s'", name);
+        value[name] = number;
+    endfunction
+
+endpackage
