@@ -31,10 +31,12 @@ module ormeld_reference (
             rise_s = start_s + edge_index * period_s;
             if (rise_s > now_s()) #((rise_s - now_s()) * 1e9);
             ref_clk = 1'b1;
-            clk_logic = !clk_logic;
             next_rise_s = rise_s + period_s;
             #((rise_s + period_s / 2 - now_s()) * 1e9);
             ref_clk = 1'b0;
+
+            // Toggle on the falling edge, as refbuf's divider does
+            clk_logic = !clk_logic;
             edge_index++;
         end
     end

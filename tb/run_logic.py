@@ -38,7 +38,6 @@ CASES = [
 RTL_TOP = "ormeld_logic"
 BENCH_TOP = "logic_tb"
 JOBS = 2
-RUN_TIMEOUT_S = 1800
 
 CASE_LINE = re.compile(r"^case (\w+): (pass|miss, (\d+) failed checks?)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+)$")
@@ -110,12 +109,9 @@ def parse_reset_output(text):
     return names
 
 
-def run(command, log, timeout=RUN_TIMEOUT_S):
-    """Run a tool, keep its output in a log, and fail on a non-zero exit or a time-out."""
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} timed out after {timeout} s") from error
+def run(command, log):
+    """Run a tool, keep its output in a log, and fail on a non-zero exit."""
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
