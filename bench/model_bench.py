@@ -1,0 +1,422 @@
+"""Model bench"""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "py"))
+
+from ormeld import calibration, fit, model_run  # noqa: E402
+from ormeld.loop import Loop, unity_gain  # noqa: E402
+from ormeld.measure import MeasureError, read_wrdata  # noqa: E402
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+WORKERS = 2
+RANGE_MARGIN = 0.35
+CURVE_POINTS = 7
+
+# The step is close to the loop bench's 3.2 ps, so the trapezoidal rule lowers the
+# oscillator frequency by about the same 0.1 % in both.
+TUNE_STEP = 3e-12
+TUNE_STOP = 6e-9
+TUNE_START = 2.5e-9
+KICK = 0.15
+
+PERIOD = 5e-9
+FIRST_EDGE = 2e-9
+WINDOW_BEFORE = 2e-9
+READ_AFTER = 2.8e-9
+CLEAR_AFTER = 3.0e-9
+CLEAR_WIDTH = 1.0e-9
+REF_EDGE = 100e-12
+FB_EDGE = 50e-12
+STATIC_STEP = 10e-12
+MONITOR_STEP = 20e-12
+STATIC_OFFSETS = [0, 0, 0, 0, -20e-12, -20e-12, 0, 0, 20e-12, 20e-12]
+STATIC_FROM = 2
+
+# fb reaches the detector about 40 ps sooner than ref behind the input buffer,
+# so the static run starts from that, and the monitor run from the measured skew
+SKEW_GUESS = -40e-12
+MONITOR_OFFSETS = [k * 10e-12 for k in range(6, 26)]
+
+SAMPLING_DELAY = 2.5e-9
+CODE_GUARD = 4
+ERROR_LINE = re.compile(r"\bError\b|Timestep too small|simulation\(s\) aborted|Segmentation")
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Simulator:
+    """Runs the fit decks, each in a folder of its own, on the corner's header and cells."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+    def run(self, name, deck, params="", extra=None):
+        work = self.folder / name
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+        (work / ".spiceinit").write_text("".join(f"osdi {self.osdi / item}\n" for item in OSDI))
+        (work / "setup.spice").write_text(f".include {self.header}\n.include {self.netlist}\n")
+        (work / "params.spice").write_text(params)
+        for file_name, text in (extra or {}).items():
+            (work / file_name).write_text(text)
+        shutil.copy(ROOT / "bench" / deck, work / deck)
+        log(f"{name}: ngspice {deck}")
+        with open(work / "run.log", "w") as out:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        text = (work / "run.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+        if result.returncode != 0 or bad:
+            detail = bad[0].strip() if bad else f"exit status {result.returncode}"
+            raise SimulationError(f"{name}: {detail}; see {work / 'run.log'}")
+        return work
+
+
+# Pump, forcing and filter
+
+def measure_pump(sim):
+    work = sim.run("pump", "fit_pump.sp", f".csparam cal_code={calibration.CAL_CODE}\n")
+    names = [f"icp_{side}_c{c}" for c in range(fit.CODES) for side in ("up", "dn")]
+    figures = fit.read_figures(work / "run.log", names + ["v_mid_v", "v_minus_v", "v_plus_v", "pump_done"])
+    up, down = fit.pump_currents(figures)
+    code = calibration.CAL_CODE
+    r_force = fit.force_resistance(figures["v_minus_v"], figures["v_plus_v"], up[code], down[code])
+    log(f"pump: {up[code] * 1e6:.1f} uA up and {down[code] * 1e6:.1f} uA down at code {code}, "
+        f"vctrl {figures['v_minus_v']:.4f}, {figures['v_mid_v']:.4f}, {figures['v_plus_v']:.4f} V")
+    return {"up": up, "down": down, "v_mid": figures["v_mid_v"], "v_minus": figures["v_minus_v"],
+            "v_plus": figures["v_plus_v"], "r_force": r_force}
+
+
+def measure_filter(sim):
+    work = sim.run("filter", "fit_filter.sp")
+    fit.read_figures(work / "run.log", ["filter_done"])
+    ctrl = read_wrdata(work / "filter_ctrl.dat")
+    tune = read_wrdata(work / "filter_tune.dat")
+    if not np.array_equal(ctrl["freq"], tune["freq"]):
+        raise fit.FitError("the two filter sweeps have different frequencies")
+    result, worst = fit.fit_filter(ctrl["freq"], ctrl["y11_re"] + 1j * ctrl["y11_im"],
+                                   ctrl["y21_re"] + 1j * ctrl["y21_im"], tune["y22_re"] + 1j * tune["y22_im"])
+    log(f"filter: R1 {result.r1:.0f}, C1 {result.c1 * 1e12:.2f} pF, C2 {result.c2 * 1e12:.3f} pF, "
+        f"R3 {result.r3:.0f}, C3 {result.c3 * 1e12:.3f} pF, worst misfit {worst * 100:.3f} %")
+    return result
+
+
+# Tuning curves
+
+def measure_band(sim, name, band, points, vdd):
+    params = (f".param b0={band & 1} b1={band >> 1 & 1} b2={band >> 2 & 1} kick={KICK} vc={points[0]:.5f}\n"
+              f".csparam step_s={TUNE_STEP} stop_s={TUNE_STOP}\n"
+              ".control\n"
+              f"set points = ( {' '.join(f'{v:.5f}' for v in points)} )\n"
+              ".endc\n")
+    work = sim.run(name, "fit_tuning.sp", params)
+    names = [f"c_load_p{k}" for k in range(len(points))] + ["points_done"]
+    figures = fit.read_figures(work / "run.log", names)
+    if figures["points_done"] != len(points):
+        raise fit.FitError(f"{name}: {figures['points_done']:g} of {len(points)} points ran")
+    result = []
+    for k, volts in enumerate(points):
+        data = read_wrdata(work / f"point{k}.dat")
+        v_mean, hertz = fit.tank_frequency(data["time"], data["tank"], data["v(vtune)"], TUNE_START)
+        load = figures[f"c_load_p{k}"]
+        if load <= 0:
+            raise fit.FitError(f"{name}: varactor load {load:g} F at {volts:.3f} V")
+        log(f"band {band} at {volts:.4f} V (vtune {v_mean:.4f} V): {hertz / 1e9:.5f} GHz, "
+            f"varactor {load * 1e15:.0f} fF")
+        result.append({"set": volts, "volts": v_mean, "hertz": hertz, "load": load})
+    return result
+
+
+def curve_voltages(vdd):
+    """Points of a full curve other than the middle one, which the Vmid run supplies."""
+    volts = np.linspace(RANGE_MARGIN, vdd - RANGE_MARGIN, CURVE_POINTS)
+    return [float(v) for k, v in enumerate(volts) if k != CURVE_POINTS // 2]
+
+
+def bands_to_fit(f_vmid):
+    """Bands that the search keeps for N = 31 and 32, and any within two counts of them."""
+    chosen = set()
+    target = fit.search_target()
+    for n in (31, 32):
+        best, visited = fit.predicted_band(f_vmid, n)
+        counts = fit.search_counts(f_vmid, n)
+        distance = {b: abs(fit.mean_count(f, n, calibration.SEARCH_GATE) - target) for b, f in f_vmid.items()}
+        close = [b for b in distance if b != best and distance[b] <= distance[best] + 2]
+        chosen.update([best] + close)
+        log(f"N = {n}: search visits {visited} with counts {[counts[b] for b in visited]}, keeps band {best}"
+            + (f", close call with {close}" if close else ""))
+    return sorted(chosen)
+
+
+def build_curves(vmid_points, full_points):
+    measured = {}
+    curves = {}
+    for band, rows in full_points.items():
+        points = [(r["volts"], r["hertz"]) for r in rows + vmid_points[band]]
+        volts = [v for v, _ in points]
+        curves[band] = fit.fit_curve(band, points, min(volts), max(volts))
+        measured[band] = (vmid_points[band][0]["volts"], vmid_points[band][0]["hertz"])
+        log(f"band {band}: fitted through {len(points)} points, worst residual "
+            f"{curves[band].residual() / 1e6:.2f} MHz")
+    for band, rows in vmid_points.items():
+        if band in curves:
+            continue
+        v_mid, f_mid = rows[0]["volts"], rows[0]["hertz"]
+        shape = fit.nearest_measured(f_mid, measured)
+        curves[band] = fit.borrowed_curve(band, v_mid, f_mid, curves[shape])
+        log(f"band {band}: Vmid point with the shape of band {shape}")
+    return curves
+
+
+def varactor_load(rows, volts):
+    ordered = sorted(rows, key=lambda r: r["set"])
+    return float(np.interp(volts, [r["set"] for r in ordered], [r["load"] for r in ordered]))
+
+
+# Detector and monitor
+
+def pwl(name, node, edges, high_first, vdd, edge):
+    """Source that switches at each (time, level) pair with the given edge time."""
+    start = vdd if high_first else 0.0
+    points = [(0.0, start)]
+    for when, level in edges:
+        before = points[-1][1]
+        points += [(when - edge / 2, before), (when + edge / 2, level * vdd)]
+    items = [f"{t * 1e12:.3f}p {v:.4f}" for t, v in points]
+    lines = [f"{name} {node} 0 pwl("]
+    lines += ["+ " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def detector_sources(offsets, vdd, skew):
+    """ref, fb and clear sources for one cycle per offset; skew is subtracted from the fb times."""
+    ref_edges, fb_edges, clear_edges = [], [], []
+    for k, offset in enumerate(offsets):
+        ref = FIRST_EDGE + k * PERIOD
+        fb = ref + offset - skew
+        ref_edges += [(ref, 1), (ref + PERIOD / 2, 0)]
+        fb_edges += [(fb, 0), (fb + PERIOD / 2, 1)]
+        clear_edges += [(ref + CLEAR_AFTER, 1), (ref + CLEAR_AFTER + CLEAR_WIDTH, 0)]
+    return (pwl("Vref", "ref_source", ref_edges, False, vdd, REF_EDGE)
+            + pwl("Vfb", "fb_source", fb_edges, True, vdd, FB_EDGE)
+            + pwl("Vclear", "clear_source", clear_edges, False, vdd, FB_EDGE))
+
+
+def run_detector(sim, name, offsets, vdd, skew, step):
+    code = calibration.CAL_CODE
+    stop = FIRST_EDGE + len(offsets) * PERIOD
+    params = (".param " + " ".join(f"c{k}={code >> k & 1}" for k in range(5))
+              + f" step_s={step} stop_s={stop}\n")
+    work = sim.run(name, "fit_pfd.sp", params, {"sources.spice": detector_sources(offsets, vdd, skew)})
+    fit.read_figures(work / "run.log", ["pfd_done"])
+    data = read_wrdata(work / "pfd.dat")
+    starts = [FIRST_EDGE + k * PERIOD - WINDOW_BEFORE for k in range(len(offsets))]
+    ref = fit.cycle_edges(data["time"], data["v(ref)"], vdd / 2, starts, PERIOD)
+    fb = fit.cycle_edges(data["time"], data["v(fb)"], vdd / 2, starts, PERIOD)
+    return data, starts, ref, fb
+
+
+def measure_detector(sim, vdd):
+    data, starts, ref, fb = run_detector(sim, "pfd_static", STATIC_OFFSETS, vdd, SKEW_GUESS, STATIC_STEP)
+    up = fit.cycle_edges(data["time"], data["v(up)"], vdd / 2, starts, PERIOD)
+    dn = fit.cycle_edges(data["time"], data["v(dn)"], vdd / 2, starts, PERIOD)
+    offsets = fb[:, 0] - ref[:, 0]
+    skew = SKEW_GUESS + float(np.mean(offsets - np.array(STATIC_OFFSETS)))
+    charges = fit.cycle_charge(data["time"], data["i(vhold)"], starts, PERIOD)
+    keep = slice(STATIC_FROM, None)
+    static = fit.zero_charge_offset(offsets[keep], charges[keep])
+    delay = float(np.mean(np.concatenate([up[keep, 0] - ref[keep, 0], dn[keep, 0] - fb[keep, 0]])))
+    reset = float(np.mean(np.minimum(up[keep, 1], dn[keep, 1]) - np.maximum(up[keep, 0], dn[keep, 0])))
+    if delay <= 0 or reset <= 0:
+        raise fit.FitError(f"detector delay {delay * 1e12:.1f} ps and reset {reset * 1e12:.1f} ps")
+    log(f"detector: delay {delay * 1e12:.1f} ps, reset {reset * 1e12:.1f} ps, static offset "
+        f"{static * 1e12:.2f} ps, fb less ref path delay {skew * 1e12:.1f} ps")
+
+    sweep = [0.0, 0.0] + MONITOR_OFFSETS + [-o for o in MONITOR_OFFSETS]
+    data, starts, ref, fb = run_detector(sim, "pfd_monitor", sweep, vdd, skew, MONITOR_STEP)
+    offsets = fb[:, 0] - ref[:, 0]
+    reads = np.array(starts) + WINDOW_BEFORE + READ_AFTER
+    flag_up = np.interp(reads, data["time"], data["v(flag_up)"]) > vdd / 2
+    flag_dn = np.interp(reads, data["time"], data["v(flag_dn)"]) > vdd / 2
+    # skip the first read, which still holds the flags' power-up state
+    index = np.arange(len(sweep))
+    lags = (index >= 2) & (index < 2 + len(MONITOR_OFFSETS))
+    leads = index >= 2 + len(MONITOR_OFFSETS)
+    if np.any(flag_dn[lags]) or np.any(flag_up[leads]) or flag_up[1] or flag_dn[1]:
+        raise fit.FitError("the monitor raised a flag at zero offset or of the wrong sign")
+    threshold_up = fit.threshold(offsets[lags], flag_up[lags])
+    threshold_dn = fit.threshold(offsets[leads], flag_dn[leads])
+    log(f"monitor: thresholds {threshold_up * 1e12:.0f} ps with fb late, {threshold_dn * 1e12:.0f} ps with fb early")
+    return {"delay": delay, "reset": reset, "static": static, "threshold_up": threshold_up,
+            "threshold_dn": threshold_dn}
+
+
+# Model runs
+
+def run_models(folder, params_path, pool):
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    binary = model_run.build(work)
+    jobs = {}
+    for n in (31, 32):
+        run_folder = work / f"n{n}"
+        run_folder.mkdir(exist_ok=True)
+        log(f"model run for N = {n}")
+        jobs[n] = pool.submit(model_run.run, binary, params_path, n, run_folder)
+    return {n: job.result() for n, job in jobs.items()}
+
+
+# Bench
+
+def measure_blocks(sim, vdd, pool):
+    """Every block measurement that the fit needs, at most two simulations at a time."""
+
+    # measure the pump, filter and detector
+    pump_job = pool.submit(measure_pump, sim)
+    filter_job = pool.submit(measure_filter, sim)
+    pump = pump_job.result()
+    detector_job = pool.submit(measure_detector, sim, vdd)
+
+    # find each band's frequency at the forced Vmid
+    vmid_jobs = {b: pool.submit(measure_band, sim, f"band{b}_vmid", b, [pump["v_mid"]], vdd)
+                 for b in range(fit.BANDS)}
+    vmid_points = {b: job.result() for b, job in vmid_jobs.items()}
+
+    # take whole curves in the bands the search will keep
+    bands = bands_to_fit({b: rows[0]["hertz"] for b, rows in vmid_points.items()})
+    full_jobs = {b: pool.submit(measure_band, sim, f"band{b}_curve", b, curve_voltages(vdd), vdd)
+                 for b in bands}
+    full_points = {b: job.result() for b, job in full_jobs.items()}
+    points = {b: rows + full_points.get(b, []) for b, rows in vmid_points.items()}
+    return {"pump": pump, "filter": filter_job.result(), "detector": detector_job.result(),
+            "vmid_points": vmid_points, "full_points": full_points, "points": points}
+
+
+def fit_model(blocks, corner, vdd):
+    """Curves, expected results and the parameter file's values."""
+    pump, detector, loop_filter = blocks["pump"], blocks["detector"], blocks["filter"]
+    curves = build_curves(blocks["vmid_points"], blocks["full_points"])
+    expect = {}
+    loads = {}
+    for n in (31, 32):
+        band = fit.nearest_band(curves, pump["v_mid"], n)
+        expect[n] = (band, fit.expected_code(curves[band], pump["v_minus"], pump["v_plus"], n))
+        loads[n] = varactor_load(blocks["points"][band], fit.lock_voltage(curves[band], n * calibration.REFERENCE_HZ))
+    values = {
+        "corner": corner, "vdd": vdd, "f_ref_hz": calibration.REFERENCE_HZ,
+        **{f"icp_up_c{c}": pump["up"][c] for c in range(fit.CODES)},
+        **{f"icp_dn_c{c}": pump["down"][c] for c in range(fit.CODES)},
+        "pfd_reset_s": detector["reset"], "pfd_delay_s": detector["delay"], "static_offset_s": detector["static"],
+        "r1_ohm": loop_filter.r1, "c1_f": loop_filter.c1, "c2_f": loop_filter.c2,
+        "r3_ohm": loop_filter.r3, "c3_f": loop_filter.c3, "c_varactor_f": (loads[31] + loads[32]) / 2,
+        "v_mid_v": pump["v_mid"], "v_minus_v": pump["v_minus"], "v_plus_v": pump["v_plus"],
+        "r_force_ohm": pump["r_force"],
+        "threshold_up_s": detector["threshold_up"], "threshold_dn_s": detector["threshold_dn"],
+        "expect_band_n31": expect[31][0], "expect_band_n32": expect[32][0],
+        "expect_code_n31": expect[31][1].code, "expect_code_n32": expect[32][1].code,
+    }
+    comments = [f"Ormeld model parameters at {corner}, fitted by the model bench",
+                "c_varactor_f is the mean of the varactor loads at the two lock points"]
+    comments += [f"band {b} has one measured point and the shape of band {c.shape_of}"
+                 for b, c in sorted(curves.items()) if c.shape_of != b]
+    return curves, expect, values, comments
+
+
+def report(models, curves, blocks):
+    """Linear loop at each N's lock point with the band and code that the logic chose."""
+    pump = blocks["pump"]
+    for n, figures in sorted(models.items()):
+        band, code = int(figures["band"]), int(figures["code"])
+        if figures["lock"] != 1 or not (0 <= band < fit.BANDS and 0 <= code < fit.CODES):
+            raise SimulationError(f"the model run for N = {n} ended with lock {figures['lock']}, "
+                                  f"band {band} and code {code}")
+        curve = curves[band]
+        v_lock = fit.lock_voltage(curve, n * calibration.REFERENCE_HZ)
+        kv = curve.kv(v_lock)
+        icp = (pump["up"][code] + pump["down"][code]) / 2
+        load = varactor_load(blocks["points"][band], v_lock)
+        loop = Loop(icp=icp, kv_hz_per_v=kv, n=n, delay=SAMPLING_DELAY, loopfilter=blocks["filter"],
+                    c_varactor=load)
+        bandwidth, margin = unity_gain(loop)
+        clearance = min(code, fit.CODES - 1 - code)
+        print(f"bw_n{n}_mhz = {bandwidth / 1e6:.4f}")
+        print(f"pm_n{n}_deg = {margin:.2f}")
+        print(f"band_n{n} = {band}")
+        print(f"code_n{n} = {code}")
+        print(f"cal_fail_n{n} = {int(figures['cal_fail'])}")
+        print(f"code_clearance_n{n} = {clearance}")
+        print(f"kv_local_n{n}_mhz_per_v = {kv / 1e6:.2f}")
+        print(f"v_lock_n{n}_v = {v_lock:.4f}")
+        print(f"icp_n{n}_ua = {icp * 1e6:.2f}")
+        print(f"c_varactor_n{n}_ff = {load * 1e15:.0f}")
+        if curve.shape_of != band:
+            log(f"N = {n}: band {band} has one measured point, so its local Kv comes from band {curve.shape_of}")
+        if clearance < CODE_GUARD:
+            log(f"N = {n}: code {code} is {clearance} codes from a clamp, {CODE_GUARD - clearance} short")
+    print(f"lock_time_us = {max(f['lock_time_us'] for f in models.values()):.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Measure the blocks, fit the model and run it.")
+    parser.add_argument("--fit-only", action="store_true", default=os.environ.get("ORMELD_FIT_ONLY") == "1",
+                        help="stop after writing model.params (also ORMELD_FIT_ONLY=1)")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", os.getcwd())).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        blocks = measure_blocks(Simulator(folder), vdd, pool)
+
+        # fit and write the parameters
+        curves, expect, values, comments = fit_model(blocks, corner, vdd)
+        params_path = folder / "model.params"
+        params_path.write_text(fit.format_params(values, curves, comments))
+        log(f"wrote {params_path}")
+        for n, (band, code) in expect.items():
+            print(f"expect_band_n{n} = {band}")
+            print(f"expect_code_n{n} = {code.code}")
+            print(f"expect_cal_fail_n{n} = {int(code.cal_fail)}")
+        print(f"r_force_ohm = {blocks['pump']['r_force']:.1f}")
+        print(f"pfd_reset_ps = {blocks['detector']['reset'] * 1e12:.1f}")
+        print(f"static_offset_ps = {blocks['detector']['static'] * 1e12:.2f}")
+        print(f"curve_residual_max_mhz = {max(c.residual() for c in curves.values()) / 1e6:.3f}")
+
+        # run the model from reset and analyse the loop it locks
+        if not args.fit_only:
+            report(run_models(folder, params_path, pool), curves, blocks)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, model_run.ModelError, fit.FitError, MeasureError, KeyError, ValueError,
+            OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
