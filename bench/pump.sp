@@ -1,49 +1,78 @@
 * Pump static phase error and calibration path
 
-.param period=5n edge=40p
+.param period=5n
 
-* supply and controls
+* supply and controls, code 14
 Vdd vdd 0 {vdd}
 Ven pfd_en 0 {vdd}
 Vcode0 code0 0 0
-Vcode1 code1 0 0
+Vcode1 code1 0 {vdd}
 Vcode2 code2 0 {vdd}
 Vcode3 code3 0 {vdd}
 Vcode4 code4 0 0
-Vcal cal_up 0 0
-Vmid force_mid 0 0
-Vv1 force_v1 0 0
+Vcal_up cal_up 0 0
+Vcal_dn cal_dn 0 0
+Vforce force 0 0
 
-* reference and feedback through two sized inverters each
-.subckt bench_inv in out vdd vss
+* reference from a 50 ohm source through refbuf and the detector driver
+Vref_source ref_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
+Rref_source ref_source ref_in 50
+Xrefbuf ref_in ref_pre clk_logic vdd 0 refbuf
+Xrefdrv ref_pre ref vdd 0 clkdrv
+Cload_clk_logic clk_logic 0 5f ; logic clock input
+
+* feedback from a TSPC output stage through the counters' last inverter and the detector driver
+* The source is inverted, and its period is 40 ps long, so that fb edges arrive about 60 ps early, 20 ps early
+* and 20 ps late.
+.subckt fb_inverter in out vdd vss
 XMn out in vss vss sg13_lv_nmos w=1u l=0.13u
 XMp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
-.ends bench_inv
-.subckt bench_drv in out vdd vss
-Xfirst in mid vdd vss bench_inv
-Xsecond mid out vdd vss bench_inv m=2
-.ends bench_drv
-Vref ref_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
-Vfb fb_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
-Xref_drv ref_src ref vdd 0 bench_drv
-Xfb_drv fb_src fb vdd 0 bench_drv
+.ends fb_inverter
+Vfb_source fb_source 0 pulse({vdd} 0 0.965n 60p 60p 2.46n 5.04n)
+Rfb_source fb_source p1 3k
+Cload_p1 p1 0 2f ; the counter gates on p1
+Xfb_inverter p1 fb_pre vdd 0 fb_inverter
+XMload_e2 vdd fb_pre vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; the counter's e stage
+XMload_e5 0 fb_pre 0 0 sg13_lv_nmos w=0.3u l=0.13u
+Xfbdrv fb_pre fb vdd 0 clkdrv
 
 * blocks under test
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 Xbias vbn vdd 0 bias
 Xcpdac code0 code1 code2 code3 code4 vbn icp vdd 0 cpdac
-Xcp up upb dn dnb cal_up icp vctrl vdd 0 cp
-Xvforce force_mid force_v1 vctrl vdd 0 vforce
+Xcp up upb dn dnb cal_up cal_dn icp vctrl vdd 0 cp
+Xvforce force vctrl vdd 0 vforce
 Xlpf vctrl vtune 0 lpf
+Cload_vtune vtune 0 0.82p ; C3 and the varactors inside the oscillator
 
-* phase monitor on the detector's outputs, idle
-Vgate gate 0 0
-Vclear clear 0 0
-Xmon ref up dn fb gate clear flag_up flag_dn cnt_clk cnt_q0 cnt_q1 vdd 0 monitor
+* monitor input stages
+* Only the monitor devices whose gates sit on ref, fb, up and dn are kept, because the idle monitor's other
+* 61 devices load nothing here and added 70 % to the run time.
+.subckt monitor_inputs ref up dn fb vdd vss
+XMref_in_n ref_b ref vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMref_in_p ref_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMfb_in_n fb_b fb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMfb_in_p fb_b fb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMlate_upb_n late_upb up vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMlate_upb_p late_upb up vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMlate_dnb_n late_dnb dn vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMlate_dnb_p late_dnb dn vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+XMdn_at_up_p vdd up vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMset_dn_up2 vss up vss vss sg13_lv_nmos w=1u l=0.13u
+XMup_at_dn_p vdd dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMset_up_dn2 vss dn vss vss sg13_lv_nmos w=1u l=0.13u
+Cref_b ref_b vss 5f ; second buffer stage and wire
+Cfb_b fb_b vss 5f
+Clate_upb late_upb vss 3f ; the sampling stages
+Clate_dnb late_dnb vss 3f
+.ends monitor_inputs
+Xmon ref up dn fb vdd 0 monitor_inputs
 
 * wire loads of the top level
 Cw_ref ref 0 10f
-Cw_fb fb 0 12f
+Cw_fb fb 0 10f
+Cw_ref_pre ref_pre 0 4f
+Cw_fb_pre fb_pre 0 4f
 Cw_up up 0 6f
 Cw_dn dn 0 6f
 Cw_upb upb 0 4f
@@ -53,8 +82,9 @@ Cw_icp icp 0 6f
 Cw_vctrl vctrl 0 10f
 Cw_vtune vtune 0 8f
 
-* start the detector idle
-.ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
+* start the detector idle and the reference divider in one state
+.ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xrefbuf.toggle)={vdd} v(xrefbuf.s1)=0 v(xrefbuf.s2)=0
+.nodeset v(xpfd.upb_core)={vdd} v(xpfd.dnb_core)={vdd} v(xcp.replica)={vdd/2} v(xcp.vbnc)={vdd/2}
 
 * hold vctrl for the static runs
 Vhold hold 0 0.6
@@ -65,32 +95,107 @@ Xlpf_r1 r1_top r1_tune 0 lpf
 Ir1 0 r1_top 100u
 Vr1_zero xlpf_r1.zero 0 0
 
+* measure the off leakage on a second vforce, its output held
+Xvforce_leak force_off leak vdd 0 vforce
+Vforce_off force_off 0 0
+Vleak leak 0 0.6
+
 .control
 set num_threads=1
-option method=trap noinit
+option method=trap trtol=1 noinit
 
-* find the supply and R1 of this corner
-op
-set vdd_s = $&v(vdd)
-set r1_s = $&v(r1_top)
+* Each operating point comes from a 2 ps transient, so that the .ic lines hold the dynamic nodes of the
+* reference divider, which have no DC solution of their own and stall a plain op.
+
+* read the supply, R1 and the leakage of the idle vforce
+alter ven dc = 0
+tran 1p 2p
+let vdd_now = v(vdd)[0]
+set vdd_s = $&vdd_now
+let r1_now = v(r1_top)[0]
+set r1_s = $&r1_now
+let leak_low_now = i(vleak)[0]
+set leak_low_s = $&leak_low_now
 setplot const
 let vdd_v = $vdd_s
+let mid_v = vdd_v / 2
+let top_v = vdd_v - 0.35
 let r1_kohm = $r1_s / 100e-6 / 1000
-let design_ratio = 0.2488
-let offsets = vector(2)
-let offsets[0] = -20e-12
-let offsets[1] = 20e-12
+alter vleak dc = mid_v
+tran 1p 2p
+let leak_mid_now = i(vleak)[0]
+set leak_mid_s = $&leak_mid_now
+alter vleak dc = top_v
+tran 1p 2p
+let leak_top_now = i(vleak)[0]
+set leak_top_s = $&leak_top_now
+destroy all
+setplot const
+let leaks = vector(3)
+let leaks[0] = abs($leak_low_s)
+let leaks[1] = abs($leak_mid_s)
+let leaks[2] = abs($leak_top_s)
+let vforce_leak_na = 1e9 * vecmax(leaks)
+
+* take the up current with cal_up, and the calibration sink with cal_dn, vctrl held at mid
+alter vhold dc = mid_v
+alter vcal_up dc = vdd_v
+tran 1p 2p
+let iup_now = i(vhold)[0]
+set iup_s = $&iup_now
+alter vcal_up dc = 0
+alter vcal_dn dc = vdd_v
+tran 1p 2p
+let idn_now = i(vhold)[0]
+set idn_s = $&idn_now
+alter vcal_dn dc = 0
+destroy all
+setplot const
+let icp_ua = 1e6 * $iup_s
+let idn_cal_ua = -1e6 * $idn_s
+
+* force Vmid, then step down with cal_dn and up with cal_up
+alter rhold = 1e12
+alter vforce dc = vdd_v
+tran 1p 2p
+let vmid_now = v(vctrl)[0]
+set vmid_s = $&vmid_now
+alter vcal_dn dc = vdd_v
+tran 1p 2p
+let vminus_now = v(vctrl)[0]
+set vminus_s = $&vminus_now
+alter vcal_dn dc = 0
+alter vcal_up dc = vdd_v
+tran 1p 2p
+let vplus_now = v(vctrl)[0]
+set vplus_s = $&vplus_now
+alter vcal_up dc = 0
+alter vforce dc = 0
+alter rhold = 1
+alter ven dc = vdd_v
+destroy all
+setplot const
+let v_mid_v = $vmid_s
+let v_minus_v = $vminus_s
+let v_plus_v = $vplus_s
+let step_ratio = (v_plus_v - v_minus_v) / (2 * icp_ua * 1e-6 * r1_kohm * 1000)
+let design_ratio = 0.1241
+let cal_ratio_error_pct = 100 * abs(step_ratio / design_ratio - 1)
+
+* find the zero of the net pump charge over codes and the control range
+* Each run fires three edges and integrates i(vhold) over a period around the second and the third. The first
+* edge only brings the replica loop from its DC state to its cycle, which moved the result by up to 3 ps at ss.
+* The zero is interpolated between the two measured skews at the detector's inputs.
 let vctrl_list = vector(3)
 let vctrl_list[0] = 0.35
-let vctrl_list[1] = 0.6
-let vctrl_list[2] = vdd_v - 0.35
-let iavg = vector(2)
+let vctrl_list[1] = mid_v
+let vctrl_list[2] = top_v
 let worst = 0
 let worst_vctrl_v = 0
 let worst_code = 0
-
-* find the zero of the net pump charge over codes and the control range
-foreach code 0 12 31
+let reset_max = 0
+let reset_min = 1
+foreach code 0 14 31
   let bits = $code
   let bit = vector(5)
   let n = 0
@@ -107,83 +212,120 @@ foreach code 0 12 31
   let k = 0
   while k < 3
     alter vhold dc = vctrl_list[k]
-    let j = 0
-    while j < 2
-      let fb_delay = 1e-9 + offsets[j]
-      alter @vfb[pulse] = [ 0 $&vdd_v $&fb_delay 40p 40p 2.46n 5n ]
 
-      * preset the result, because a failed meas keeps the old value
-      let inet = 1
-      tran 5p 13n 0 10p
-      meas tran inet avg i(vhold) from=8n to=13n
-      set inet_s = $&inet
-      destroy all
-      setplot const
-      let iavg[j] = $inet_s
-      if abs(iavg[j]) > 0.1
-        echo pump measurement failed at code $code
-        quit 1
-      end
-      let j = j + 1
-    end
-    let zero_ps = 1e12 * (offsets[0] - iavg[0] * (offsets[1] - offsets[0]) / (iavg[1] - iavg[0]))
+    * preset the results, because a failed meas keeps the old value
+    let t_ref1 = -1
+    let t_fb1 = -1
+    let t_ref2 = -1
+    let t_fb2 = -1
+    let q1 = 1
+    let q2 = 1
+    let up_rise1 = -1
+    let up_fall1 = -1
+    let dn_rise1 = -1
+    let dn_fall1 = -1
+    let up_rise2 = -1
+    let up_fall2 = -1
+    let dn_rise2 = -1
+    let dn_fall2 = -1
+    tran 5p 15n 0 100p
+    let half = vdd_v / 2
+    meas tran t_ref1 when v(ref)=half rise=2
+    meas tran t_fb1 when v(fb)=half rise=2
+    meas tran t_ref2 when v(ref)=half rise=3
+    meas tran t_fb2 when v(fb)=half rise=3
+    meas tran q1 integ i(vhold) from=5n to=10n
+    meas tran q2 integ i(vhold) from=10n to=15n
+    meas tran up_rise1 when v(up)=half rise=2
+    meas tran up_fall1 when v(up)=half fall=2
+    meas tran dn_rise1 when v(dn)=half rise=2
+    meas tran dn_fall1 when v(dn)=half fall=2
+    meas tran up_rise2 when v(up)=half rise=3
+    meas tran up_fall2 when v(up)=half fall=3
+    meas tran dn_rise2 when v(dn)=half rise=3
+    meas tran dn_fall2 when v(dn)=half fall=3
+    let skew1 = t_fb1 - t_ref1
+    let skew2 = t_fb2 - t_ref2
+    let times = vector(14)
+    let times[0] = t_ref1
+    let times[1] = t_fb1
+    let times[2] = t_ref2
+    let times[3] = t_fb2
+    let times[4] = up_rise1
+    let times[5] = up_fall1
+    let times[6] = dn_rise1
+    let times[7] = dn_fall1
+    let times[8] = up_rise2
+    let times[9] = up_fall2
+    let times[10] = dn_rise2
+    let times[11] = dn_fall2
+    let times[12] = 1
+    let times[13] = 1
+    let bad = (vecmin(times) lt 0) + (abs(q1) gt 0.5e-12) + (abs(q2) gt 0.5e-12)
+    let bad = bad + (q2 - q1 lt 1e-16) + (skew2 - skew1 lt 20e-12)
     let vc = vctrl_list[k]
-    echo code $code vctrl $&vc offset_ps $&zero_ps
-    if abs(zero_ps) > worst
-      let worst = abs(zero_ps)
-      let worst_vctrl_v = vc
+    if bad gt 0
+      echo pump measurement failed at code $code and vctrl $&vc
+      quit 1
+    end
+    let zero_ps = 1e12 * (skew1 - q1 * (skew2 - skew1) / (q2 - q1))
+    let skew1_ps = 1e12 * skew1
+    let skew2_ps = 1e12 * skew2
+    echo code $code vctrl $&vc skews_ps $&skew1_ps $&skew2_ps offset_ps $&zero_ps
+
+    * take the reset pulse as the time both outputs are high
+    let falls = vector(2)
+    let rises = vector(2)
+    let falls[0] = up_fall1
+    let falls[1] = dn_fall1
+    let rises[0] = up_rise1
+    let rises[1] = dn_rise1
+    let reset1 = vecmin(falls) - vecmax(rises)
+    let falls[0] = up_fall2
+    let falls[1] = dn_fall2
+    let rises[0] = up_rise2
+    let rises[1] = dn_rise2
+    let reset2 = vecmin(falls) - vecmax(rises)
+    set zero_s = $&zero_ps
+    set reset1_s = $&reset1
+    set reset2_s = $&reset2
+    destroy all
+    setplot const
+
+    * keep the worst offset and the extremes of the reset pulse
+    if abs($zero_s) gt worst
+      let worst = abs($zero_s)
+      let worst_vctrl_v = vctrl_list[k]
       let worst_code = $code
     end
+    let resets = vector(4)
+    let resets[0] = $reset1_s
+    let resets[1] = $reset2_s
+    let resets[2] = reset_max
+    let resets[3] = reset_max
+    let reset_max = vecmax(resets)
+    let resets[2] = reset_min
+    let resets[3] = reset_min
+    let reset_min = vecmin(resets)
     let k = k + 1
   end
 end
 
-* measure Icp at code 12 and vctrl = 0.6 V with the detector idle
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = vdd_v
-alter vcode3 dc = vdd_v
-alter vcode4 dc = 0
-alter ven dc = 0
-alter vhold dc = 0.6
-
-* take the up current with cal_up on, then the down current from the idle balance
-* The replica branch carries the whole sink current while the detector is idle, so read it at the dummy switch.
-alter vcal dc = vdd_v
-op
-set iup_s = $&i(vhold)
-alter vcal dc = 0
-op
-set idn_s = $&@n.xcp.xmdn_dummy.nsg13_lv_nmos[ids]
-destroy all
-setplot const
-let iup_ua = 1e6 * $iup_s
-let idn_ua = 1e6 * $idn_s
-let icp_ua = (iup_ua + idn_ua) / 2
-
-* force V1, then add the up current
-alter rhold = 1e12
-alter vv1 dc = vdd_v
-op
-set v1_s = $&v(vctrl)
-alter vcal dc = vdd_v
-op
-set v2_s = $&v(vctrl)
-destroy all
-setplot const
-let v1_v = $v1_s
-let v2_v = $v2_s
-let cal_ratio_error_pct = 100 * abs((v2_v - v1_v) / (icp_ua * 1e-6 * r1_kohm * 1000) / design_ratio - 1)
-
+let pfd_reset_ps = 1e12 * reset_max
+let pfd_reset_min_ps = 1e12 * reset_min
 echo static_error_ps = $&worst
 echo worst_vctrl_v = $&worst_vctrl_v
 echo worst_code = $&worst_code
-echo iup_ua = $&iup_ua
-echo idn_ua = $&idn_ua
+echo pfd_reset_ps = $&pfd_reset_ps
+echo pfd_reset_min_ps = $&pfd_reset_min_ps
+echo vforce_leak_na = $&vforce_leak_na
 echo icp_ua = $&icp_ua
+echo idn_cal_ua = $&idn_cal_ua
 echo r1_kohm = $&r1_kohm
-echo v1_v = $&v1_v
-echo v2_v = $&v2_v
+echo v_mid_v = $&v_mid_v
+echo v_minus_v = $&v_minus_v
+echo v_plus_v = $&v_plus_v
+echo step_ratio = $&step_ratio
 echo cal_ratio_error_pct = $&cal_ratio_error_pct
 .endc
 .end

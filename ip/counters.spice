@@ -1,6 +1,6 @@
 * Ormeld program and swallow counters
 
-.subckt counters pre_out s0 s1 mc fb vdd vss
+.subckt counters pre_out s0 s1 mc fb_pre vdd vss
 
 * divide by 3 at the prescaler rate
 * q0 is high for one prescaler period in three and opens the swallow window.
@@ -32,7 +32,7 @@ Cw_q0 q0 vss 2f ; 10 um
 Cw_q0b q0b vss 4f ; 20 um to the slow counter
 
 * divide by 5 on the falling edge of q0
-* p1b doubles as fb, high for two of the five states.
+* fb_pre, the complement of p1, is high for two of the five states.
 XMc1 c1 p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc2 cx q0b c1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc3 cx p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -54,10 +54,10 @@ XMd8 p1 dy d8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMd9 d8 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 XMe1 e1 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XMe2 e2 fb e1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMe2 e2 fb_pre e1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMe3 ex q0b e2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMe4 ex p0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMe5 ex fb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMe5 ex fb_pre vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMe6 ey q0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMe7 ey ex e7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMe8 e7 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -65,8 +65,8 @@ XMe9 p2 ey vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMe10 p2 ey e10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMe11 e10 q0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XMf1 fb p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 40 fF of PFD, monitor and wire
-XMf2 fb p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMf1 fb_pre p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; the edge driver's input and the e stage
+XMf2 fb_pre p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * select the swallowed states
 * sel is low in state 011 when s0 is set and in states 100 and 110 when s1 is set.

@@ -1,6 +1,6 @@
 * Current-steering charge pump
 
-.subckt cp up upb dn dnb cal_up icp vctrl vdd vss
+.subckt cp up upb dn dnb cal_up cal_dn icp vctrl vdd vss
 
 * input, self-cascoded diode fed by the DAC
 XMin_top pin icp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ; triode, 8 to 1 below the lower device
@@ -17,33 +17,51 @@ XMup_main vctrl gate_main pout pout sg13_lv_pmos w=4u l=0.13u ; own well at pout
 XMup_dummy replica gate_dummy pout pout sg13_lv_pmos w=4u l=0.13u
 
 * down sink, self-cascode driven by the amplifier
-XMsnk_bot nout vbnc nsnk vss sg13_lv_nmos w=22u l=0.3u ng=4 ; gate 0.47 V at ff code 0 to 0.86 V at ss code 31
+XMsnk_bot nout vbnc nsnk vss sg13_lv_nmos w=22u l=0.3u ng=4 ; gate 0.45 V at ff code 0 to 0.87 V at ss code 31
 XMsnk_top nsnk vbnc vss vss sg13_lv_nmos w=5.5u l=0.5u
 
 * steer the down current from vctrl or from the replica node
 XMdn_main vctrl gate_dn_main nout vss sg13_lv_nmos w=4u l=0.13u
 XMdn_dummy replica gate_dn_dummy nout vss sg13_lv_nmos w=4u l=0.13u
 
+* bias both amplifier tails at about Icp / 40
+XMap_tail ptail icp vdd vdd sg13_lv_pmos w=2u l=1u
+XMnb_src nbias icp vdd vdd sg13_lv_pmos w=2u l=1u
+XMnb_diode nbias nbias vss vss sg13_lv_nmos w=1u l=4u
+XMan_tail ntail nbias vss vss sg13_lv_nmos w=1u l=4u
+
 * hold the replica node at vctrl, NMOS and PMOS input halves summed at vbnc
-* The replica node is on the diode side of each half, so a high replica raises vbnc and the sink.
-* Keep the inputs narrow and the loads long. The high gate voltages keep each output device out of
-* triode at the ends of the range, and the loads then sit near vbnc, which cancels most of the
-* offset between the halves.
-XMan_rep nd replica ntail vss sg13_lv_nmos w=0.5u l=1u
-XMan_ctl vbnc vctrl ntail vss sg13_lv_nmos w=0.5u l=1u
-XManl_d nd nd vdd vdd sg13_lv_pmos w=1u l=2u
-XManl_o vbnc nd vdd vdd sg13_lv_pmos w=1u l=2u
-XMan_tail ntail icp vss vss sg13_lv_nmos w=0.5u l=4u ; gate on the pump bias, never off
-XMap_rep pd replica ptail vdd sg13_lv_pmos w=2u l=1u ; well at vdd, body effect lifts ptail at vctrl = 0.35 V
-XMap_ctl vbnc vctrl ptail vdd sg13_lv_pmos w=2u l=1u
-XMapl_d pd pd vss vss sg13_lv_nmos w=0.5u l=2u
-XMapl_o vbnc pd vss vss sg13_lv_nmos w=0.5u l=2u
-XMap_tail ptail icp vdd vdd sg13_lv_pmos w=2u l=1u ; Icp / 40
+* Each half mirrors both input currents to the output, so vbnc can swing from rail to rail whatever the
+* common mode. With the output taken at an input drain, the NMOS half went into triode at the top of the
+* range and the replica fell 42 mV below vctrl at ff and code 0. The output mirrors are a quarter of the
+* diodes, which cuts the gain of the loop without slowing the diode nodes. A high replica raises vbnc.
+XMan_rep na replica ntail vss sg13_lv_nmos w=4u l=2u ; weak inversion, so the two halves overlap in the middle of the range
+XMan_ctl nb vctrl ntail vss sg13_lv_nmos w=4u l=2u
+XManl_a na na vdd vdd sg13_lv_pmos w=4u l=2u
+XManl_ao vbnc na vdd vdd sg13_lv_pmos w=1u l=2u
+XManl_b nb nb vdd vdd sg13_lv_pmos w=4u l=2u
+XManl_bo nm nb vdd vdd sg13_lv_pmos w=1u l=2u
+XMan_md nm nm vss vss sg13_lv_nmos w=0.5u l=2u
+XMan_mo vbnc nm vss vss sg13_lv_nmos w=0.5u l=2u
+XMap_rep pa replica ptail vdd sg13_lv_pmos w=8u l=2u ; well at vdd, body effect lifts ptail at vctrl = 0.35 V
+XMap_ctl pb vctrl ptail vdd sg13_lv_pmos w=8u l=2u
+XMapl_a pa pa vss vss sg13_lv_nmos w=2u l=2u
+XMapl_ao vbnc pa vss vss sg13_lv_nmos w=0.5u l=2u
+XMapl_b pb pb vss vss sg13_lv_nmos w=2u l=2u
+XMapl_bo pm pb vss vss sg13_lv_nmos w=0.5u l=2u
+XMap_md pm pm vdd vdd sg13_lv_pmos w=1u l=2u
+XMap_mo vbnc pm vdd vdd sg13_lv_pmos w=1u l=2u
 
 * compensate the replica loop
-XRz vbnc zc vss rppd w=1u l=6.54u b=0
-XCc zc vss cap_cmim w=18u l=18u ; 0.5 pF
-XCr replica vss cap_cmim w=20u l=20u ; 0.6 pF, holds the node through steering steps
+* The amplifier's output and the replica node are both integrators, so the zero of Rz and Cc must sit
+* below the crossover and the pole of Rz with the sink gates above it. The crossover spans 0.3 to 28 MHz
+* over codes, corners and the control range, with at least 49 degrees of margin.
+XRz1 vbnc rz1 vss rppd w=1u l=6.54u b=0
+XRz2 rz1 rz2 vss rppd w=1u l=6.54u b=0
+XRz3 rz2 rz3 vss rppd w=1u l=6.54u b=0
+XRz4 rz3 zc vss rppd w=1u l=6.54u b=0
+XCc zc vss cap_cmim w=73u l=73u ; 8 pF
+XCr replica vss cap_cmim w=36.5u l=36.5u ; 2 pF, also holds the node through steering steps
 
 * invert cal_up
 XMcal_n cal_upb cal_up vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -61,14 +79,30 @@ XMgd_n2 gd_stack cal_upb vss vss sg13_lv_nmos w=6u l=0.13u
 XMgd_p1 gate_dummy upb vdd vdd sg13_lv_pmos w=2.7u l=0.13u
 XMgd_p2 gate_dummy cal_upb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
+* invert cal_dn
+XMcal_dn_n cal_dnb cal_dn vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMcal_dn_p cal_dnb cal_dn vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * drive the down pair, make before break, rising faster than falling
-XMgn_n gate_dn_main dnb vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMgn_p gate_dn_main dnb vdd vdd sg13_lv_pmos w=5u l=0.13u
-XMgnd_n gate_dn_dummy dn vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMgnd_p gate_dn_dummy dn vdd vdd sg13_lv_pmos w=5u l=0.13u
+XMgn_n1 gate_dn_main dnb gn_stack vss sg13_lv_nmos w=1.5u l=0.13u
+XMgn_n2 gn_stack cal_dnb vss vss sg13_lv_nmos w=6u l=0.13u
+XMgn_p1 gate_dn_main dnb vdd vdd sg13_lv_pmos w=5u l=0.13u
+XMgn_p2 gate_dn_main cal_dnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMgnd_n1 gate_dn_dummy dn vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMgnd_n2 gate_dn_dummy cal_dn vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMgnd_p1 gate_dn_dummy dn gnd_stack vdd sg13_lv_pmos w=5u l=0.13u
+XMgnd_p2 gnd_stack cal_dn vdd vdd sg13_lv_pmos w=10u l=0.13u
+
+* sink the replica branch through a copy of the down sink while cal_dn is on
+* With the main sink held on vctrl the replica node would only charge, and the amplifier would rail the sink.
+* The copy keeps the loop closed, so the main sink still carries the up current.
+XMcopy_bot ncopy vbnc ncopy_s vss sg13_lv_nmos w=22u l=0.3u ng=4
+XMcopy_top ncopy_s vbnc vss vss sg13_lv_nmos w=5.5u l=0.5u
+XMcopy_sw replica cal_dn ncopy vss sg13_lv_nmos w=4u l=0.13u ; matches the down main switch
 
 Cw_pout pout vss 6f ; 30 um of M2
 Cw_nout nout vss 6f ; 30 um of M2
 Cw_replica replica vss 8f ; 40 um of M2
-Cw_vbnc vbnc vss 5f ; 25 um of M2
+Cw_vbnc vbnc vss 7f ; 35 um of M2 with the copy sink
+Cw_ncopy ncopy vss 4f ; 20 um of M2
 .ends cp

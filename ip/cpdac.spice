@@ -2,9 +2,9 @@
 
 .subckt cpdac code0 code1 code2 code3 code4 vbn icp vdd vss
 
-* fixed part, twelve units
-XMfix fix vbn vss vss sg13_lv_nmos w=2u l=1u m=12
-XSfix icp vdd fix vss sg13_lv_nmos w=1u l=0.13u m=12 ; always on, matches the switched bits
+* fixed part, ten units
+XMfix fix vbn vss vss sg13_lv_nmos w=2u l=1u m=10
+XSfix icp vdd fix vss sg13_lv_nmos w=1u l=0.13u m=10 ; always on, matches the switched bits
 
 * binary bits, switch sized 1 um per unit
 XMb0 d0 vbn vss vss sg13_lv_nmos w=2u l=1u m=1

@@ -26,6 +26,11 @@ XMrelease_dn dnb_core armed_dn vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMdisable_up upb_core pfd_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMdisable_dn dnb_core pfd_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
+* keep the released nodes high
+* Without keepers these nodes float while their clock is low, which lasts as long as fb stays stopped.
+XMkeep_up upb_core up vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMkeep_dn dnb_core dn vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+
 * drive up and dn
 XMup_n up upb_core vss vss sg13_lv_nmos w=3u l=0.13u
 XMup_p up upb_core vdd vdd sg13_lv_pmos w=6u l=0.13u

@@ -1,14 +1,14 @@
 * Reference buffer and divide-by-2
 
-.subckt refbuf ref_in ref clk_logic vdd vss
+.subckt refbuf ref_in ref_pre clk_logic vdd vss
 
 * square up the input
 XMin_n ref_early ref_in vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMin_p ref_early ref_in vdd vdd sg13_lv_pmos w=3u l=0.13u
 
-* drive the detector and monitor
-XMout_n ref ref_early vss vss sg13_lv_nmos w=3u l=0.13u ; 30 fF in under 60 ps at ss
-XMout_p ref ref_early vdd vdd sg13_lv_pmos w=8u l=0.13u
+* restore the polarity for the edge driver
+XMpre_n ref_pre ref_early vss vss sg13_lv_nmos w=1u l=0.13u ; the same stage as the counters' last inverter
+XMpre_p ref_pre ref_early vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * toggle on each falling reference edge
 XMs1_p1 s1_top toggle vdd vdd sg13_lv_pmos w=0.5u l=0.13u

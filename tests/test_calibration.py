@@ -1,6 +1,6 @@
 import pytest
 
-from ormeld.calibration import band_search, count_target, gate_count, pump_code
+from ormeld.calibration import band_search, count_target, design_target, gate_count, pump_code
 
 
 def test_gate_count():
@@ -12,38 +12,49 @@ def test_gate_count():
 
 
 def test_count_target_matches_hand_value():
-    # 150 uA x 390 MHz/V over N = 31, through 1.67 kohm, over 30 us
-    assert count_target(150e-6 * 390e6, 31, 1.67e3) == 95
+    # 150 uA x 390 MHz/V = 58 500 A Hz/V, over N = 31 is 1887.1 Hz/V per amp.
+    # The step is 2 x 835 ohm = 1670 ohm, so 3.152 MHz, and over 30 us 94.5 counts.
+    assert count_target(150e-6 * 390e6, 31, 835) == 95
+    # the same product through a step of only Rcal would give 47 counts
+    assert count_target(150e-6 * 390e6, 31, 835 / 2) == 47
+
+
+def test_design_target_stays_at_98():
+    # Rcal_eff halved and the step doubled leave the target of the exact loop at 98
+    assert design_target(31) == 98
+    assert design_target(32) == 98
 
 
 def test_code_known_answer():
-    # difference 92 against target 92 keeps the calibration code
-    assert pump_code(6000, 6092, 92).code == 12
-    # a step twice too large halves the pump: 24 * 92 / 184 - 12 = 0
-    assert pump_code(6000, 6184, 92).code == 0
-    # a step half too small doubles it: 24 * 2 - 12 = 36, clamped
+    # difference 92 against target 92 keeps the calibration code, (10 + 14) - 10 = 14
+    assert pump_code(6000, 6092, 92).code == 14
+    # a step twice too large halves the pump: 24 x 92 / 184 - 10 = 2
+    assert pump_code(6000, 6184, 92).code == 2
+    # a step half too small doubles it: 24 x 2 - 10 = 38, clamped
     result = pump_code(6000, 6046, 92)
-    assert result.code == 31 and result.cal_fail and result.exact == pytest.approx(36)
+    assert result.code == 31 and result.cal_fail and result.exact == pytest.approx(38)
 
 
 def test_code_rounds_to_nearest():
-    # 24 * 92 / 100 - 12 = 10.08, and 24 * 92 / 95 - 12 = 11.24
-    assert pump_code(0, 100, 92).code == 10
-    assert pump_code(0, 95, 92).code == 11
-    # 24 * 92 / 88 - 12 = 13.09, and 24 * 92 / 86 = 13.67
-    assert pump_code(0, 88, 92).code == 13
-    assert pump_code(0, 86, 92).code == 14
+    # 24 x 92 / 100 - 10 = 12.08, and 24 x 92 / 95 - 10 = 13.24
+    assert pump_code(0, 100, 92).code == 12
+    assert pump_code(0, 95, 92).code == 13
+    # 24 x 92 / 88 - 10 = 15.09, and 24 x 92 / 86 - 10 = 15.67
+    assert pump_code(0, 88, 92).code == 15
+    assert pump_code(0, 86, 92).code == 16
 
 
 def test_code_counts_in_either_order():
+    # 24 x 92 / 55 - 10 = 30.15, the smallest difference still inside the window
     good = pump_code(5851, 5906, 92)
     swapped = pump_code(5906, 5851, 92)
     assert good.difference == 55 and not good.cal_fail
-    assert good.code == round(24 * 92 / 55 - 12)
+    assert good.code == 30
     assert swapped.cal_fail and swapped.code == 31 and swapped.difference == -55
 
 
 def test_code_clamps_low():
+    # 24 x 92 / 400 - 10 = -4.48
     result = pump_code(0, 400, 92)
     assert result.code == 0 and result.cal_fail and result.exact < 0
 

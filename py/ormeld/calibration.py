@@ -6,14 +6,15 @@ from dataclasses import dataclass
 REFERENCE_HZ = 200e6
 SEARCH_GATE = 2e-6
 GAIN_GATE = 30e-6
-CODE_BASE = 12
+CODE_BASE = 10
 CODE_MAX = 31
-CAL_CODE = 12
+CAL_CODE = 14
 
-# Rcal_eff over R1 of the built vforce and lpf (same rppd unit), and the
-# varactor load on vtune from the oscillator bench at the typical corner
+# Rcal_eff over R1 of the built vforce and lpf (same rppd unit, tap and switches
+# included), and the varactor load on vtune from the oscillator bench at the
+# typical corner
 R1 = 7e3
-R_CAL_OVER_R1 = 0.2488
+R_CAL_OVER_R1 = 0.1241
 VARACTOR_LOAD = 0.57e-12
 TARGET_BANDWIDTH = 2.0e6
 
@@ -37,9 +38,11 @@ def count_target(gain_product, n, r_cal, gate=GAIN_GATE, cal_code=CAL_CODE):
     """Count difference that the calibration aims for.
 
     gain_product is the pump current times oscillator gain (A Hz/V) that gives the
-    wanted bandwidth with the pump at cal_code.
+    wanted bandwidth with the pump at cal_code. The two counts are taken at
+    Vmid - Icp Rcal and Vmid + Icp Rcal, so the step is 2 Icp Rcal.
     """
-    return round(gain_product / n * r_cal * gate)
+    step_per_amp = 2 * r_cal
+    return round(gain_product / n * step_per_amp * gate)
 
 
 def design_target(n):
@@ -50,14 +53,14 @@ def design_target(n):
     return count_target(product, n, R_CAL_OVER_R1 * R1)
 
 
-def pump_code(count_v1, count_v2, target, cal_code=CAL_CODE):
+def pump_code(count_minus, count_plus, target, cal_code=CAL_CODE):
     """Code that scales the pump so the count difference would equal the target.
 
-    The difference is taken as count_v2 - count_v1 with its sign: a step that moved
-    the frequency down (or not at all) cannot be calibrated and reports cal_fail
-    with the largest code.
+    count_minus is taken with cal_dn and count_plus with cal_up. The difference
+    count_plus - count_minus keeps its sign: a step that moved the frequency down
+    (or not at all) cannot be calibrated and reports cal_fail with the largest code.
     """
-    difference = count_v2 - count_v1
+    difference = count_plus - count_minus
     if difference <= 0:
         return PumpCode(CODE_MAX, difference, math.inf, True)
     exact = (CODE_BASE + cal_code) * target / difference - CODE_BASE
