@@ -7,14 +7,25 @@ XMinv0p band0_inv band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMinv0n band0_inv band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMinv1p band1_inv band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMinv1n band1_inv band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMinv2p band2_inv band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ; also drives the slice divider
-XMinv2n band2_inv band2 vss vss sg13_lv_nmos w=1u l=0.13u
+XMinv2p band2_inv band2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; also drives the slice dividers, 40 uA
+XMinv2n band2_inv band2 vss vss sg13_lv_nmos w=2u l=0.13u
 
 * cross-coupled pair and tail
-XMpair_p tank_p tank_n tail vss sg13_lv_nmos w=96u l=0.13u ng=48 ; widest that still pays, start-up gain 2.1 to 2.9 at ss
-XMpair_n tank_n tank_p tail vss sg13_lv_nmos w=96u l=0.13u ng=48
-XMtail tail bias_n vss vss sg13_lv_nmos w=10u l=0.5u ng=5 m=16 ; 16 times the reference, 3.5 mA
-Cw_tail tail vss 6f ; 30 um at 0.2 fF/um
+XMpair_p tank_p tank_n tail vss sg13_lv_nmos w=288u l=0.13u ng=144 ; low current density for gm/I, start-up gain 2.3 at ss
+XMpair_n tank_n tank_p tail vss sg13_lv_nmos w=288u l=0.13u ng=144
+XMtail tail bias_n vss vss sg13_lv_nmos w=10u l=0.5u ng=5 m=9 ; 9 times the reference, 2 mA in band 7
+Cw_tail tail vss 12f ; 60 um at 0.2 fF/um
+
+* add tail current with each closed bank switch
+* A bank capacitor lowers the frequency and the coil's parallel resistance with it, so each closed switch adds
+* current in proportion to its capacitor. The swing is then the same in every band, and so is the shape of Kv.
+XMstep0 step0 bias_n vss vss sg13_lv_nmos w=2u l=0.5u m=1 ; 43 uA
+XMstep0_sw tail band0_inv step0 vss sg13_lv_nmos w=1u l=0.13u m=1
+XMstep1 step1 bias_n vss vss sg13_lv_nmos w=2u l=0.5u m=3
+XMstep1_sw tail band1_inv step1 vss sg13_lv_nmos w=1u l=0.13u m=3
+XMstep2 step2 bias_n vss vss sg13_lv_nmos w=2u l=0.5u m=6
+XMstep2_sw tail band2_inv step2 vss sg13_lv_nmos w=1u l=0.13u m=6
+Cw_bias_n bias_n vss 8f ; 40 um along the tail row
 
 * bias the tail with a beta multiplier
 * Use this rather than a resistor to vdd, which left the ss corner with too little current to start.
@@ -22,51 +33,77 @@ XMref bias_n bias_n vss vss sg13_lv_nmos w=10u l=0.5u ng=5
 XMdeg mirror bias_n degen vss sg13_lv_nmos w=10u l=0.5u ng=5 m=4
 XMmirror_a mirror mirror vdd vdd sg13_lv_pmos w=40u l=0.3u ng=10
 XMmirror_b bias_n mirror vdd vdd sg13_lv_pmos w=40u l=0.3u ng=10
-XRdegen degen vss vss rppd w=2u l=4.6u b=0 ; sets 0.23 mA reference
+XRdegen degen vss vss rppd w=2u l=4.6u b=0 ; sets 0.22 mA reference
 XRstart mirror vss vss rppd w=0.5u l=200u b=0 ; start-up leak, 6 uA
 XCbias bias_n vss cap_cmim w=10u l=10u
 
-* tuning varactor, gate held 0.14 V below vdd to centre the C-V curve on the control range
-XCcouple_p tank_p gate_p cap_cmim w=24.5u l=24.5u
-XCcouple_n tank_n gate_n cap_cmim w=24.5u l=24.5u
-XMvar_p vtune gate_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=24 rfmode=1
-XMvar_n vtune gate_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=24 rfmode=1
-XRgate_p gate_p gate_bias vss rppd w=0.5u l=8u b=0
-XRgate_n gate_n gate_bias vss rppd w=0.5u l=8u b=0
-XRbias_top vdd gate_bias vss rppd w=1u l=8u b=0
-XRbias_bottom gate_bias vss vss rppd w=1u l=60u b=0
-XCgate_bias gate_bias vss cap_cmim w=10u l=10u
+* tuning varactors, upper group
+* The gates sit on the tank at vdd, the highest bias there is, which puts the steepest part of this group's C-V
+* curve just above Vmid.
+XMvar_p vtune tank_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=12 rfmode=1
+XMvar_n vtune tank_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=12 rfmode=1
+
+* tuning varactors, lower group
+* The gates are held one PMOS Vsg below vdd, so this group is mostly depleted over the lock region. Its falling
+* tail fills the rising lower flank of the upper group, which keeps Kv flat over Vmid +- 0.15 V. The bias is a
+* diode drop rather than a divider because the wanted bias falls at ss and rises at ff by more than vdd does.
+XCcouple_p tank_p low_p cap_cmim w=24.5u l=24.5u ; 0.9 pF, ten times the group
+XCcouple_n tank_n low_n cap_cmim w=24.5u l=24.5u
+XMlow_p vtune low_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=18 rfmode=1
+XMlow_n vtune low_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=18 rfmode=1
+XRlow_p low_p low_bias vss rppd w=0.5u l=8u b=0
+XRlow_n low_n low_bias vss rppd w=0.5u l=8u b=0
+XMdrop drop drop vdd vdd sg13_lv_pmos w=20u l=1u ; 0.53 V below vdd at tt
+XRdrop drop vss vss rppd w=0.5u l=60u b=0 ; 21 uA
+XRlow_bias drop low_bias vss rppd w=1u l=8u b=0
+XClow_bias low_bias vss cap_cmim w=10u l=10u
 
 * varactor slice, on in bands 0 to 3 to hold Kv against the f cubed law
-XCslice_p tank_p slice_p cap_cmim w=9.5u l=9.5u
-XCslice_n tank_n slice_n cap_cmim w=9.5u l=9.5u
-XMslice_p vtune slice_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=5 rfmode=1
-XMslice_n vtune slice_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=5 rfmode=1
+* A high band2 pulls both slice gates to 0 V, where the slice is depleted and hardly tunes.
+XCslice_p tank_p slice_p cap_cmim w=12u l=12u
+XCslice_n tank_n slice_n cap_cmim w=12u l=12u
+XMslice_p vtune slice_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
+XMslice_n vtune slice_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
 XRslice_p slice_p slice_bias vss rppd w=0.5u l=8u b=0
 XRslice_n slice_n slice_bias vss rppd w=0.5u l=8u b=0
-XRslice_top band2_inv slice_bias vss rppd w=1u l=8u b=0
-XRslice_bottom slice_bias vss vss rppd w=1u l=60u b=0
+XRslice_top band2_inv slice_bias vss rppd w=0.5u l=11u b=0 ; 0.9 of band2_inv
+XRslice_bottom slice_bias vss vss rppd w=0.5u l=100u b=0
 XCslice_bias slice_bias vss cap_cmim w=10u l=10u
+XCslice_low_p tank_p slice_low_p cap_cmim w=12u l=12u
+XCslice_low_n tank_n slice_low_n cap_cmim w=12u l=12u
+XMslice_low_p vtune slice_low_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
+XMslice_low_n vtune slice_low_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
+XRslice_low_p slice_low_p slice_low_bias vss rppd w=0.5u l=8u b=0
+XRslice_low_n slice_low_n slice_low_bias vss rppd w=0.5u l=8u b=0
+XRslice_low_top band2_inv slice_low_bias vss rppd w=0.5u l=60u b=0 ; 0.4 of band2_inv
+XRslice_low_bottom slice_low_bias vss vss rppd w=0.5u l=40u b=0
+XCslice_low_bias slice_low_bias vss cap_cmim w=10u l=10u
+
+* filter C3 at the varactors
+* The varactor channels drive second-harmonic current into vtune, so the filter's C3 is placed here as their
+* RF ground. The loop filter cell holds R3 alone.
+XC3 vtune vss cap_cmim w=12.9u l=12.9u ; 0.25 pF
 
 * switched bank, a high band bit takes its capacitors out
 * Bias the switch terminals from the true bit so that an open switch sits at vdd with its gate at 0 V.
+* The switches are three times the first cut, because their resistance at ss cost band 0 most of its start-up gain.
 XCbank0_p tank_p bank0_p cap_cmim w=5.6u l=5.6u
 XCbank0_n tank_n bank0_n cap_cmim w=5.6u l=5.6u
-XMswitch0 bank0_p band0_inv bank0_n vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1
+XMswitch0 bank0_p band0_inv bank0_n vss sg13_lv_nmos w=36u l=0.13u ng=18
 XRbank0_p bank0_p band0 vss rppd w=0.5u l=10u b=0
 XRbank0_n bank0_n band0 vss rppd w=0.5u l=10u b=0
-XCbank1_p tank_p bank1_p cap_cmim w=7.85u l=7.85u
-XCbank1_n tank_n bank1_n cap_cmim w=7.85u l=7.85u
-XMswitch1 bank1_p band1_inv bank1_n vss sg13_lv_nmos w=12u l=0.13u ng=6 m=2
+XCbank1_p tank_p bank1_p cap_cmim w=7.9u l=7.9u
+XCbank1_n tank_n bank1_n cap_cmim w=7.9u l=7.9u
+XMswitch1 bank1_p band1_inv bank1_n vss sg13_lv_nmos w=72u l=0.13u ng=36
 XRbank1_p bank1_p band1 vss rppd w=0.5u l=10u b=0
 XRbank1_n bank1_n band1 vss rppd w=0.5u l=10u b=0
-XCbank2_p tank_p bank2_p cap_cmim w=10.6u l=10.6u ; trimmed for the slice step
-XCbank2_n tank_n bank2_n cap_cmim w=10.6u l=10.6u
-XMswitch2 bank2_p band2_inv bank2_n vss sg13_lv_nmos w=12u l=0.13u ng=6 m=4
+XCbank2_p tank_p bank2_p cap_cmim w=11.3u l=11.3u ; trimmed for the slice step
+XCbank2_n tank_n bank2_n cap_cmim w=11.3u l=11.3u
+XMswitch2 bank2_p band2_inv bank2_n vss sg13_lv_nmos w=144u l=0.13u ng=72
 XRbank2_p bank2_p band2 vss rppd w=0.5u l=10u b=0
 XRbank2_n bank2_n band2 vss rppd w=0.5u l=10u b=0
 
 * fixed tank capacitor
-XCfixed tank_p tank_n cap_cmim w=14.9u l=14.9u
+XCfixed tank_p tank_n cap_cmim w=8.1u l=8.1u
 
 .ends vco

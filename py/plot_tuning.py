@@ -26,7 +26,7 @@ def read_bands(log):
 def main(log, target, title, vdd):
     bands = read_bands(log)
     volts = [0.35, vdd / 2, vdd - 0.35]
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     for band, points in sorted(bands.items()):
         axes.plot(volts, [points["lo"], points["mid"], points["hi"]], "o-", markersize=3, label=f"band {band}")
     for f in (6.2, 6.4):
@@ -35,7 +35,7 @@ def main(log, target, title, vdd):
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(target)
 
