@@ -5,7 +5,7 @@ N ?= 31
 BLOCK ?= osc
 PYTHON ?= python3
 CONFIG := signoff/ormeld.toml
-BENCHES := osc pump divider monitor outbuf
+BENCHES := osc pump divider monitor outbuf model settle cycles logic
 bench_of_vco := osc
 bench_of_coil := osc
 bench_of_vcobuf := osc
@@ -18,12 +18,14 @@ bench_of_vforce := pump
 bench_of_prescaler := divider
 bench_of_counters := divider
 bench_of_refbuf := monitor
+bench_of_clkdrv := pump
+bench_of_monitor := monitor
 $(foreach b,$(BENCHES),$(eval bench_of_$(b) := $(b)))
 BENCH = $(bench_of_$(BLOCK))
 CORNERS := tt ss ff
 export PIP_ROOT_USER_ACTION := ignore
 
-.PHONY: setup loop bench test pytest signoff plots check-corner check-n check-block
+.PHONY: setup loop bench fit model test pytest signoff plots check-corner check-n check-block
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,6 +46,18 @@ loop: check-corner check-n
 bench: check-corner check-block
 	@$(MAKE) --no-print-directory setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Fit the model at one corner; the parameters land in build/fit/CORNER/spec/model/CORNER/model.params
+FIT_PARAMS = build/fit/$(CORNER)/spec/model/$(CORNER)/model.params
+fit: check-corner
+	@$(MAKE) --no-print-directory setup
+	ORMELD_FIT_ONLY=1 signoff sim $(CONFIG) model --corner $(CORNER) -j 2 --out build/fit/$(CORNER)
+
+# Run the model around the real logic from reset, for N = 31 and 32
+model: check-corner
+	@if [ ! -f $(FIT_PARAMS) ]; then $(MAKE) --no-print-directory fit CORNER=$(CORNER); fi
+	$(PYTHON) py/ormeld/model_run.py --params $(FIT_PARAMS) --n 31 --out build/model/$(CORNER)/n31
+	$(PYTHON) py/ormeld/model_run.py --params $(FIT_PARAMS) --n 32 --out build/model/$(CORNER)/n32
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

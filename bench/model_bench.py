@@ -338,7 +338,8 @@ def fit_model(blocks, corner, vdd):
         "expect_code_n31": expect[31][1].code, "expect_code_n32": expect[32][1].code,
     }
     comments = [f"Ormeld model parameters at {corner}, fitted by the model bench",
-                "c_varactor_f is the mean of the varactor loads at the two lock points"]
+                "c_varactor_f is the mean of the vtune loads at the two lock points, with the oscillator's C3",
+                "c3_f is what the lpf cell adds on vtune, its wire alone, because C3 sits in the oscillator"]
     comments += [f"band {b} has one measured point and the shape of band {c.shape_of}"
                  for b, c in sorted(curves.items()) if c.shape_of != b]
     return curves, expect, values, comments
