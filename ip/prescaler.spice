@@ -2,94 +2,127 @@
 
 .subckt prescaler in_p in_n mc out vdd vss
 
-* shift clock common mode down
-* The buffer holds the clock near vdd - 0.2 V, which leaves the clock pairs no drain headroom, so
-* the clock is coupled in through cap_cmim and biased again at about 0.8 V.
-XCin_p in_p ck_p cap_cmim w=16u l=16u ; 380 fF, 4x the clock gates and wire
-XCin_n in_n ck_n cap_cmim w=16u l=16u
-XRck_p ck_p vbias vss rppd w=0.5u l=20u b=0 ; 10 kohm, 40 MHz corner
+* couple the clock in
+* The buffer holds the clock near vdd - 0.2 V, which would leave the clock devices no drain headroom,
+* so the clock is coupled in through cap_cmim and biased again from a replica of one clock device.
+XCin_p in_p ck_p cap_cmim w=20u l=20u ; 600 fF, ten times the clock gates and wire
+XCin_n in_n ck_n cap_cmim w=20u l=20u
+XRck_p ck_p vbias vss rppd w=0.5u l=20u b=0 ; 10 kohm, 25 MHz corner
 XRck_n ck_n vbias vss rppd w=0.5u l=20u b=0
-XRbias vdd vbias vss rppd w=0.5u l=14u b=0 ; 7.4 kohm, 50 uA replica current
-XMbias vbias vbias rbias vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/12 of a clock pair
-XRrep rbias vss vss rppd w=0.5u l=3.2u b=0 ; 1.8 kohm
+XRbias vdd vbias vss rppd w=0.5u l=15.1u b=0 ; 8 kohm, 60 uA replica current
+XMbias vbias vbias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/12.5 of a clock device
 Cw_ck_p ck_p vss 8f ; 40 um to four latches
 Cw_ck_n ck_n vss 8f
+Cw_vbias vbias vss 2f ; 10 um
 
-* latch 1, master with NOR input
-* m1 = not (a or b and mc), with b on a wider device instead of a third stacked level.
-XRl1p vdd m1_p vss rppd w=1u l=3.5u b=0 ; 980 ohm, 0.55 V swing
-XRl1n vdd m1_n vss rppd w=1u l=3.5u b=0
-XMc1d s1d ck_n t1 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMc1h s1h ck_p t1 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMa m1_p a_p s1d vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMan m1_n a_n s1d vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMb m1_p b_p sw vss sg13_lv_nmos w=18u l=0.13u ng=2 ; 3x, outweighs a_n when a = 0 and b = 1
-XMsw sw swallow s1d vss sg13_lv_nmos w=8u l=0.13u ng=2 ; swallow = 0 takes b out, leaving a toggle
-XMh1p m1_p m1_n s1h vss sg13_lv_nmos w=10u l=0.13u ng=2
-XMh1n m1_n m1_p s1h vss sg13_lv_nmos w=10u l=0.13u ng=2
-XRt1 t1 vss vss rppd w=2u l=1u b=0 ; 165 ohm tail, 0.56 mA
-Cw_m1 m1_p m1_n 2f ; 10 um pair
+* latch 1, master of the first flop, m1 = not (a or b)
+* The clock devices have no tail, so the clock swing steers the current without a stacked level.
+* The series side needs both a and b low, so every state is decided by a full input swing.
+XRl1p vdd m1_p vss rppd w=2u l=6.3u b=0 ; 850 ohm, 0.7 V swing at tt
+XRl1n vdd m1_n vss rppd w=2u l=6.3u b=0
+XMc1d s1d ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8 ; sized with vbias for 5.4 to 9 GHz at ss
+XMc1h s1h ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
+XMa1 m1_p a_p s1d vss sg13_lv_nmos w=6.3u l=0.13u ng=2
+XMb1 m1_p b_p s1d vss sg13_lv_nmos w=6.3u l=0.13u ng=2
+XMan1 m1_n a_n x1 vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ; series pair wider to match one parallel device
+XMbn1 x1 b_n s1d vss sg13_lv_nmos w=10.4u l=0.13u ng=4
+XMh1p m1_p m1_n s1h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+XMh1n m1_n m1_p s1h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+Cw_m1_p m1_p vss 3f ; 15 um to latch 2 and the converter
+Cw_m1_n m1_n vss 3f
+Cw_s1d s1d vss 0.4f ; 2 um
+Cw_s1h s1h vss 0.4f
+Cw_x1 x1 vss 0.2f ; 1 um
 
 * latch 2, slave of the first flop
-XRl2p vdd a_p vss rppd w=1u l=3.5u b=0
-XRl2n vdd a_n vss rppd w=1u l=3.5u b=0
-XMc2d s2d ck_p t2 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMc2h s2h ck_n t2 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMd2p a_n m1_p s2d vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMd2n a_p m1_n s2d vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMh2p a_p a_n s2h vss sg13_lv_nmos w=9u l=0.13u ng=2
-XMh2n a_n a_p s2h vss sg13_lv_nmos w=9u l=0.13u ng=2
-XRt2 t2 vss vss rppd w=2u l=1u b=0
+XRl2p vdd a_p vss rppd w=2u l=6.3u b=0
+XRl2n vdd a_n vss rppd w=2u l=6.3u b=0
+XMc2d s2d ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
+XMc2h s2h ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
+XMd2p a_n m1_p s2d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
+XMd2n a_p m1_n s2d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
+XMh2p a_p a_n s2h vss sg13_lv_nmos w=6.2u l=0.13u ng=2 ; weaker than the data pair, so the latch follows at 9 GHz
+XMh2n a_n a_p s2h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+Cw_a_p a_p vss 4f ; 20 um to latches 1, 3 and the delay buffer
+Cw_a_n a_n vss 4f
+Cw_s2d s2d vss 0.4f
+Cw_s2h s2h vss 0.4f
 
-* latch 3, master of the second flop
-XRl3p vdd m2_p vss rppd w=1u l=3u b=0 ; 850 ohm
-XRl3n vdd m2_n vss rppd w=1u l=3u b=0
-XMc3d s3d ck_n t3 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMc3h s3h ck_p t3 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMd3p m2_n a_p s3d vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMd3n m2_p a_n s3d vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMh3p m2_p m2_n s3h vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMh3n m2_n m2_p s3h vss sg13_lv_nmos w=5u l=0.13u ng=2
-XRt3 t3 vss vss rppd w=3u l=1u b=0 ; 110 ohm, 0.64 mA for the swallow path
+* latch 3, master of the second flop, m2 = a and mcr
+XRl3p vdd m2_p vss rppd w=2u l=6.3u b=0
+XRl3n vdd m2_n vss rppd w=2u l=6.3u b=0
+XMc3d s3d ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
+XMc3h s3h ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
+XMa3 m2_n a_p x3 vss sg13_lv_nmos w=10.4u l=0.13u ng=4
+XMr3 x3 mcr_p s3d vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ; a 6 um switch lost divide-by-3 below 5.3 GHz at ss
+XMan3 m2_p a_n s3d vss sg13_lv_nmos w=6.3u l=0.13u ng=2
+XMrn3 m2_p mcr_n s3d vss sg13_lv_nmos w=3u l=0.13u ng=2 ; only holds m2 low while mcr is low
+XMh3p m2_p m2_n s3h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+XMh3n m2_n m2_p s3h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+Cw_m2_p m2_p vss 2f ; 10 um to latch 4
+Cw_m2_n m2_n vss 2f
+Cw_s3d s3d vss 0.4f
+Cw_s3h s3h vss 0.4f
+Cw_x3 x3 vss 0.2f
 
 * latch 4, slave of the second flop
-XRl4p vdd b_p vss rppd w=1u l=3u b=0
-XRl4n vdd b_n vss rppd w=1u l=3u b=0
-XMc4d s4d ck_p t4 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMc4h s4h ck_n t4 vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMd4p b_n m2_p s4d vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMd4n b_p m2_n s4d vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMh4p b_p b_n s4h vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMh4n b_n b_p s4h vss sg13_lv_nmos w=5u l=0.13u ng=2
-XRt4 t4 vss vss rppd w=3u l=1u b=0
+XRl4p vdd b_p vss rppd w=2u l=6.3u b=0
+XRl4n vdd b_n vss rppd w=2u l=6.3u b=0
+XMc4d s4d ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
+XMc4h s4h ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
+XMd4p b_n m2_p s4d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
+XMd4n b_p m2_n s4d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
+XMh4p b_p b_n s4h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+XMh4n b_n b_p s4h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+Cw_b_p b_p vss 3f ; 15 um back to latch 1
+Cw_b_n b_n vss 3f
+Cw_s4d s4d vss 0.4f
+Cw_s4h s4h vss 0.4f
 
-* latch 5, retimes mc while a is high
-* The swallow switch in latch 1 must not move while latch 1 tracks with b high, which is the
-* input cycle after a was high. This latch is open only while a is high, so mc has most of an
-* output period to settle. Its swing reaches down to 0.4 V so that the switch is cut off.
-XMmcb_n mcb mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMmcb_p mcb mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XRl5p vdd swallow vss rppd w=1u l=8u b=0 ; 2.2 kohm, 0.8 V swing
-XRl5n vdd swallow_n vss rppd w=1u l=8u b=0
-XMc5d s5d a_p t5 vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMc5h s5h a_n t5 vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMd5p swallow mcb s5d vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMd5n swallow_n mc s5d vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMh5p swallow swallow_n s5h vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMh5n swallow_n swallow s5h vss sg13_lv_nmos w=3u l=0.13u ng=2
-XRt5 t5 vss vss rppd w=1u l=1u b=0 ; 330 ohm
-Cw_swallow swallow vss 2f ; 10 um to the switch
+* delay a for latch 5
+* Latch 5 closes one buffer delay after a rises, 29 ps at ss, which mc needs there. At ff the
+* delay is 25 ps and mc falls 45 ps after a rises, so the hold side keeps 20 ps.
+XRadp vdd ad_p vss rppd w=1u l=9u b=0 ; 2.4 kohm, swings low enough to cut the latch 5 clock off
+XRadn vdd ad_n vss rppd w=1u l=9u b=0
+XMadp ad_n a_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMadn ad_p a_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+Cw_ad_p ad_p vss 1f ; 5 um
+Cw_ad_n ad_n vss 1f
+
+* latch 5, retimes mc while a is low
+* Latch 3 reads mcr only while a is high, so mcr holds then and mc may change at any other time.
+* mc is compared with vdd/2 rather than with its complement, which would come an inverter later.
+XRh1 vdd vhalf vss rppd w=0.5u l=40u b=0 ; 21 kohm each, 30 uA
+XRh2 vhalf vss vss rppd w=0.5u l=40u b=0
+XRl5p vdd mcr_p vss rppd w=1u l=2u b=0 ; 560 ohm, mcr low enough to cut the switch in latch 3
+XRl5n vdd mcr_n vss rppd w=1u l=2u b=0
+XMc5d s5d ad_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMc5h s5h ad_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMd5p mcr_n mc s5d vss sg13_lv_nmos w=6u l=0.13u ng=2 ; wide, so latch 5 follows mc well before it is full swing
+XMd5n mcr_p vhalf s5d vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMh5p mcr_p mcr_n s5h vss sg13_lv_nmos w=5u l=0.13u ng=2 ; pulls mcr_p to 0.55 V while latch 3 reads it
+XMh5n mcr_n mcr_p s5h vss sg13_lv_nmos w=5u l=0.13u ng=2
+Cw_vhalf vhalf vss 1f ; 5 um
+Cw_mcr_p mcr_p vss 2f ; 10 um to latch 3
+Cw_mcr_n mcr_n vss 2f
+Cw_s5d s5d vss 0.4f
+Cw_s5h s5h vss 0.4f
 
 * convert to CMOS
-* The converter taps the master latch, half an input cycle ahead of a, to give mc more time.
-XRtc tc vss vss rppd w=1u l=1.5u b=0 ; 460 ohm, 0.35 mA
-XMcp dm m1_p tc vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMcn x m1_n tc vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMlp dm dm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; wide, the mirror starves at ss otherwise
-XMln x dm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMi1n xb x vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMi1p xb x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMi2n out xb vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMi2p out xb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* The pair compares m1_p with m1_n into a mirror, so out has a defined level when the clock stops.
+* out rises with m1, half an input cycle ahead of a, to leave the modulus path as much time as possible.
+XRtc tc vss vss rppd w=1u l=1u b=0 ; 330 ohm
+XMcp dm m1_p tc vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMcn x m1_n tc vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMlp dm dm vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMln x dm vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMi1n xb x vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMi1p xb x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+XMi2n out xb vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; sharp edges into the counters, which fail on slow ones at ss
+XMi2p out xb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+Cw_tc tc vss 0.4f ; 2 um
+Cw_dm dm vss 0.4f
+Cw_x x vss 0.6f ; 3 um
+Cw_xb xb vss 0.6f
 
 .ends prescaler
