@@ -435,7 +435,7 @@ module logic_tb;
             "relock_auto": case_relock(1'b1);
             "relock_manual": case_relock(1'b0);
             "n_sel_write": case_n_sel_write();
-            "selftest_tt", "selftest_ss": case_selftest(31, 1'b0);
+            "selftest_tt", "selftest_ss", "selftest_ss_lead": case_selftest(31, 1'b0);
             "selftest_ff": case_selftest(32, 1'b0);
             "selftest_dead_monitor": case_selftest(31, 1'b1);
             "override_stopped_fb": case_override_stopped_fb();

@@ -26,6 +26,7 @@ CASES = [
     ("n_sel_write", NOMINAL),
     ("selftest_tt", NOMINAL),
     ("selftest_ss", "logic_selftest_ss.params"),
+    ("selftest_ss_lead", "logic_selftest_ss_lead.params"),
     ("selftest_ff", "logic_selftest_ff.params"),
     ("selftest_dead_monitor", NOMINAL),
     ("override_stopped_fb", NOMINAL),

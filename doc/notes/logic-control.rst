@@ -146,9 +146,9 @@ Self-test
 The self-test counts fb over a 2 us gate, which must read 400 within one count. It then sets the swallow bits to
 N + 1 for one logic cycle (two reference cycles), records flag_up and waits for 64 quiet reference cycles, and does
 the same with N - 1 and flag_dn. Each wait gives up after 2047 logic cycles. The self-test passes only with the
-count in range, both flags seen and both waits met, so a monitor with a stuck flag fails it. The pair is two fb
-cycles long only if the counters take the swallow bits away from the fb rising edge (see the design note "Length of
-the self-test pair").
+count in range, both flags seen and both waits met, so a monitor with a stuck flag fails it. The pair adds exactly
+two oscillator periods because clk_logic toggles on the falling reference edge, half an fb period away from the fb
+rising edge in lock (see the design note "Length of the self-test pair").
 
 Timing
 ------
@@ -194,6 +194,9 @@ loop open or during the self-test, and that force and pfd_en, and cal_up and cal
      - Self-test passes with the monitor thresholds of each corner (130, 180 and 190, 90 and 100 ps), lock stays
        high
      - pass
+   * - selftest_ss_lead
+     - The slow corner's thresholds with fb leading by 20 ps in lock
+     - pass
    * - selftest_dead_monitor
      - flag_up stuck low: the self-test fails
      - pass
@@ -210,5 +213,5 @@ loop open or during the self-test, and that force and pfd_en, and cal_up and cal
      - Code and CAL_FAIL against the rounded and clamped arithmetic, both clamps and non-positive steps
      - pass
 
-The last run printed ``failures = 0``, ``cases = 16`` and ``reset_unknowns = 0`` in 53 s of wall time and 1.3 CPU
+The last run printed ``failures = 0``, ``cases = 17`` and ``reset_unknowns = 0`` in 48 s of wall time and 1.3 CPU
 minutes, most of it the Verilator build (model with plan values, ``tests/cases/logic_*.params``).

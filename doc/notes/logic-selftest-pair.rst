@@ -1,21 +1,20 @@
 Length of the self-test pair
 ============================
 
-The self-test holds the swallow bits at N + 1 for one logic cycle, which is two reference cycles. The bits change
-at a logic clock edge, and both edges of the logic clock are reference edges, so in lock they change within a few
-hundred picoseconds of an fb rising edge. How many fb cycles run at N + 1 therefore depends on where in the fb cycle
-the counters take the swallow bits.
+The self-test holds the swallow bits at N + 1 for one logic cycle, which is two reference cycles. The model first
+toggled clk_logic on the rising reference edge, so in lock the swallow bits changed within a few picoseconds of an
+fb rising edge, where the model's divider loads them. With fb leading the reference, the edge that opened the window
+came just before the change and only one cycle ran at N + 1. The lag then peaked at 161 ps instead of about 310 ps,
+and the self-test failed on a good monitor at the thresholds of the slow corner (180 and 190 ps). Scratch runs of
+the logic bench case ``selftest_ss`` with the static offset of the parameter file set to -5 and -20 ps both failed
+with no flag_up, while 0 and +20 ps passed (model, tt parameters with ss thresholds).
 
-The model takes them at the fb rising edge. With fb leading the reference in lock, the edge that opens the window
-comes just before the change, and only one cycle runs at N + 1. The lag then peaks at 161 ps instead of about
-310 ps, and the self-test fails on a good monitor at the thresholds of the slow corner (180 and 190 ps). Scratch runs
-of the logic bench case ``selftest_ss`` with the static offset of the parameter file set to -5 and -20 ps both
-failed with no flag_up, while 0 and +20 ps passed (model, tt parameters with ss thresholds). The same edge effect
-can stretch the N - 1 pair to three cycles when fb lags, which is why the model does not reproduce the failing case
-of the review that removed the wait between the pairs: a self-test with no quiet wait still saw flag_dn in the
-model. The planted logic fault therefore aims at the counter clear instead.
+refbuf divides the reference with a flop clocked by the inverted input, so the real clk_logic toggles on the falling
+reference edge, half a period away from every fb rising edge in lock. The model's reference now does the same. The
+swallow bits then change in the middle of an fb period and stay for exactly two periods, so every state of the slow
+counter runs twice with the new bits, whatever the state in which they are used, and the pair adds exactly two
+oscillator periods. The same scratch runs at -20, -5 and +20 ps then passed, and the logic bench keeps the -20 ps
+case as ``selftest_ss_lead``.
 
-The logic cannot move its edges away from the reference edges. The pair is exactly two cycles only if the counters
-use the swallow bits at least a few hundred picoseconds after the fb rising edge and before the next one, and the
-model must take them at that point too. Until the counters' timing is confirmed and the model follows it, the
-self-test at the slow corner is not shown to pass with fb leading.
+This holds while the logic's outputs settle within half a reference period of the falling edge, which the logic's
+flow constraints must keep.
