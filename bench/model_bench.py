@@ -319,10 +319,14 @@ def fit_model(blocks, corner, vdd):
     pump, detector, loop_filter = blocks["pump"], blocks["detector"], blocks["filter"]
     curves = build_curves(blocks["vmid_points"], blocks["full_points"])
     expect = {}
+    alternative = {}
     loads = {}
     for n in (31, 32):
         band = fit.nearest_band(curves, pump["v_mid"], n)
         expect[n] = (band, fit.expected_code(curves[band], pump["v_minus"], pump["v_plus"], n))
+        alt = fit.close_band(curves, pump["v_mid"], n)
+        alternative[n] = (-1, -1) if alt is None else (
+            alt, fit.expected_code(curves[alt], pump["v_minus"], pump["v_plus"], n).code)
         loads[n] = varactor_load(blocks["points"][band], fit.lock_voltage(curves[band], n * calibration.REFERENCE_HZ))
     values = {
         "corner": corner, "vdd": vdd, "f_ref_hz": calibration.REFERENCE_HZ,
@@ -336,6 +340,8 @@ def fit_model(blocks, corner, vdd):
         "threshold_up_s": detector["threshold_up"], "threshold_dn_s": detector["threshold_dn"],
         "expect_band_n31": expect[31][0], "expect_band_n32": expect[32][0],
         "expect_code_n31": expect[31][1].code, "expect_code_n32": expect[32][1].code,
+        "expect_band_alt_n31": alternative[31][0], "expect_band_alt_n32": alternative[32][0],
+        "expect_code_alt_n31": alternative[31][1], "expect_code_alt_n32": alternative[32][1],
     }
     comments = [f"Ormeld model parameters at {corner}, fitted by the model bench",
                 "c_varactor_f is the mean of the vtune loads at the two lock points, with the oscillator's C3",
@@ -400,6 +406,7 @@ def main():
             print(f"expect_band_n{n} = {band}")
             print(f"expect_code_n{n} = {code.code}")
             print(f"expect_cal_fail_n{n} = {int(code.cal_fail)}")
+            print(f"expect_band_alt_n{n} = {values[f'expect_band_alt_n{n}']}")
         print(f"r_force_ohm = {blocks['pump']['r_force']:.1f}")
         print(f"pfd_reset_ps = {blocks['detector']['reset'] * 1e12:.1f}")
         print(f"static_offset_ps = {blocks['detector']['static'] * 1e12:.2f}")

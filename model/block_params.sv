@@ -72,6 +72,7 @@ package block_params;
             "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "c_varactor_f",
             "v_mid_v", "v_minus_v", "v_plus_v", "r_force_ohm", "threshold_up_s", "threshold_dn_s",
             "expect_band_n31", "expect_band_n32", "expect_code_n31", "expect_code_n32",
+            "expect_band_alt_n31", "expect_band_alt_n32", "expect_code_alt_n31", "expect_code_alt_n32",
             "preset", "preset_n", "preset_band", "preset_code", "preset_v_zero", "preset_v_ctrl",
             "preset_v_tune", "preset_phase_s", "stop_s", "ref_start_s":
                 return 1;

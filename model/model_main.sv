@@ -100,6 +100,7 @@ module model_main;
         logic [7:0] status;
         int expect_band;
         int expect_code;
+        int alt_band;
         int band;
         int code;
 
@@ -139,6 +140,13 @@ module model_main;
 
         expect_band = block_params::get_int($sformatf("expect_band_n%0d", n));
         expect_code = block_params::get_int($sformatf("expect_code_n%0d", n));
+        // a close call: whole counts can make the search keep this band instead (-1: none)
+        alt_band = block_params::get_int($sformatf("expect_band_alt_n%0d", n));
+        if (alt_band >= 0 && band == alt_band) begin
+            $display("model: band %0d is the close call beside band %0d", band, expect_band);
+            expect_band = alt_band;
+            expect_code = block_params::get_int($sformatf("expect_code_alt_n%0d", n));
+        end
         lock_within_100us: assert (locked_s >= 0 && locked_s - reset_s <= LOCK_LIMIT_S && held)
             else $error("lock did not come within 100 us of reset, or did not hold");
         band_as_expected: assert (band == expect_band)

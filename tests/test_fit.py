@@ -9,7 +9,7 @@ from numpy.polynomial import Polynomial
 from ormeld import calibration
 from ormeld.fit import (Curve, FitError, borrowed_curve, cycle_charge, cycle_edges, expected_code,
                         filter_model, fit_curve, fit_filter, force_resistance, format_params,
-                        lock_voltage, nearest_band, nearest_measured, predicted_band, pump_currents,
+                        lock_voltage, close_band, nearest_band, nearest_measured, predicted_band, pump_currents,
                         read_figures, read_params, tank_frequency, threshold, zero_charge_offset)
 from ormeld.loop import Filter
 
@@ -146,6 +146,18 @@ def test_nearest_band_uses_the_fraction_of_a_count():
     pair = {0: straight(0, 6.15913e9, 500e6), 1: straight(1, 6.24622e9, 500e6)}
     assert nearest_band(pair, 0.6, 31) == 0
     assert nearest_band(dict(reversed(list(pair.items()))), 0.6, 31) == 0
+
+
+def test_close_band_within_one_count_in_both_orders():
+    # mean counts over 2 us at N = 32: 6.43518 GHz gives 402.20, 6.35759 GHz 397.35 (2.65 off),
+    # 6.27 GHz 391.9 (8.1 off): only the second is within one count of the nearest's 2.20
+    curves = {6: straight(6, 6.43518e9, 400e6), 5: straight(5, 6.35759e9, 400e6), 4: straight(4, 6.27e9, 400e6)}
+    assert nearest_band(curves, 0.6, 32) == 6
+    assert close_band(curves, 0.6, 32) == 5
+    assert close_band(dict(reversed(list(curves.items()))), 0.6, 32) == 5
+    # 2.6 counts apart there is no close call
+    apart = {6: straight(6, 6.43518e9, 400e6), 5: straight(5, 6.32e9, 400e6)}
+    assert close_band(apart, 0.6, 32) is None
 
 
 def test_predicted_band_follows_the_search():

@@ -5,22 +5,22 @@ import pytest
 from ormeld.loop import Filter, Loop, filter_poles, gain_for_bandwidth, unity_gain
 
 
-def reviewed_first_values():
+def first_plan_values():
     return Loop(icp=150e-6, kv_hz_per_v=325e6, n=31, delay=0.0,
                 loopfilter=Filter(r1=8e3, c1=48e-12, c2=2e-12, r3=8e3, c3=1e-12))
 
 
 def test_hand_worked_case():
-    crossover, margin = unity_gain(reviewed_first_values())
+    crossover, margin = unity_gain(first_plan_values())
     assert crossover == pytest.approx(1.85e6, rel=0.01)
     assert 57.0 <= margin <= 58.0
-    poles = filter_poles(reviewed_first_values())
+    poles = filter_poles(first_plan_values())
     assert poles[0] == pytest.approx(6.2e6, rel=0.02)
     assert poles[1] == pytest.approx(34e6, rel=0.02)
 
 
 def test_gain_moves_crossover_the_right_way():
-    base = reviewed_first_values()
+    base = first_plan_values()
     double = replace(base, icp=2 * base.icp)
     assert unity_gain(double)[0] > 1.5 * unity_gain(base)[0]
     assert unity_gain(replace(base, n=62))[0] < unity_gain(base)[0]

@@ -130,6 +130,19 @@ def test_wrong_expectation_fails_its_assertion(binary, tmp_path):
         model_run.run(binary, params, 31, tmp_path)
 
 
+def test_close_call_band_passes_only_with_its_own_code(binary, tmp_path):
+    # the plan's parameters keep band 2 and code 14 at N = 31; band 3 stands as the nearest
+    # here and band 2 as the close call, first with its code and then with a wrong one
+    params = variant(tmp_path, "close.params", [("expect_band_n31", "3"), ("expect_code_n31", "20"),
+                                                 ("expect_band_alt_n31", "2"), ("expect_code_alt_n31", "14")])
+    figures = model_run.run(binary, params, 31, tmp_path)
+    assert figures["band"] == 2 and figures["code"] == 14
+    params = variant(tmp_path, "close_wrong.params", [("expect_band_n31", "3"), ("expect_band_alt_n31", "2"),
+                                                       ("expect_code_alt_n31", "20")])
+    with pytest.raises(model_run.ModelError, match="code_within_one"):
+        model_run.run(binary, params, 31, tmp_path)
+
+
 @pytest.mark.parametrize("changes, extra, drop, message", [
     ([("r1_ohm", "7k")], (), (), "not a number"),
     ((), ("c2_f 1.5e-12 2e-12",), ("c2_f",), "expected 'name value'"),

@@ -175,6 +175,21 @@ def nearest_band(curves, v_mid, n):
     return min(counts, key=lambda b: (abs(counts[b] - target), b))
 
 
+def close_band(curves, v_mid, n):
+    """Band that the whole counts can pick instead of the nearest one, or None.
+
+    A whole count misses the mean by up to one with the gate's phase, so a second band whose
+    mean count lies within one count of the nearest band's distance can win the search on
+    the chip; the logic keeps the lower band on a tie.
+    """
+    target = search_target()
+    best = nearest_band(curves, v_mid, n)
+    counts = {b: mean_count(float(c(v_mid)), n, calibration.SEARCH_GATE) for b, c in curves.items()}
+    near = abs(counts[best] - target)
+    rivals = [b for b in counts if b != best and abs(counts[b] - target) <= near + 1.0]
+    return min(rivals, key=lambda b: (abs(counts[b] - target), b)) if rivals else None
+
+
 def expected_code(curve, v_minus, v_plus, n):
     """Calibration result that the fitted curve gives for the forced step, from mean counts."""
     count_minus = mean_count(float(curve(v_minus)), n, calibration.GAIN_GATE)

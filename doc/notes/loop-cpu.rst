@@ -1,0 +1,21 @@
+Whole-loop bench over its CPU budget
+====================================
+
+The first whole-loop bench took 58 CPU minutes alone and 73 beside other runs, and the loop is the critical path of
+CI. Its first form with the logic in d_cosim took 66.2 CPU minutes at tt (loop bench, tt, schematic), with 0.55 µs
+of closed loop after 71 ns of reset and register writes.
+
+The bench now takes only the runs that its preset and model need:
+
+- The band, the code and the tuning curve come from the oscillator alone (search points at Vmid, both forced
+  voltages and points either side of the lock voltage), not from whole-loop runs.
+- The enable time comes from the behavioural deck, whose reference and logic paths are those of the whole loop, and
+  fb's phase from 24 ns of the whole loop with the detector held off, continued at its measured period.
+- Reset is released at the first clock edge, so the detector is enabled at 61 ns.
+- The run stops 86 reference cycles after the first comparison. The lock flag rose 77.5 cycles after it at every
+  corner of the settle bench and in the whole loop.
+- ngspice's trtol is set back to 7, so the step stays at the 3.2 ps cap as in the loop without the logic.
+
+The same bench then took 45.2 CPU minutes and 42.5 minutes of wall time at tt, on a machine with a load of 1 to 3
+(loop bench, tt, schematic). The closed-loop run itself is 507 ns of the whole deck at 4.4 CPU seconds a
+nanosecond, 83 % of the total, with 3.3 Newton iterations a time point at 4.2 ms each.

@@ -42,8 +42,12 @@ Three assertions follow the figures. A failed one stops the run with a non-zero 
 | Assertion | Condition |
 |---|---|
 | `lock_within_100us` | lock within 100 µs of reset, held for 2 µs |
-| `band_as_expected` | band equals `expect_band_n31` or `expect_band_n32` |
-| `code_within_one` | code within one of `expect_code_n31` or `expect_code_n32` |
+| `band_as_expected` | band equals `expect_band_n31` or `expect_band_n32`, or the close call `expect_band_alt_n31` or `expect_band_alt_n32` (-1 when there is none) |
+| `code_within_one` | code within one of `expect_code_n31` or `expect_code_n32`, or of `expect_code_alt_n31` or `expect_code_alt_n32` when the close-call band was kept |
+
+A close call is a second band whose mean count over the search gate lies within one count of the
+nearest band's distance from the target: the whole count misses the mean by up to one with the
+gate's phase, so the chip's search can keep either.
 
 In Python, `model_run.build(folder)` returns the binary and `model_run.run(binary, params_path, n, folder)` returns
 the figures as a dict. `run` raises `ModelError` on a non-zero exit, a missing figure or a line it cannot parse.
