@@ -39,9 +39,12 @@ check-n:
 check-block:
 	@if [ -z "$(BENCH)" ]; then echo "error: BLOCK '$(BLOCK)' has no bench; use a block name or one of $(BENCHES)" >&2; exit 2; fi
 
+# The whole loop at one corner and N; its progress lines are printed while it runs
+LOOP_OUT = build/loop/$(CORNER)_n$(N)
 loop: check-corner check-n
 	@$(MAKE) --no-print-directory setup
-	ORMELD_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+	@ORMELD_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) & pid=$$!; \
+	  tail -s 5 -F --pid=$$pid $(LOOP_OUT)/spec/loop/$(CORNER)/command.log 2>/dev/null; wait $$pid
 
 bench: check-corner check-block
 	@$(MAKE) --no-print-directory setup
@@ -74,6 +77,6 @@ test: pytest
 RUN := build/signoff/ormeld/spec
 plots:
 	$(PYTHON) py/plot_lock.py $(RUN)/loop/tt/phase_error.csv doc/plots/lock_transient.png \
-		"Whole loop on transistors, tt, schematic (loop bench); written by py/plot_lock.py"
+		"Whole loop, tt, schematic (loop bench); by py/plot_lock.py"
 	$(PYTHON) py/plot_tuning.py $(RUN)/osc/tt/run.log doc/plots/tuning_tt.png \
 		"Tuning curves, tt, schematic (osc bench); written by py/plot_tuning.py" 1.2

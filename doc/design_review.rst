@@ -1,7 +1,19 @@
 Design review
 =============
 
-The plan was given, with the specification, to reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan and the specification added three cases on the phase monitor and the calibration path. The table keeps each fault, its fix, and the test or run that now covers it. Where the covering part is not built yet, the row says so, and the part stands in the pending list of the sign-off configuration.
+The plan was given, with the specification, to reviewers who had no part in it. They worked concrete cases through
+it by hand and reported only faults they could show (DR-1 to DR-8). A second reading of the plan and the
+specification added three cases on the phase monitor and the calibration path (SR-1 to SR-3). A review of the first
+transistor loop added twelve more (RV-1 to RV-12). The tables keep each fault, its fix, and the test or run that now
+covers it. Where the covering part is not built yet, the row says so, and the part stands in the pending list of the
+sign-off configuration.
+
+Every figure below comes from the schematic, with junction areas and estimated wire loads, and names its bench and
+corner. The benches are those of ``signoff/ormeld.toml``; the figures are from ``signoff sim`` runs of the same
+benches at each corner.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,54 +28,204 @@ The plan was given, with the specification, to reviewers who had no part in it. 
      - With R1 = R3 = 8 kohm, C1 = 48 pF, C2 = 2 pF and C3 = 1 pF, C3 loads C2 and the upper poles fall to 6.2 and 34 MHz. The margin is 57 degrees at typical and drops to 47 to 53 degrees at ss with the sampling delay and the varactor on vtune.
      - serious
      - R1 = 7 kohm, C1 = 60 pF, C2 = 1.5 pF, R3 = 8 kohm, C3 = 0.25 pF plus the varactor, sized on the exact third-order loop with a 2.5 ns sampling delay. The count target of the calibration comes from the same exact loop.
-     - ``tests/test_loop.py`` works the old values by hand (1.85 MHz, 57.6 degrees, poles at 6.2 and 34 MHz). The osc bench prints the margin of the built filter with the varactor load it measures: at a 2.4 MHz crossover 60.1, 58.8 and 60.6 degrees at tt, ss and ff (schematic). The model's phase-margin rows are pending.
+     - ``tests/test_loop.py`` works the old values by hand (1.85 MHz, 57.6 degrees, poles at 6.2 and 34 MHz). The model bench's phase-margin rows, with the local Kv at the lock voltage and the code that the logic chose: 62.86 and 63.34 degrees at tt, 62.09 and 62.63 at ss, 62.80 and 63.26 at ff (N = 31 and 32). The osc bench's margin of the built filter at a 2.4 MHz crossover: 60.8, 59.4 and 60.4 degrees.
    * - DR-2
      - A 0.8 us transistor run cannot show lock with a 256-cycle lock qualifier, and a run that can takes over 30 minutes a corner.
      - serious
-     - Lock needs 64 flag-free cycles from the last flag. An override mode closes the loop from preset codes. The whole transistor loop runs at typical only, for 1.2 us. Every corner uses a settling run with behavioural oscillator and dividers plus ten cycles on transistors.
-     - The loop bench prints its CPU minutes, 57.8 at tt (schematic), which is over the plan's 35. The lock flag (logic), the settle and the cycles benches are pending.
+     - Lock needs 64 flag-free cycles from the last flag. An override mode closes the loop from preset codes. The whole transistor loop runs at typical only. Every corner uses a settling run with one behavioural block from vtune to fb plus ten cycles on transistors.
+     - The loop bench at tt raises the logic's lock output in override (lock_typical_flag). The settle bench raises it at every corner (lock_detect), and the cycles bench runs ten cycles on transistors at every corner (lock_count, lock_correction). Figures in the table of the transistor loop below.
    * - DR-3
      - A strong-inversion bias spreads Icp x R1 by 1.9 to 1 and Kv by 2 to 1, so at ff with N = 32 the code computes to 42 and clamps.
      - serious
-     - Weak-inversion beta multiplier whose PTAT current is set by the filter's rppd unit, a DAC of Iu x (12 + code), and varactor slices switched with the bank.
-     - The loop bench prints the code it picked and cal_fail: code 6 and no failure at tt (schematic). The model's code checks at ss and ff are pending.
+     - Weak-inversion beta multiplier whose PTAT current is set by the filter's rppd unit, a DAC of Iu x (10 + code), and varactor slices switched with the bank.
+     - The model bench runs the real logic from reset and asserts its band and code against the fitted curves. Codes 11 and 15 at tt, 10 and 13 at ss, 12 and 17 at ff (N = 31 and 32), CAL_FAIL low in all six.
    * - DR-4
      - Each gated count can be off by one period and the switch adds to Rcal, so the bandwidth error passed 20 %.
      - moderate
      - 30 us gain windows, a rounded code, a switch under 100 ohm and a Kv curvature within 6 %.
-     - ``tests/test_calibration.py`` checks the code arithmetic on known answers, rounding, both orders of the counts and both clamps. The gate-phase sweep of the model is pending.
+     - ``tests/test_calibration.py`` checks the code arithmetic on known answers, rounding, both orders of the counts and both clamps; the logic bench's code_arithmetic case checks the logic's division against it. The Kv curvature stays open (pending row vco_kv_curvature). The gate-phase sweep of the model is not built (pending make_sweep).
    * - DR-5
      - cnt_clk reaches 58 MHz and aliases when the 100 MHz logic clock samples it.
      - moderate
      - The counter runs in its own cnt_clk domain while the gate is open and is read after the gate closes.
-     - The monitor bench's count row at fb of 200 and 232 MHz. The logic cases are pending.
+     - The logic bench's counter_201 and counter_232 cases (fb of 201 and 232 MHz against a known edge count, two successive gates). The monitor bench's count row at every corner, 0 errors.
    * - DR-6
      - At ss the bank steps grow by 10 % and the control range shrinks to 0.44 V, so 35 % overlap falls to 19 %.
      - moderate
      - 45 % nominal overlap.
-     - The osc bench's band_overlap row at every corner, over 0.35 V to vdd - 0.35 V: 29.2 % at ss (schematic).
+     - The osc bench's band_overlap row over 0.35 V to vdd - 0.35 V: 45.7, 27.7 and 59.9 % at tt, ss and ff.
    * - DR-7
      - A write to n_sel while locked leaves lock high on a wrong frequency.
      - moderate
      - The write drops lock, disables the PFD, forces vctrl and reruns search and calibration.
-     - Pending with the logic.
+     - The logic bench's n_sel_write case: lock falls within one logic cycle of the write and returns within 100 us.
    * - DR-8
      - The self-test passes with a dead monitor.
      - moderate
      - The self-test runs two cycles at N + 1 and two at N - 1, which must raise each flag.
-     - Pending with the logic.
+     - The logic bench's selftest_dead_monitor case (flag_up stuck low) must end in a self-test fail, and does.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - SR-1
      - When fb stops while locked, up stays high and no dn edge comes, so neither flag rises and lock stays asserted with no output clock. In override a dead oscillator even gains lock.
      - serious
      - The monitor also sets flag_up when up is still high at the next reference edge.
-     - The monitor bench's stopped-fb case, a row of the project's own, met at tt, ss and ff (schematic). The logic's locked and override cases with fb stopped are pending.
+     - The monitor bench's stopped-fb row of the project's own, met at tt, ss and ff. The logic bench's override_stopped_fb case: fb stopped while locked in override drops lock and restarts the sequence.
    * - SR-2
      - The V1 tap's own source resistance adds to Rcal. With a 3 kohm divider the step is 42 % high and the pump ends 30 % low, while a model that trusts Icp x Rcal reports 2.0 MHz.
      - serious
-     - Rcal_eff (Rcal, tap resistance and switch) is one designed fraction of R1 in the same rppd units. The pump bench measures V1, V2 and the pump current through the real blocks at every corner.
-     - The pump bench's calibration-step row of the project's own, 0.46, 3.11 and 1.35 % at tt, ss and ff (schematic), and the loop bench, which calibrates through the real blocks at tt. Feeding the measured V1, V2 and Icp to the model is pending.
+     - Rcal_eff (Rcal, tap resistance and switch) is one designed fraction of R1 in the same rppd units. The benches measure the forced voltages and the pump current through the real blocks at every corner.
+     - The pump bench's calibration-step row of the project's own, 0.20, 1.43 and 0.42 % at tt, ss and ff. The model bench measures V-, V+ and the pump current at every code through the real blocks (forcing resistance 867, 955 and 777 ohm at tt, ss and ff) and never uses Icp x Rcal. The fault vforce_rcal_one_unit, Rcal built from one unit, is caught by bandwidth_n31.
    * - SR-3
      - A Johnson counter left frozen between gates starts the next count at up to 3, so a difference of 55 reads 58 and the bandwidth error passes 20 %.
      - moderate
      - clear resets the Johnson counter and the coarse counter before each gate opens.
-     - The monitor bench runs two successive counts at each fb rate, the first not a multiple of four (13 then 22 edges), with no count error at tt, ss and ff (schematic). The coarse counter's reset is pending with the logic.
+     - The monitor bench's two successive counts at each fb rate, the first not a multiple of four, at every corner. The logic bench's counter cases, two successive gates whose first count is not a multiple of four. The fault logic_counter_sync_clear, a coarse counter cleared on cnt_clk, is caught by the logic bench.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - At ss the prescaler miscounts just above 6.4 GHz, so with N = 32 the gain step at V2 gives a negative count difference and CAL_FAIL with code 31.
+     - serious
+     - A faster CML prescaler (7.5 mW at tt, 5.5 at ss, 9.9 at ff), with a wire capacitor on every internal net. The divider bench runs N = 30 to 33 and each corner's highest band.
+     - The divider bench at every corner: divider_ratio, divider_selftest (N = 30 and 33) and divider_band_top, 0 wrong periods at tt, ss and ff, highest divided frequency 8.6, 7.2 and 8.6 GHz. The prescaler alone divides to 8.6 GHz at ss, 19 % over 7.2 GHz (scratch prescaler deck, ss). The model bench at ss for N = 32: band 5, code 13, CAL_FAIL low. The fault swallow_select_swapped is caught by divider_ratio. The extracted prescaler is not drawn yet (pending prescaler_layout).
+   * - RV-2
+     - fb reached the PFD with edges three times slower than ref, which moved the zero of the net pump charge by -14 to -28 ps.
+     - serious
+     - ref and fb leave through the same final-stage cell (clkdrv) with the same load; the monitor and the counter take fb behind their own buffer. The pump and monitor benches drive the PFD through refbuf and the counters' output stage.
+     - static_phase_error with 30 samples at every corner: worst 33.0, 38.3 and 29.5 ps at tt, ss and ff. Detector rise times 36, 49 and 26 ps for ref and fb alike. The loop bench's final mean error at tt, 15.65 ps, against the pump bench's nominal 14.5 ps.
+   * - RV-3
+     - The transistor loop started last in CI, which took 80 to 90 minutes.
+     - serious
+     - The locked limits list the longest benches first; the loop, settle and model benches measure only what their own model run needs; the loop bench stops 86 reference cycles after its first comparison.
+     - The loop bench took 49.2 CPU minutes at tt (over the plan's 30, pending loop_cpu); the closing note of each landing gives every bench's CPU minutes and CI's wall time.
+   * - RV-4
+     - The calibration measures a secant of Kv, while the loop runs at the local Kv.
+     - serious
+     - The model bench takes seven points a band, from 0.35 V to vdd - 0.35 V, in each band the search can keep, and its bandwidth and phase-margin rows use the local Kv at the lock voltage with the code that the logic chose.
+     - bandwidth_n31 and bandwidth_n32 at every corner: 2.034 and 1.984 MHz at tt, 2.099 and 2.006 at ss, 2.031 and 2.041 at ff; local Kv 429 and 365, 403 and 351, 449 and 382 MHz/V. The sweep of bandwidth over the lock voltage is not built (pending make_sweep).
+   * - RV-5
+     - vforce's tap switches leaked 0.73 to 1.25 uA into vctrl at ff and 125 C with forcing off.
+     - serious
+     - The T-switch is split by polarity and sits in the divider's supply legs, so both devices next to vctrl are reverse-biased when off.
+     - The pump bench's vforce_leakage row of the project's own: 0.021, 5.59 and 0.051 nA at tt, ss and ff. A scratch op run of vforce alone at ff and 125 C gives 10.6 nA at 1.26 V and 9.2 nA at 1.14 V. The crossings run is not built (pending crossings).
+   * - RV-6
+     - The tank swung 0.48 to 0.51 V above vdd.
+     - serious
+     - A tail current stepped with the bank (2.0 to 2.4 mA) that holds the swing equal in every band.
+     - The osc bench's tank_peak row of the project's own: 0.310, 0.315 and 0.333 V above vdd at tt, ss and ff. The start-up gain at ss is 2.31 to 2.58 over the bands (AC runs of the tank), at least the 2 that the fix asks and short of the plan's 3 (pending vco_startup_ss).
+   * - RV-7
+     - Supply noise reaches the oscillator through the varactor bias, and no budget item covered it.
+     - moderate
+     - The osc bench measures the pushing, for the jitter budget.
+     - The osc bench prints the pushing: -327, -317 and -406 MHz/V at tt, ss and ff. The budget is not built (pending budget).
+   * - RV-8
+     - At ff the gain step ran from 0.47 to 0.66 V while the loop locks from about 0.50 to 0.76 V, so the bandwidth could fall under 1.6 MHz from curvature.
+     - serious
+     - vforce forces Vmid through a halved Rcal, cp holds its sink on with cal_dn and its source on with cal_up, and the logic counts with cal_dn and then with cal_up, so the step is centred on Vmid.
+     - The pump bench's cal_step row (V+ - V- against 2 Icp Rcal): 0.20, 1.43 and 0.42 %; V-, Vmid and V+ at tt 0.462, 0.598 and 0.733 V. The model bench at ff: 2.031 and 2.041 MHz. The loop and settle benches preset the band and code that this calibration gives.
+   * - RV-9
+     - Two N - 1 cycles that followed the N + 1 pair at once only cancelled its lag, so flag_dn never rose and the self-test failed on every good monitor.
+     - moderate
+     - 64 quiet cycles between the pairs and after them.
+     - The logic bench's selftest_tt, selftest_ss, selftest_ss_lead and selftest_ff cases, with the model's monitor at each corner's measured thresholds, all pass.
+   * - RV-10
+     - A settle run with the buffers on transistors would take about 59 CPU minutes a corner, and CI would reach about 105 minutes.
+     - serious
+     - The settle run puts one behavioural block from vtune to fb in place of the oscillator, its buffers, the prescaler and the counters, fitted to that corner's oscillator; each pump sample is shorter.
+     - The settle bench took 14.3 to 16.4 CPU minutes a corner (pending settle_cpu against about 15); the pump bench about 45 CPU seconds a sample with all 30 kept. The closing note gives CI's wall time.
+   * - RV-11
+     - The calibration picked code 6 of 31 at tt, six codes from the lower clamp.
+     - moderate
+     - A DAC of Iu x (10 + code) calibrated at code 14, and a varactor brought nearer the plan's Kv.
+     - The model bench prints the code and its distance from the nearer clamp: 11 and 15 at tt, 10 and 13 at ss, 12 and 14 at ff, all at least 4. The crossings are not run (pending crossings).
+   * - RV-12
+     - vtune carried 34 mV of the second harmonic, with only C3 as RF ground.
+     - moderate
+     - C3 (0.25 pF) now sits inside the oscillator at the varactors' vtune terminal as its RF ground, and the filter cell keeps R3 only with its wire; the osc bench feeds vtune through R3.
+     - The osc bench prints the second-harmonic ripple on vtune: 17.3, 15.6 and 21.1 mV at tt, ss and ff. The budget's oscillator item is not built (pending budget).
+
+The transistor loop
+-------------------
+
+The whole loop on transistors with the logic in d_cosim, and the settle and cycles benches (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Phase error at the first comparison
+     - 213.22 ps
+     - run at tt only
+     - run at tt only
+     - loop
+   * - Largest phase error over the last 20 cycles
+     - 19.78 ps
+     -
+     -
+     - loop
+   * - Lock output of the logic
+     - 1
+     -
+     -
+     - loop
+   * - Overshoot and settling against the model
+     - 1.11 and 1.55 %
+     -
+     -
+     - loop
+   * - Power
+     - 22.67 mW
+     -
+     -
+     - loop
+   * - Phase error at the first comparison
+     - 200.96 ps
+     - 199.36 ps
+     - 211.24 ps
+     - settle
+   * - Largest phase error over the last 20 cycles
+     - 7.81 ps
+     - 8.62 ps
+     - 5.61 ps
+     - settle
+   * - Lock output of the logic
+     - 1
+     - 1
+     - 1
+     - settle
+   * - Overshoot and settling against the model
+     - 1.35 and 4.95 %
+     - 4.08 and 2.15 %
+     - 0.22 and 5.07 %
+     - settle
+   * - Count errors and wrong-way corrections, N = 31 and 32, 60 ps of each sign
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - cycles

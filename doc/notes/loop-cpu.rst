@@ -19,3 +19,6 @@ The bench now takes only the runs that its preset and model need:
 The same bench then took 45.2 CPU minutes and 42.5 minutes of wall time at tt, on a machine with a load of 1 to 3
 (loop bench, tt, schematic). The closed-loop run itself is 507 ns of the whole deck at 4.4 CPU seconds a
 nanosecond, 83 % of the total, with 3.3 Newton iterations a time point at 4.2 ms each.
+
+With the faster prescaler the bench took 49.2 CPU minutes at tt beside the settle, cycles and osc runs of the other
+corners (loop bench, tt, schematic), with a final error of 19.78 ps from a start of 213.22 ps and overshoot and settling errors of 1.11 and 1.55 %.

@@ -43,6 +43,9 @@ ss      5.6 %                 391 MHz/V (band 3)          342 MHz/V (band 5)
 ff      3.8 %                 441 MHz/V (band 3)          397 MHz/V (band 6)
 ======  ====================  ==========================  ===========================
 
+The table comes from the osc bench before the prescaler was made faster. With the faster prescaler behind vcobuf
+the same bench gives 5.2, 5.6 and 4.4 % at tt, ss and ff (osc bench, schematic); its secants were not printed.
+
 On the bench's 75 mV slopes every corner stays within the 6 % budgeted. On the finer sweeps ss and ff reach 10 % at
 the edges of the lock region, where Kv falls across the region at ss and rises at ff. The model uses the
 local Kv at the lock voltage, so the remaining share of the bandwidth error is carried by its own budget item.

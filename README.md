@@ -8,64 +8,225 @@ that the loop gain, and with it the bandwidth, is the same in every band and at 
 the detector flags phase errors for the lock detector and the built-in self-test.
 
 Every analog block is a hand-written ngspice subcircuit in `ip/`, simulated on the kit's devices with junction areas
-and estimated wire loads. The logic, the real-number model, the noise budget and the prescaler's layout are not
-built yet; `signoff/pending` lists them.
+and estimated wire loads. The logic is synthesisable SystemVerilog in `rtl/`, and a real-number model of the analog
+blocks in `model/` runs around it. The noise budget, the spur figure, the logic's OpenROAD flow and the prescaler's
+layout are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
 ```
- ref_in -> refbuf -ref-> pfd -up/dn-> cp -> lpf -vtune-> vco == vcobuf ==+==> outbuf ==> out_p, out_n
-             | clk_logic  ^ fb        ^  ^     ^ vforce   ^ band          |
-             v            |           |  +-- cpdac <- bias               +==> prescaler 2/3 -> counters -+
-           logic <- flags, count - monitor <------------------------------------------------ fb <------+
-             +---- band, code, s, force, cal_up, pfd_en, gate, clear ---> analog blocks
+ ref_in -> refbuf -> clkdrv -ref-> pfd -up/dn-> cp -> lpf -vtune-> vco == vcobuf ==+==> outbuf ==> out_p, out_n
+             | clk_logic           ^ fb          ^  ^     ^ vforce  ^ band           |
+             v                     |             |  +-- cpdac <- bias               +==> prescaler 2/3 -> counters -+
+           logic <- flags, count - monitor <- fb |                                                                  |
+             |                     +-- clkdrv <------------------------------------------------------------- fb <---+
+             +---- band, code, s1 s0, force, cal_dn, cal_up, pfd_en, gate, clear ---> analog blocks
 ```
 
 | Block | Function |
 |---|---|
 | refbuf | Reference input buffer, and the divide-by-2 that clocks the logic |
-| pfd | Dynamic flip-flop phase-frequency detector with a single-stage reset |
-| cp | Cascoded current-steering pump with a make-before-break switch drive and a rail-to-rail replica amplifier |
-| cpdac, bias | Pump current Iu x (12 + code) from a weak-inversion beta multiplier set by the filter's resistor unit |
-| lpf | Third-order passive filter: R1 = 7 kohm, C1 = 60 pF, C2 = 1.5 pF, R3 = 8 kohm, C3 = 0.25 pF |
-| vforce | Forces vctrl to Vmid or V1 through Rcal for the band search and the gain measurement |
-| vco, coil | NMOS LC oscillator, 3-bit bank with switched varactor slices, coil as a pi model with Q = 10 |
+| clkdrv | The final stage that drives ref or fb into the detector, one cell each with the same load; the monitor takes each behind its own input buffer |
+| pfd | Dynamic flip-flop phase-frequency detector with weak keepers and a single-stage reset |
+| cp | Cascoded current-steering pump with a replica amplifier; cal_dn and cal_up hold the sink or the source on for the gain step |
+| cpdac, bias | Pump current Iu x (10 + code) from a weak-inversion beta multiplier set by the filter's resistor unit |
+| lpf | Passive filter: R1 = 7 kohm, C1 = 60 pF, C2 = 1.5 pF, R3 = 8 kohm; C3 = 0.25 pF sits in the oscillator |
+| vforce | One select, force, ties vctrl to Vmid = vdd/2 through Rcal; T-switches split by polarity in the divider's supply legs |
+| vco, coil | NMOS LC oscillator, 3-bit bank with switched varactor slices and a tail current stepped with the bank, C3 as the varactors' RF ground, coil as a pi model with Q = 10 |
 | vcobuf, outbuf | CML buffers to the prescaler and to the 100 fF output load |
-| prescaler, counters | CML 2/3 prescaler and TSPC counters, N = 30 + 2 s1 + s0 |
+| prescaler, counters | CML 2/3 prescaler with a wire capacitor on every internal net, and TSPC counters, N = 30 + 2 s1 + s0 |
 | monitor | Phase monitor with sticky flags, and the gated divide-by-4 of fb for the counter |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V +-5 % |
+| ref_in | input | 200 MHz CMOS reference |
+| rst_n | input | Asynchronous reset of the logic, active low |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | input | Register bus, synchronous to clk_logic |
+| reg_rdata[7:0] | output | Register read data |
+| clk_logic | output | 100 MHz logic clock (reference divided by 2, toggling on the falling reference edge), for the bus master |
+| out_p, out_n | output | CML clock to the ADC, 6.2 or 6.4 GHz, 100 fF per side |
+| lock | output | Lock flag |
+
+The logic (`rtl/ormeld_logic.sv`) drives the analog blocks and reads them through these internal nets.
+
+| Net | From | To | Description |
+|---|---|---|---|
+| band[2:0] | logic | vco | Capacitor band, 0 is the lowest frequency |
+| code[4:0] | logic | cpdac | Pump code, Icp = Iu x (10 + code) |
+| s1, s0 | logic | counters | Swallow count, N = 30 + 2 s1 + s0 |
+| force | logic | vforce | Forces vctrl to vdd/2 through Rcal |
+| cal_dn, cal_up | logic | cp | Hold the down sink or the up source on while forced |
+| pfd_en | logic | pfd | Enables the detector |
+| gate, clear | logic | monitor | Count gate, and clear of the sticky flags and the Johnson counter |
+| flag_up, flag_dn | monitor | logic | Sticky phase flags, reference or feedback leading by more than the threshold |
+| cnt_clk, cnt_q0, cnt_q1 | monitor | logic | Gated fb divided by 4, and the Johnson state |
+
+| N | s1 | s0 | Use |
+|---|---|---|---|
+| 30 | 0 | 0 | Self-test, N - 1 at 6.2 GHz |
+| 31 | 0 | 1 | 6.2 GHz (CTRL.n_sel = 0) |
+| 32 | 1 | 0 | 6.4 GHz (CTRL.n_sel = 1) |
+| 33 | 1 | 1 | Self-test, N + 1 at 6.4 GHz |
+
+## Registers
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 n_sel (0: N = 31, 1: N = 32), 2 auto_relock, 3 selftest_start (clears itself), 4 override |
+| 1 | STATUS (read only) | 0 lock, 1 no_band, 2 cal_fail, 3 loss_of_lock, 4 selftest_pass, 5 selftest_fail, 6 busy |
+| 2 | BAND | [2:0] band found by the search, or the override value |
+| 3 | CODE | [4:0] code found by the calibration, or the override value |
+| 4 | COUNT_LO | [7:0] of the last count |
+| 5 | COUNT_HI | [15:8] of the last count |
+
+## Start-up
+
+Writing CTRL with enable set and override clear starts the sequence: vctrl is forced to Vmid with the detector off,
+a binary search from band 4 keeps the band whose fb count over a 2 us gate is nearest the target, the gain step
+counts fb for 30 us with cal_dn on and then with cal_up on, the code follows from the count difference, and the loop
+acquires from Vmid. Lock needs 64 flag-free reference cycles from the last flag, and a flag in each of four windows of
+64 drops it. With override set the logic takes BAND and CODE as written and closes the loop at once. The design note
+on the control logic gives each phase's length.
+
+The band that the search keeps sits at these frequencies with vctrl forced to Vmid (model bench, schematic; Vmid is
+0.598 V at tt, 0.568 V at ss and 0.629 V at ff).
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 5.974 GHz | 5.935 GHz | 5.976 GHz |
+| 1 | 6.047 | 6.016 | 6.042 |
+| 2 | 6.122 | 6.099 | 6.109 |
+| 3 | 6.200 | 6.187 | 6.178 |
+| 4 | 6.311 | 6.303 | 6.282 |
+| 5 | 6.397 | 6.400 | 6.358 |
+| 6 | 6.485 | 6.500 | 6.435 |
+| 7 | 6.578 | 6.605 | 6.516 |
+
+The pump current against the code, as the mean of source and sink measured through cpdac and cp at each code (model
+bench, schematic):
+
+| Code | 0 | 4 | 8 | 10 | 12 | 14 | 16 | 20 | 24 | 28 | 31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, uA | 67.1 | 93.2 | 118.8 | 131.5 | 144.0 | 156.3 | 168.5 | 192.4 | 215.5 | 237.2 | 252.2 |
+| ss, uA | 71.4 | 98.9 | 125.5 | 138.1 | 150.1 | 161.3 | 171.5 | 188.9 | 203.0 | 214.6 | 221.9 |
+| ff, uA | 66.8 | 93.0 | 118.8 | 131.6 | 144.3 | 156.8 | 169.3 | 194.0 | 218.2 | 242.1 | 259.8 |
+
+The logic's choices when the model runs it from reset (model bench, schematic):
+
+| Corner | N = 31: band, code, CAL_FAIL | N = 32: band, code, CAL_FAIL | Lock time, worse N |
+|---|---|---|---|
+| tt | 3, 11, 0 | 5, 15, 0 | 74.11 us |
+| ss | 3, 10, 0 | 5, 13, 0 | 74.44 us |
+| ff | 3, 12, 0 | 5, 17, 0 | 74.53 us |
+
+At ff with N = 32 the fitted curves put band 6 nearer the target by less than half a count, and the logic keeps band
+5; the design note on the expected band explains why the model's check accepts either.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads. Each names its bench;
-the benches are the decks that `signoff run` runs, at tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and
-capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
+Every figure below comes from the schematic, with junction areas and estimated wire loads, except those of the model
+bench, which come from the real-number model fitted to the schematic's blocks at that corner. Each names its bench;
+the benches are those that `signoff run` runs, at tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and
+capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). The figures are from `signoff sim` runs of each
+bench at each corner with the sources of this commit.
 
-| Figure | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency over all bands | 5.4 to 6.2 GHz | 5.91 | 5.76 | 6.05 | osc |
-| Highest frequency over all bands | 6.4 to 7.2 GHz | 6.80 | 6.62 | 6.93 | osc |
-| Least overlap of adjacent bands | at least 20 % | 45.8 | 29.2 | 55.7 | osc |
-| Varactor load on vtune | | 572 fF | 541 fF | 605 fF | osc |
-| Margin of the built filter at a 2.4 MHz crossover, with that load and 2.5 ns of delay | at least 55 deg (model row) | 60.1 | 58.8 | 60.6 | osc |
-| Static phase error, worst of 30 mismatch samples | at most 50 ps | 32.2 | 45.7 | 31.5 | pump |
-| Calibration step against Icp x R1 x design ratio | at most 5 % (own row) | 0.46 | 3.11 | 1.35 | pump |
-| Monitor threshold, reference and feedback leading | 50 to 250 ps | 130, 130 | 180, 190 | 90, 100 | monitor |
-| Monitor false flags, missed flags, count errors, stopped fb missed | 0 | 0 | 0 | 0 | monitor |
-| Wrong divider periods at 5.4 to 7.2 GHz, N = 31 and 32 | 0 | 0 | 12 | 0 | divider |
-| Output swing at 6.4 GHz into 100 fF per side | at least 400 mV | 907 | 624 | 1172 | outbuf |
-| Whole loop: phase error at the first comparison | at least 150 ps | 205 | | | loop |
-| Whole loop: largest phase error over the last 20 cycles | at most 50 ps | 34.1 | | | loop |
-| Whole loop: power from the 1.2 V supply, locked, output buffer included | at most 36 mW | 21.3 mW | | | loop |
+| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 19.78 | run at tt only | run at tt only | loop |
+| lock_typical_start: phase error at the first comparison | at least 150 ps | 213.22 | | | loop |
+| lock_typical_flag: the logic's lock output | 1 | 1 | | | loop |
+| model_typical_overshoot | at most 20 % | 1.11 | | | loop |
+| model_typical_settling | at most 20 % | 1.55 | | | loop |
+| power: 1.2 V supply, locked, output buffer included | at most 36 mW | 22.67 mW | | | loop |
+| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 7.81 | 8.62 | 5.61 | settle |
+| lock_corners_start | at least 150 ps | 200.96 | 199.36 | 211.24 | settle |
+| lock_detect | 1 | 1 | 1 | 1 | settle |
+| model_overshoot | at most 20 % | 1.35 | 4.08 | 0.22 | settle |
+| model_settling | at most 20 % | 4.95 | 2.15 | 5.07 | settle |
+| lock_count: cycles whose count differs from N | 0 | 0 | 0 | 0 | cycles |
+| lock_correction: cycles that correct the wrong way | 0 | 0 | 0 | 0 | cycles |
+| logic_bench: failed checks | 0 | 0 | | | logic (no corner) |
+| logic_cases | at least 6 | 17 | | | logic (no corner) |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | logic (no corner) |
+| slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast | at least 0 ns | pending: the flow is not built | | | flow |
+| route_violations | 0 | pending: the flow is not built | | | flow |
+| bandwidth_n31 | 1.6 to 2.4 MHz | 2.034 | 2.099 | 2.031 | model |
+| bandwidth_n32 | 1.6 to 2.4 MHz | 1.984 | 2.006 | 2.041 | model |
+| phase_margin_n31 | at least 55 deg | 62.86 | 62.09 | 62.80 | model |
+| phase_margin_n32 | at least 55 deg | 63.34 | 62.63 | 63.26 | model |
+| reference_spur | at most -40 dBc | pending: not simulated | | | model |
+| jitter (stretch 1.1) | at most 1.5 ps rms | pending: not simulated | | | model |
+| lock_time | at most 100 us | 74.11 | 74.44 | 74.53 | model |
+| static_phase_error, worst of 30 mismatch samples | at most 50 ps | 33.0 | 38.3 | 29.5 | pump |
+| range_low: lowest frequency over all bands | 5.4 to 6.2 GHz | 5.885 | 5.860 | 5.869 | osc |
+| range_high: highest frequency over all bands | 6.4 to 7.2 GHz | 6.684 | 6.688 | 6.636 | osc |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 45.7 | 27.7 | 59.9 | osc |
+| monitor_threshold_up | 50 to 250 ps | 140 | 190 | 100 | monitor |
+| monitor_threshold_dn | 50 to 250 ps | 120 | 180 | 90 | monitor |
+| monitor_quiet, monitor_flags, monitor_count | 0 | 0 | 0 | 0 | monitor |
+| divider_ratio: wrong periods, 5.4 to 7.2 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | divider |
+| output_swing at 6.4 GHz into 100 fF per side | at least 400 mV | 893 | 619 | 1154 | outbuf |
 
-The divider misses at ss because the prescaler stops dividing a 7.2 GHz input there; 5.4 to 6.4 GHz divide
-correctly. The bandwidth, phase margin, spur, jitter and lock-time rows need the fitted model, and the lock flag needs
-the logic; none of these is built yet.
+Rows of the project's own, beside the specification's:
 
-In the loop bench the calibration runs on the transistors first. At Vmid the band search visits bands 4, 2 and 1
-(6.374, 6.206 and 6.117 GHz) and keeps band 2. Forcing V1 = 0.448 V and then V1 + Icp x Rcal = 0.719 V gives 6.1266
-and 6.2618 GHz, a count difference of 131 for a 30 us gate against a target of 98, so the pump code is 6. The loop
-then starts from that band and code with vctrl preset to 0.586 V and the reference 205 ps ahead, and settles to a
-static offset of -33 ps (feedback leading) after 1.2 us. The loop bench took 57.8 CPU minutes.
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| tank_peak: tank above vdd | at most 0.4 V | 0.310 | 0.315 | 0.333 | osc |
+| cal_step: V+ - V- against 2 Icp Rcal | at most 5 % | 0.20 | 1.43 | 0.42 | pump |
+| vforce_leakage: off leakage into vctrl | at most 100 nA | 0.021 | 5.59 | 0.051 | pump |
+| monitor_stopped_fb: stopped fb missed | 0 | 0 | 0 | 0 | monitor |
+| divider_selftest: wrong periods at N = 30 and 33 | 0 | 0 | 0 | 0 | divider |
+| divider_band_top: wrong periods in the corner's highest band | 0 | 0 | 0 | 0 | divider |
+| prescaler_power | at most 9 mW at tt | 7.55 mW | | | divider |
+
+Other figures the benches print: the supply pushing is -327, -317 and -406 MHz/V at tt, ss and ff (osc), the
+second-harmonic ripple on vtune 17.3, 15.6 and 21.1 mV (osc), the detector's reset pulse 151 to 157, 211 to 222 and
+112 to 117 ps (pump; the plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), and the divider's
+highest divided frequency 8.6, 7.2 and 8.6 GHz (divider).
+
+### Model against transistors
+
+The loop bench (tt) and the settle bench (every corner) each run the model from the same start as their own
+transistor run. The model takes that bench's own measurements at that corner (pump currents at every code, detector
+timing and static offset, monitor thresholds, filter, and the preset band's tuning curve), the same preset voltages on
+vctrl, on the filter's zero node and on vtune, so that it starts with the same frequency error, and the phase error
+that the transistor run saw at its first comparison. In the loop bench the model's curve is moved by the frequency
+offset that the whole loop showed at the preset vtune while its detector was held off. The model's comparisons are
+cut to the duration of the transistor run, counted from the first comparison.
+
+Each response is judged against its own final value, the mean of its last 20 comparisons, so that neither the static
+offset of a run nor a frequency error at the start counts as overshoot. The initial deviation is the first error less
+the final value.
+
+| Figure | Definition |
+|---|---|
+| overshoot_pct | Largest excursion past the final value, away from the start, in percent of the initial deviation, 0 when the response never crosses its final value |
+| settling_ns | Time from the first comparison until the error stays within 20 % of the initial deviation from the final value, interpolated linearly between comparisons |
+| overshoot_error_pct | Difference of the two overshoots in percentage points, as a magnitude |
+| settling_error_pct | Difference of the two settling times in percent of the model's, as a magnitude |
+
+The band is 20 % because the loop run ends 0.43 us after its first comparison, while the zero of the type-II loop
+leaves a tail that takes about 0.96 us to fall within 2 % of the final value (settle bench, tt). The responses
+overshoot by 11 to 16 % at the three corners, so the settling time marks where the main transient enters the band,
+which measures the loop's speed, and the overshoot measures its damping. With a 10 % band the settling time falls in
+the slow tail, where a few picoseconds of offset move it by tens of nanoseconds. A run whose error leaves the band
+within its last 20 comparisons, or that starts at its final value, fails instead of giving a figure.
+
+| Run | Overshoot, transistors | Overshoot, model | Settling, transistors | Settling, model | overshoot_error_pct | settling_error_pct |
+|---|---|---|---|---|---|---|
+| loop, tt | 6.34 % | 5.23 % | 101.8 ns | 100.3 ns | 1.11 | 1.55 |
+| settle, tt | 14.94 % | 13.58 % | 92.4 ns | 97.2 ns | 1.35 | 4.95 |
+| settle, ss | 15.90 % | 11.82 % | 94.1 ns | 96.1 ns | 4.08 | 2.15 |
+| settle, ff | 15.32 % | 15.54 % | 91.0 ns | 95.8 ns | 0.22 | 5.07 |
+
+The loop bench presets band 3 and code 11 (the model bench's choice at tt for N = 31) with vctrl at 0.596 V, and
+its first comparison finds fb 213 ps ahead of ref. The logic's lock output is high at the end of the run, and
+the run settles to a mean error of 15.7 ps over its last 20 cycles, against the pump bench's nominal
+static error of 14.5 ps at tt. The settle bench starts each corner from about 200 ps with the band and code of the
+model bench (3 and 11, 10 and 12 at tt, ss and ff).
 
 ![Phase error of the whole loop](doc/plots/lock_transient.png)
 
@@ -73,17 +234,37 @@ static offset of -33 ps (feedback leading) after 1.2 us. The loop bench took 57.
 
 The plots are drawn by `make plots` from the last `signoff run` (py/plot_lock.py and py/plot_tuning.py).
 
+### CPU
+
+CPU minutes of the benches that print them, from `signoff sim` runs of each bench at each corner on a machine shared
+with other runs; the decks' own time is not printed.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (tt only) | 49.2 | | |
+| settle | 15.3 | 14.3 | 16.4 |
+| cycles | 11.3 | 11.1 | 11.9 |
+| model | 6.4 | 6.2 | 8.5 |
+
+The pump bench takes about 45 CPU seconds a mismatch sample, 30 samples a corner.
+
 ## Commands
 
-Both commands set up what they need on a fresh machine (Python packages from `requirements.txt`).
+Both commands set up what they need on a fresh machine (Python packages from `requirements.txt`; .ci/run installs
+the apt packages).
 
 | Job | Command |
 |---|---|
-| Main job: the whole loop on transistors at one corner | `make loop CORNER=tt N=31` |
+| Main job: the whole loop on transistors with the logic in d_cosim, at one corner and N, with its progress printed | `make loop CORNER=tt N=31` |
 | Tests: the Python tests, then `signoff run` on every configuration in `signoff/` | `make test` |
 
-`make bench BLOCK=vco CORNER=ff` runs the bench of one block (osc, pump, divider, monitor or outbuf, or a block name
-such as vco, cp or prescaler). CORNER is tt, ss or ff, and N is 31 or 32.
+| Target | What it does |
+|---|---|
+| `make bench BLOCK=vco CORNER=ff` | The bench of one block (osc, pump, divider, monitor, outbuf, model, settle, cycles or logic, or a block name such as vco, cp or prescaler) |
+| `make fit CORNER=ss` | Measures the blocks at that corner and writes the model's parameters under build/fit/ |
+| `make model CORNER=tt` | Runs the model around the real logic from reset for N = 31 and 32, with its assertions on lock, band and code |
+
+CORNER is tt, ss or ff, and N is 31 or 32.
 
 ## Sign-off
 
@@ -97,8 +278,11 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with
 | Folder | Contents |
 |---|---|
 | ip/ | One subcircuit per block, and the top level `ormeld.spice` |
-| bench/ | ngspice decks of the benches, and the behavioural oscillator and divider in `bench/behav/` |
-| py/ | Measurements, the code arithmetic of the calibration, the loop analysis and the loop bench |
+| rtl/ | The logic, one SystemVerilog module a file, top `ormeld_logic.sv` |
+| model/ | The real-number models of the analog blocks and the model's top around the real logic |
+| tb/ | The logic bench (Verilator) and the reset test (Icarus), and their runner |
+| bench/ | The ngspice decks and scripts of the benches, the behavioural blocks in `bench/behav/` and the d_cosim wrapper in `bench/cosim/` |
+| py/ | The measurement, fit, calibration and loop-analysis library that the bench scripts share, and the plot scripts |
 | signoff/ | The configuration, the copied limits and the pending list |
-| doc/ | The design review and the design notes |
-| tests/ | Tests of the Python code |
+| doc/ | The design review, the design notes and the plots |
+| tests/ | Tests of the Python code and the model; test inputs in tests/cases/, planted faults in tests/faults/ |
