@@ -109,7 +109,7 @@ Review of the first transistor loop
      - At ss the prescaler miscounts just above 6.4 GHz, so with N = 32 the gain step at V2 gives a negative count difference and CAL_FAIL with code 31.
      - serious
      - A faster CML prescaler (7.5 mW at tt, 5.5 at ss, 9.9 at ff), with a wire capacitor on every internal net. The divider bench runs N = 30 to 33 and each corner's highest band.
-     - The divider bench at every corner: divider_ratio, divider_selftest (N = 30 and 33) and divider_band_top, 0 wrong periods at tt, ss and ff, highest divided frequency 8.6, 7.2 and 8.6 GHz. The prescaler alone divides to 8.6 GHz at ss, 19 % over 7.2 GHz (scratch prescaler deck, ss). The model bench at ss for N = 32: band 5, code 13, CAL_FAIL low. The fault swallow_select_swapped is caught by divider_ratio. The extracted prescaler is not drawn yet (pending prescaler_layout).
+     - The divider bench at every corner: divider_ratio, divider_selftest (N = 30 and 33) and divider_band_top, 0 wrong periods at tt, ss and ff, highest divided frequency 8.6, 7.2 and 8.6 GHz. The prescaler alone divides to 8.6 GHz at ss, 19 % over 7.2 GHz (scratch prescaler deck, ss). The model bench at ss for N = 32: band 5, code 13, CAL_FAIL low. The extracted prescaler is not drawn yet (pending prescaler_layout).
    * - RV-2
      - fb reached the PFD with edges three times slower than ref, which moved the zero of the net pump charge by -14 to -28 ps.
      - serious

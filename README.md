@@ -248,6 +248,17 @@ with other runs; the decks' own time is not printed.
 
 The pump bench takes about 45 CPU seconds a mismatch sample, 30 samples a corner.
 
+## Planted faults
+
+`signoff run` applies each patch in `tests/faults/` to a copy of the project and requires that the named row fails
+there while it passes here. Each patch's first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| vforce_rcal_one_unit | Rcal built from one rppd unit instead of nine in parallel | bandwidth_n31 (model bench) |
+| outbuf_tail_multiplier | the output stage's tail given m=2 instead of m=24 | output_swing (outbuf bench) |
+| logic_counter_sync_clear | the coarse feedback counter cleared on cnt_clk instead of at once | logic_bench (logic bench) |
+
 ## Commands
 
 Both commands set up what they need on a fresh machine (Python packages from `requirements.txt`; .ci/run installs
