@@ -1,6 +1,8 @@
 """Model bench"""
 
 import argparse
+import csv
+import math
 import os
 import re
 import resource
@@ -15,8 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "py"))
 
-from ormeld import calibration, fit, model_run  # noqa: E402
-from ormeld.loop import Loop, unity_gain  # noqa: E402
+from ormeld import budget, calibration, fit, model_run, spice_noise, spur, vco_noise  # noqa: E402
+from ormeld.loop import Loop, filter_response, unity_gain  # noqa: E402
 from ormeld.measure import MeasureError, read_wrdata  # noqa: E402
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -27,6 +29,9 @@ CURVE_POINTS = 7
 # The step is close to the loop bench's 3.2 ps, so the trapezoidal rule lowers the
 # oscillator frequency by about the same 0.1 % in both.
 TUNE_STEP = 3e-12
+# At tt and -40 C one band's run stopped with "Timestep too small" at 3 ps and ran through at 2.5 ps, so a run
+# that stops so is repeated once at the smaller step, and the log says so.
+TUNE_RETRY_STEP = 2.5e-12
 TUNE_STOP = 6e-9
 TUNE_START = 2.5e-9
 KICK = 0.15
@@ -51,6 +56,43 @@ MONITOR_OFFSETS = [k * 10e-12 for k in range(6, 26)]
 
 SAMPLING_DELAY = 2.5e-9
 CODE_GUARD = 4
+
+# The reference's own noise is the user's; the budget assumes this floor for it.
+REFERENCE_FLOOR = -150.0
+# white supply noise on vdd from 10 kHz to 100 MHz, the level that the review of the varactor bias takes
+SUPPLY_NOISE = 30e-9
+# The pump's gate is a rectangle up to its 100th harmonic, 20 GHz, beyond which its switching edges of
+# tens of picoseconds leave little of a rectangle's spectrum.
+GATE_HARMONICS = 100
+RIPPLE_HARMONICS = 3
+EDGE_FIT_TOP = 1e9
+
+FILTER_GROUPS = [("R1", ["xlpf.xr1"]), ("R3", ["xlpf.xr3"]), ("vforce", ["xvforce."])]
+PUMP_GROUPS = [("pump", ["xcp."]), ("pump DAC", ["xcpdac."]), ("bias", ["xbias."])]
+
+# Clock edges whose noise the budget counts, by part of the clock paths: each edge's node is held at vdd/2
+# with the stage's inputs switched and the next stage's output still at its old level (1 for vdd, 0 for
+# ground). Nodes in the part's dict of sources are driven by the deck's own sources.
+EDGE_PARTS = {
+    1: ({"ref_source": "vref", "fb": "vfb"}, [
+        ("refbuf_in", "refbuf", "xrefbuf.ref_early", {"ref_source": 1, "ref_pre": 0}),
+        ("refbuf_out", "refbuf", "ref_pre", {"xrefbuf.ref_early": 0, "xrefdrv.mid": 1}),
+        ("ref_drv_in", "ref driver", "xrefdrv.mid", {"ref_pre": 1, "ref": 0}),
+        ("ref_drv_out", "ref driver", "ref", {"xrefdrv.mid": 0, "xpfd.upb_core": 1}),
+        ("pfd_up_fire", "detector", "xpfd.upb_core", {"ref": 1, "xpfd.armed_up": 1, "up": 0}),
+        ("pfd_up_out", "detector", "up", {"xpfd.upb_core": 0, "xcp.gate_main": 1})]),
+    2: ({"pre_out": "vpre"}, [
+        ("counter_q0", "counters", "xcnt.q0", {"pre_out": 1, "xcnt.ay": 1, "xcnt.q0b": 0}),
+        ("counter_q0b", "counters", "xcnt.q0b", {"xcnt.q0": 0, "xcnt.p1": 1}),
+        ("counter_p1", "counters", "xcnt.p1", {"xcnt.q0b": 1, "xcnt.dy": 1, "fb_pre": 0}),
+        ("counter_out", "counters", "fb_pre", {"xcnt.p1": 0, "xfbdrv.mid": 1})]),
+    3: ({"fb_pre": "vfb_pre", "ref": "vref"}, [
+        ("fb_drv_in", "fb driver", "xfbdrv.mid", {"fb_pre": 1, "fb": 0}),
+        ("fb_drv_out", "fb driver", "fb", {"xfbdrv.mid": 0, "xpfd.dnb_core": 1}),
+        ("pfd_dn_fire", "detector", "xpfd.dnb_core", {"fb": 1, "xpfd.armed_dn": 1, "dn": 0}),
+        ("pfd_dn_out", "detector", "dn", {"xpfd.dnb_core": 0, "xcp.gate_dn_dummy": 1})]),
+}
+
 ERROR_LINE = re.compile(r"\bError\b|Timestep too small|simulation\(s\) aborted|Segmentation")
 
 
@@ -70,6 +112,7 @@ class Simulator:
         self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        self.cpu = {}
 
     def run(self, name, deck, params="", extra=None):
         work = self.folder / name
@@ -84,11 +127,14 @@ class Simulator:
         shutil.copy(ROOT / "bench" / deck, work / deck)
         log(f"{name}: ngspice {deck}")
         with open(work / "run.log", "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = (work / "run.log").read_text(errors="replace")
         bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
-        if result.returncode != 0 or bad:
-            detail = bad[0].strip() if bad else f"exit status {result.returncode}"
+        if process.returncode != 0 or bad:
+            detail = bad[0].strip() if bad else f"exit status {process.returncode}"
             raise SimulationError(f"{name}: {detail}; see {work / 'run.log'}")
         return work
 
@@ -125,12 +171,22 @@ def measure_filter(sim):
 # Tuning curves
 
 def measure_band(sim, name, band, points, vdd):
-    params = (f".param b0={band & 1} b1={band >> 1 & 1} b2={band >> 2 & 1} kick={KICK} vc={points[0]:.5f}\n"
-              f".csparam step_s={TUNE_STEP} stop_s={TUNE_STOP}\n"
-              ".control\n"
-              f"set points = ( {' '.join(f'{v:.5f}' for v in points)} )\n"
-              ".endc\n")
-    work = sim.run(name, "fit_tuning.sp", params)
+    def tuning_params(step):
+        return (f".param b0={band & 1} b1={band >> 1 & 1} b2={band >> 2 & 1} kick={KICK} vc={points[0]:.5f}\n"
+                f".csparam step_s={step} stop_s={TUNE_STOP}\n"
+                ".control\n"
+                f"set points = ( {' '.join(f'{v:.5f}' for v in points)} )\n"
+                ".endc\n")
+
+    # repeat a run that lost its time step once, at the smaller step
+    try:
+        work = sim.run(name, "fit_tuning.sp", tuning_params(TUNE_STEP))
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        log(f"{name}: stopped with timestep too small at {TUNE_STEP * 1e12:g} ps, "
+            f"repeated at {TUNE_RETRY_STEP * 1e12:g} ps")
+        work = sim.run(name, "fit_tuning.sp", tuning_params(TUNE_RETRY_STEP))
     names = [f"c_load_p{k}" for k in range(len(points))] + ["points_done"]
     figures = fit.read_figures(work / "run.log", names)
     if figures["points_done"] != len(points):
@@ -254,6 +310,12 @@ def measure_detector(sim, vdd):
     log(f"detector: delay {delay * 1e12:.1f} ps, reset {reset * 1e12:.1f} ps, static offset "
         f"{static * 1e12:.2f} ps, fb less ref path delay {skew * 1e12:.1f} ps")
 
+    # take the pump's current over a period at the zero-charge offset for the reference spur
+    waves = [spur.cycle_waveform(data["time"], data["i(vhold)"], start, PERIOD) for start in starts[keep]]
+    ripple = spur.harmonics(spur.zero_charge_waveform(waves, offsets[keep], static), RIPPLE_HARMONICS)
+    log(f"detector: pump current at the zero-charge offset, code {calibration.CAL_CODE}, "
+        + ", ".join(f"{abs(line) * 1e6:.3f}" for line in ripple) + " uA peak at the first harmonics of 200 MHz")
+
     sweep = [0.0, 0.0] + MONITOR_OFFSETS + [-o for o in MONITOR_OFFSETS]
     data, starts, ref, fb = run_detector(sim, "pfd_monitor", sweep, vdd, skew, MONITOR_STEP)
     offsets = fb[:, 0] - ref[:, 0]
@@ -270,7 +332,140 @@ def measure_detector(sim, vdd):
     threshold_dn = fit.threshold(offsets[leads], flag_dn[leads])
     log(f"monitor: thresholds {threshold_up * 1e12:.0f} ps with fb late, {threshold_dn * 1e12:.0f} ps with fb early")
     return {"delay": delay, "reset": reset, "static": static, "threshold_up": threshold_up,
-            "threshold_dn": threshold_dn}
+            "threshold_dn": threshold_dn, "ripple": ripple}
+
+
+# Noise sources
+
+INSTANCE_CELLS = {"xrefbuf": "refbuf", "xrefdrv": "clkdrv", "xfbdrv": "clkdrv", "xpfd": "pfd", "xcp": "cp",
+                  "xcnt": "counters"}
+PUMP_NODES = ["xcp.replica", "xcp.vbnc"]
+
+
+def check_nodes(netlist, names):
+    """Fail on an internal node that the cell's netlist does not hold, which a hold would leave floating."""
+    text = Path(netlist).read_text().lower()
+    for name in names:
+        if "." not in name:
+            continue
+        instance, node = name.split(".", 1)
+        match = re.search(rf"^\.subckt {INSTANCE_CELLS[instance]}\b(.*?)^\.ends", text, re.M | re.S)
+        if match is None or not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", match.group(1)):
+            raise SimulationError(f"the noise runs hold {name}, but cell {INSTANCE_CELLS[instance]} "
+                                  f"has no node {node}")
+
+
+def edge_runs(part, vdd):
+    """Hold elements and runs of one part's edges, included by noise_edges.sp.
+
+    Every node that an edge holds gets a zero-volt probe, a bench CCVS that turns the probe's current into
+    the noise output, and a source behind 1e12 ohm that is brought to 1 mohm for the runs that hold it.
+    """
+    sources, edges = EDGE_PARTS[part]
+    nodes = []
+    for _, _, node, holds in edges:
+        nodes += [n for n in [node, *holds] if n not in sources and n not in nodes]
+    index = {node: k for k, node in enumerate(nodes)}
+    lines = []
+    for node, k in index.items():
+        lines += [f"Vp{k} {node} hn{k} 0", f"Rh{k} hn{k} hs{k} 1e12", f"Vh{k} hs{k} 0 dc 0 ac 0",
+                  f"Hm{k} hm{k} 0 Vp{k} 1"]
+    lines += ["", ".control"]
+    for name, _, node, holds in edges:
+        k = index[node]
+        held = [n for n in [node, *holds] if n not in sources]
+        lines.append(f"* {name}")
+        lines += [f"alter {source} dc = {holds.get(n, 0) * vdd:.6g}" for n, source in sources.items()]
+        for n, level in holds.items():
+            if n not in sources:
+                lines += [f"alter vh{index[n]} dc = {level * vdd:.6g}", f"alter rh{index[n]} = 1e-3"]
+        lines += [f"alter vh{k} dc = {vdd / 2:.6g}", f"alter rh{k} = 1e-3", f"alter vh{k} acmag = 1",
+                  "op", f"let current = i(vp{k})", f"echo edge_{name}_a = $&current", "destroy all",
+                  f"noise v(hm{k}) vh{k} dec 10 1e3 1e11", "setplot previous",
+                  f"wrdata edge_{name}.dat onoise_spectrum inoise_spectrum", "destroy all",
+                  f"alter vh{k} acmag = 0"]
+        lines += [f"alter rh{index[n]} = 1e12" for n in held]
+        lines.append("")
+    lines += [f"echo edges_part{part}_done = 1", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_edges(sim, part, vdd, icp, v_lock):
+    """Noise current, node capacitance and crossing time of each edge of one part of the clock paths."""
+    _, edges = EDGE_PARTS[part]
+    check_nodes(sim.netlist, [n for _, _, node, holds in edges for n in [node, *holds]] + PUMP_NODES)
+    params = f".param part={part} s0=1 s1=0 icp={icp:.6g} v_lock={v_lock:.5f}\n"
+    work = sim.run(f"noise_edges{part}", "noise_edges.sp", params, {"edges.spice": edge_runs(part, vdd)})
+    figures = fit.read_figures(work / "run.log", [f"edge_{name}_a" for name, *_ in edges]
+                               + [f"edges_part{part}_done"])
+    result = []
+    for name, group, _, _ in edges:
+        data = read_wrdata(work / f"edge_{name}.dat")
+        freq, output = data["frequency"], data["onoise_spectrum"]
+        current = abs(figures[f"edge_{name}_a"])
+        capacitance = budget.node_capacitance(freq, output / data["inoise_spectrum"])
+        crossing = capacitance * vdd / (2 * current)
+        low = freq <= EDGE_FIT_TOP
+        white, flicker = budget.white_flicker(freq[low], output[low] ** 2)
+        log(f"edge {name}: {current * 1e3:.3f} mA into {capacitance * 1e15:.1f} fF, {crossing * 1e12:.1f} ps to "
+            f"the threshold, {budget.edge_jitter(white, current, crossing) * 1e15:.1f} fs rms an edge (estimate)")
+        result.append({"name": name, "group": group, "current": current, "crossing": crossing, "white": white,
+                       "flicker": flicker})
+    return result
+
+
+def measure_pump_noise(sim, name, code, v_lock):
+    """Pump output current noise by group (A^2/Hz) in lock, from the replica node between edges.
+
+    The replica amplifier holds the sink at the source's current, and the source less the sink current
+    flows into the replica node between edges and into vctrl during the reset pulse, over which the
+    amplifier's output holds. That current is the replica node's voltage noise times its capacitance.
+    """
+    check_nodes(sim.netlist, PUMP_NODES)
+    params = ".param " + " ".join(f"c{k}={code >> k & 1}" for k in range(5)) + f" v_lock={v_lock:.5f}\n"
+    work = sim.run(name, "noise_pump.sp", params)
+    figures = fit.read_figures(work / "run.log", ["replica_v", "hold_a", "pump_noise_done"])
+    impedance = read_wrdata(work / "pump_replica_z.dat")
+    magnitude = np.hypot(impedance["z_re"], impedance["z_im"])
+    capacitance = budget.node_capacitance(impedance["freq"], 1 / magnitude, 3e8, 3e9)
+    freq, devices = spice_noise.device_spectra(spice_noise.read_raw(work / "pump_noise.raw"))
+    groups = spice_noise.group(devices, PUMP_GROUPS, "pump code inputs")
+    scale = (2 * math.pi * freq * capacitance) ** 2
+    log(f"{name}: replica at {figures['replica_v']:.4f} V against {v_lock:.4f} V, {capacitance * 1e12:.3f} pF, "
+        f"idle current {figures['hold_a'] * 1e9:.1f} nA")
+    return freq, {label: values * scale for label, values in groups.items()}
+
+
+def measure_filter_noise(sim, name, v_lock, load):
+    """Voltage noise on vtune (V^2/Hz) by group, the pump open and the varactor load in place."""
+    work = sim.run(name, "noise_filter.sp", f".param c_load={load:.6g} v_lock={v_lock:.5f}\n")
+    fit.read_figures(work / "run.log", ["vtune_v", "filter_noise_done"])
+    freq, devices = spice_noise.device_spectra(spice_noise.read_raw(work / "filter_noise.raw"))
+    return freq, spice_noise.group(devices, FILTER_GROUPS, "filter capacitors and select")
+
+
+def lock_point(curves, blocks, n, band, code):
+    """Operating point of the locked loop for one N, with the band and code that the logic chose."""
+    pump = blocks["pump"]
+    curve = curves[band]
+    v_lock = fit.lock_voltage(curve, n * calibration.REFERENCE_HZ)
+    icp = (pump["up"][code] + pump["down"][code]) / 2
+    load = varactor_load(blocks["points"][band], v_lock)
+    return {"n": n, "band": band, "code": code, "v_lock": v_lock, "kv": curve.kv(v_lock), "icp": icp,
+            "load": load, "shape_of": curve.shape_of}
+
+
+def measure_noise(sim, pool, points, vdd):
+    """Oscillator, pump and filter noise at each N's lock point, the oscillator's first as the longest."""
+    jobs = {}
+    for n, point in points.items():
+        jobs[("oscillator", n)] = pool.submit(vco_noise.measure, sim, point["band"], point["v_lock"], vdd,
+                                              f"vco_noise_n{n}")
+    for n, point in points.items():
+        jobs[("pump", n)] = pool.submit(measure_pump_noise, sim, f"noise_pump_n{n}", point["code"], point["v_lock"])
+        jobs[("filter", n)] = pool.submit(measure_filter_noise, sim, f"noise_filter_n{n}", point["v_lock"],
+                                          point["load"])
+    return {key: job.result() for key, job in jobs.items()}
 
 
 # Model runs
@@ -290,14 +485,20 @@ def run_models(folder, params_path, pool):
 
 # Bench
 
-def measure_blocks(sim, vdd, pool):
-    """Every block measurement that the fit needs, at most two simulations at a time."""
+def measure_blocks(sim, vdd, pool, noise):
+    """Every block measurement that the fit needs, and the edges' noise, at most two simulations at a time."""
 
     # measure the pump, filter and detector
     pump_job = pool.submit(measure_pump, sim)
     filter_job = pool.submit(measure_filter, sim)
     pump = pump_job.result()
     detector_job = pool.submit(measure_detector, sim, vdd)
+
+    # measure the clock edges' noise beside the tuning runs
+    code = calibration.CAL_CODE
+    icp = (pump["up"][code] + pump["down"][code]) / 2
+    edge_jobs = [pool.submit(measure_edges, sim, part, vdd, icp, pump["v_mid"])
+                 for part in (EDGE_PARTS if noise else [])]
 
     # find each band's frequency at the forced Vmid
     vmid_jobs = {b: pool.submit(measure_band, sim, f"band{b}_vmid", b, [pump["v_mid"]], vdd)
@@ -311,7 +512,8 @@ def measure_blocks(sim, vdd, pool):
     full_points = {b: job.result() for b, job in full_jobs.items()}
     points = {b: rows + full_points.get(b, []) for b, rows in vmid_points.items()}
     return {"pump": pump, "filter": filter_job.result(), "detector": detector_job.result(),
-            "vmid_points": vmid_points, "full_points": full_points, "points": points}
+            "vmid_points": vmid_points, "full_points": full_points, "points": points,
+            "edges": [edge for job in edge_jobs for edge in job.result()]}
 
 
 def fit_model(blocks, corner, vdd):
@@ -353,20 +555,14 @@ def fit_model(blocks, corner, vdd):
 
 def report(models, curves, blocks):
     """Linear loop at each N's lock point with the band and code that the logic chose."""
-    pump = blocks["pump"]
+    points = {}
     for n, figures in sorted(models.items()):
         band, code = int(figures["band"]), int(figures["code"])
         if figures["lock"] != 1 or not (0 <= band < fit.BANDS and 0 <= code < fit.CODES):
             raise SimulationError(f"the model run for N = {n} ended with lock {figures['lock']}, "
                                   f"band {band} and code {code}")
-        curve = curves[band]
-        v_lock = fit.lock_voltage(curve, n * calibration.REFERENCE_HZ)
-        kv = curve.kv(v_lock)
-        icp = (pump["up"][code] + pump["down"][code]) / 2
-        load = varactor_load(blocks["points"][band], v_lock)
-        loop = Loop(icp=icp, kv_hz_per_v=kv, n=n, delay=SAMPLING_DELAY, loopfilter=blocks["filter"],
-                    c_varactor=load)
-        bandwidth, margin = unity_gain(loop)
+        point = points[n] = lock_point(curves, blocks, n, band, code)
+        bandwidth, margin = unity_gain(locked_loop(point, blocks))
         clearance = min(code, fit.CODES - 1 - code)
         print(f"bw_n{n}_mhz = {bandwidth / 1e6:.4f}")
         print(f"pm_n{n}_deg = {margin:.2f}")
@@ -374,15 +570,112 @@ def report(models, curves, blocks):
         print(f"code_n{n} = {code}")
         print(f"cal_fail_n{n} = {int(figures['cal_fail'])}")
         print(f"code_clearance_n{n} = {clearance}")
-        print(f"kv_local_n{n}_mhz_per_v = {kv / 1e6:.2f}")
-        print(f"v_lock_n{n}_v = {v_lock:.4f}")
-        print(f"icp_n{n}_ua = {icp * 1e6:.2f}")
-        print(f"c_varactor_n{n}_ff = {load * 1e15:.0f}")
-        if curve.shape_of != band:
-            log(f"N = {n}: band {band} has one measured point, so its local Kv comes from band {curve.shape_of}")
+        print(f"kv_local_n{n}_mhz_per_v = {point['kv'] / 1e6:.2f}")
+        print(f"v_lock_n{n}_v = {point['v_lock']:.4f}")
+        print(f"icp_n{n}_ua = {point['icp'] * 1e6:.2f}")
+        print(f"c_varactor_n{n}_ff = {point['load'] * 1e15:.0f}")
+        if point["shape_of"] != band:
+            log(f"N = {n}: band {band} has one measured point, so its local Kv comes from band {point['shape_of']}")
         if clearance < CODE_GUARD:
             log(f"N = {n}: code {code} is {clearance} codes from a clamp, {CODE_GUARD - clearance} short")
     print(f"lock_time_us = {max(f['lock_time_us'] for f in models.values()):.2f}")
+    return points
+
+
+def locked_loop(point, blocks):
+    return Loop(icp=point["icp"], kv_hz_per_v=point["kv"], n=point["n"], delay=SAMPLING_DELAY,
+                loopfilter=blocks["filter"], c_varactor=point["load"])
+
+
+def report_spur(points, blocks):
+    """Sideband at 200 MHz from the pump's current at the zero-charge offset through the filter."""
+    pump = blocks["pump"]
+    code = calibration.CAL_CODE
+    measured_at = (pump["up"][code] + pump["down"][code]) / 2
+    f_ref = calibration.REFERENCE_HZ
+    levels = {}
+    for n, point in sorted(points.items()):
+        # the pulses' current follows the code, so the lines measured at the calibration code are scaled
+        lines = blocks["detector"]["ripple"] * point["icp"] / measured_at
+        harmonics = f_ref * np.arange(1, len(lines) + 1)
+        ripple = np.abs(lines * filter_response(locked_loop(point, blocks), harmonics))
+        levels[n] = spur.spur_dbc(point["kv"], float(ripple[0]), f_ref)
+        log(f"spur: N = {n}, ripple on vtune " + ", ".join(f"{v * 1e6:.3f}" for v in ripple)
+            + f" uV peak at {', '.join(f'{f / 1e6:.0f}' for f in harmonics)} MHz, "
+            f"sideband at {f_ref / 1e6:.0f} MHz {levels[n]:.1f} dBc")
+        print(f"spur_n{n}_dbc = {levels[n]:.2f}")
+    print(f"spur_dbc = {max(levels.values()):.2f}")
+
+
+def noise_budget(point, blocks, pump_noise, filter_noise, oscillator):
+    """Budget of every source at one N's lock point."""
+    n = point["n"]
+    f_ref = calibration.REFERENCE_HZ
+    freq = budget.log_grid()
+    sources = [budget.Source(f"reference {REFERENCE_FLOOR:.0f} dBc/Hz assumed", budget.INPUT,
+                             budget.reference_floor(freq, REFERENCE_FLOOR))]
+
+    # edges of the reference and feedback paths, by block
+    edges = {}
+    for edge in blocks["edges"]:
+        psd = budget.edge_phase(freq, edge["white"], edge["flicker"], edge["current"], edge["crossing"], f_ref)
+        edges[edge["group"]] = edges.get(edge["group"], 0) + psd
+    sources += [budget.Source(group, budget.INPUT, psd) for group, psd in edges.items()]
+
+    # pump, DAC and bias, which flow into the filter during the reset pulse only
+    duty = blocks["detector"]["reset"] * f_ref
+    pump_freq, pump_groups = pump_noise
+    for label, values in pump_groups.items():
+        current = budget.gated(freq, pump_freq, values, duty, f_ref, GATE_HARMONICS)
+        sources.append(budget.Source(label, budget.INPUT, budget.pump_phase(current, point["icp"])))
+
+    # filter and forcing on vtune
+    filter_freq, filter_groups = filter_noise
+    sources += [budget.Source(label, budget.VTUNE, budget.interpolate(freq, filter_freq, values))
+                for label, values in filter_groups.items()]
+
+    # oscillator in this N's band at its lock voltage
+    sources += [budget.Source(f"oscillator {name}", budget.OSCILLATOR, values)
+                for name, values in vco_noise.psd(oscillator, freq).items()]
+    sources.append(budget.Source("supply pushing", budget.OSCILLATOR,
+                                 budget.pushing(freq, oscillator.pushing_hz_per_v, SUPPLY_NOISE)))
+    return budget.evaluate(locked_loop(point, blocks), sources, n * f_ref, freq)
+
+
+def write_budget(folder, corner, budgets):
+    """The budget by source for both N, and the output phase noise by source for each N."""
+    path = folder / f"budget_{corner}.csv"
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# jitter budget at {corner}, 10 kHz to 100 MHz, an estimate from simulated device noise; "
+                     "written by bench/model_bench.py\n")
+        out = csv.writer(handle)
+        out.writerow(["n", "source", "enters", "jitter_fs", "share_pct"])
+        for n, result in sorted(budgets.items()):
+            for row in sorted(result.rows, key=lambda r: -r.variance):
+                out.writerow([n, row.name, row.kind, f"{row.jitter_s * 1e15:.2f}", f"{row.share * 100:.2f}"])
+            out.writerow([n, "total", "", f"{result.jitter_s * 1e15:.2f}", "100.00"])
+    for n, result in sorted(budgets.items()):
+        with open(folder / f"phase_noise_n{n}.csv", "w", newline="") as handle:
+            handle.write(f"# output phase noise S_phi (rad^2/Hz, one-sided) by source at {corner}, N = {n}, "
+                         "an estimate from simulated device noise; written by bench/model_bench.py\n")
+            out = csv.writer(handle)
+            out.writerow(["freq_hz"] + [row.name for row in result.rows] + ["total"])
+            total = sum(row.output_psd for row in result.rows)
+            for k, f in enumerate(result.freq):
+                out.writerow([f"{f:.6g}"] + [f"{row.output_psd[k]:.6e}" for row in result.rows]
+                             + [f"{total[k]:.6e}"])
+    log(f"wrote {path}")
+
+
+def report_jitter(budgets):
+    for n, result in sorted(budgets.items()):
+        print(f"jitter_n{n}_ps = {result.jitter_s * 1e12:.4f}")
+    worst = max(budgets, key=lambda n: budgets[n].jitter_s)
+    result = budgets[worst]
+    log(f"jitter, an estimate from the noise budget: {result.jitter_s * 1e12:.3f} ps rms at N = {worst}; largest "
+        + ", ".join(f"{row.name} {row.jitter_s * 1e15:.0f} fs ({row.share * 100:.0f} %)"
+                    for row in result.largest(3)))
+    print(f"jitter_ps = {result.jitter_s * 1e12:.4f}")
 
 
 def main():
@@ -395,7 +688,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        blocks = measure_blocks(Simulator(folder), vdd, pool)
+        sim = Simulator(folder)
+        blocks = measure_blocks(sim, vdd, pool, noise=not args.fit_only)
 
         # fit and write the parameters
         curves, expect, values, comments = fit_model(blocks, corner, vdd)
@@ -412,9 +706,19 @@ def main():
         print(f"static_offset_ps = {blocks['detector']['static'] * 1e12:.2f}")
         print(f"curve_residual_max_mhz = {max(c.residual() for c in curves.values()) / 1e6:.3f}")
 
-        # run the model from reset and analyse the loop it locks
+        # run the model from reset and analyse the loop it locks, its spur and its noise
         if not args.fit_only:
-            report(run_models(folder, params_path, pool), curves, blocks)
+            points = report(run_models(folder, params_path, pool), curves, blocks)
+            report_spur(points, blocks)
+            noise = measure_noise(sim, pool, points, vdd)
+            budgets = {n: noise_budget(point, blocks, noise[("pump", n)], noise[("filter", n)],
+                                       noise[("oscillator", n)])
+                       for n, point in points.items()}
+            write_budget(folder, corner, budgets)
+            report_jitter(budgets)
+            added = [name for name in sim.cpu if name.startswith(("noise_", "vco_noise"))]
+            log(f"noise runs: {sum(sim.cpu[name] for name in added) / 60:.2f} CPU minutes, "
+                + ", ".join(f"{name} {sim.cpu[name]:.1f} s" for name in added))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

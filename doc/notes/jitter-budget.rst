@@ -1,0 +1,186 @@
+Jitter budget and reference spur
+================================
+
+The model bench estimates the output jitter from 10 kHz to 100 MHz as a noise budget, source by source, and the
+reference spur from the pump's current in lock. Both are estimates from simulated sensitivities and device noise.
+No transient noise run stands behind them, because ngspice has no periodic noise analysis and a transient noise run
+of the whole loop is far beyond the CPU that CI allows.
+
+Every source is measured on the real cells at the corner of the run, and the linear loop of each N shapes it. That
+loop is the one whose bandwidth and phase margin the bench prints: the band and code that the logic chose in the
+model run, the local Kv at the lock voltage, the pump current at that code, the fitted filter, the varactor load at
+the lock voltage and the 2.5 ns sampling delay. You get the whole budget of every corner with ``make budget``.
+
+Loop shaping
+------------
+
+With G(f) the open-loop gain, each source reaches the output phase through one of three transfers. The one-sided
+output S_phi is integrated over 10 kHz to 100 MHz on a grid of 100 points a decade, and the jitter is the square root
+of that integral over 2 pi f_out.
+
+================================  ==============================  =========================================
+Where the source enters           Units of its PSD                Transfer to the output phase
+================================  ==============================  =========================================
+Detector input (``input``)        rad^2/Hz of reference phase     abs(N G / (1 + G))^2
+Oscillator (``oscillator``)       rad^2/Hz of open-loop phase     abs(1 / (1 + G))^2
+vtune (``vtune``)                 V^2/Hz                          (Kv / f)^2 abs(1 / (1 + G))^2
+================================  ==============================  =========================================
+
+Sources
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Budget row
+     - Enters
+     - Measurement (run folder of the model bench)
+   * - reference -150 dBc/Hz assumed
+     - input
+     - Assumed floor of the user's reference
+   * - refbuf, ref driver, counters, fb driver, detector
+     - input
+     - Charge noise of each clock edge (``noise_edges1`` to ``noise_edges3``)
+   * - pump, pump DAC, bias, pump code inputs
+     - input
+     - Pump output current in lock, by device (``noise_pump_n31``, ``noise_pump_n32``)
+   * - R1, R3, vforce, filter capacitors and select
+     - vtune
+     - Noise of vtune by device, the pump open (``noise_filter_n31``, ``noise_filter_n32``)
+   * - oscillator pair, coil, tail, bias, varactor, bank
+     - oscillator
+     - Open-loop phase noise by source from the impulse sensitivity (``vco_noise_n31_*``, ``vco_noise_n32_*``)
+   * - supply pushing
+     - oscillator
+     - Measured pushing times the assumed supply noise
+
+Pump, DAC and bias
+   In lock the pump drives vctrl only during the reset pulse, with up and dn both on, so its noise is the source
+   current less the sink current during that pulse. The bench takes that difference between edges, where the replica
+   node carries it: the replica node's voltage noise from .noise at the lock voltage and the lock code, times
+   j 2 pi f times the node's capacitance from an AC run. The design note on the pump's reset-state operating point
+   explains why the reset state itself cannot be simulated. The bias and the DAC set both currents, so their noise
+   is counted here, through the pump's current, and split by device into the rows ``bias`` and ``pump DAC``. Below
+   the replica loop's crossover the sink follows the source and their noise cancels.
+
+   The current flows into the filter during the reset pulse only. The budget takes the time-averaged PSD of the
+   current gated by a rectangle of the measured reset width each reference period, to its 100th harmonic (20 GHz):
+   white noise counts times the on fraction t_reset / T_ref (0.031 at tt) and noise that is slow against 200 MHz
+   times its square. It then refers the current to reference phase as S_i (2 pi / Icp)^2.
+
+Filter
+   .noise of vtune through the real lpf and vforce (select off), with a bench capacitor of the measured varactor load
+   on vtune and the pump open. A bench inductor of 1 MH sets vctrl's DC level and is open at every offset of the
+   budget.
+
+Clock edges
+   Fourteen edges carry the rising ref and fb edges to up and dn: both stages of refbuf and of each clock driver, the
+   detector's firing stage and its output inverter on each side, and the counters' q0 stage, q0b inverter, p1 stage
+   and fb_pre inverter. For each edge the node is held at vdd/2 through a zero-volt probe, the stage's inputs are
+   held at their final levels and the next stage's output at its old one. The operating point gives the stage's
+   current I, .noise of the probe current gives its white and flicker noise, and the node's admittance gives its
+   capacitance C. The noise charge gathered over the time t = C vdd / (2 I) that the node takes to reach the
+   threshold moves the crossing by that charge over I, so an edge's white timing noise is sigma^2 = S_i t / (2 I^2),
+   sampled once a reference period. Flicker moves every edge alike, as S_i(f) (t / I)^2. Taking the inputs as fully
+   switched gives each stage its largest current, which reads low for a stage whose input is still moving when its
+   output crosses. The monitor's input buffers are missing from the load of ref, fb, up and dn, and the prescaler's
+   own edges, at the oscillator's rate, are not counted.
+
+Oscillator
+   The oscillator's measurement takes the impulse sensitivity from charge kicks into the tank and weighs each
+   device's noise over the cycle, in each N's own band at its lock voltage, with vtune held by a bench source, because
+   through the filter a kick's phase step had not settled after 13 ns (design note on the impulse sensitivity and the
+   loop filter). The filter's own noise on vtune is a row of its own. The measurement also gives the supply pushing. The design note on scaling the oscillator noise from one N explains why both bands are
+   measured.
+
+Assumptions
+-----------
+
+==========================  ==========================  =================================================
+Assumption                  Value                       Reason
+==========================  ==========================  =================================================
+Reference phase noise       -150 dBc/Hz, flat           The reference is the user's; the plan's budget
+                                                        assumes this floor
+Supply noise                30 nV/sqrt(Hz), white from  The level that the review of the varactor bias
+                            10 kHz to 100 MHz           takes
+Pump gate                   Rectangle of the measured   The pump's switching edges, tens of picoseconds,
+                            reset width, 100 harmonics  leave little of a rectangle's spectrum above 20 GHz
+Edge stages                 Inputs fully switched       A simple estimate of each edge
+==========================  ==========================  =================================================
+
+Results
+-------
+
+Model bench runs (``signoff sim signoff/ormeld.toml model --corner C -j 2``), schematic with junction areas and
+estimated wire loads and the prescaler's extracted layout. Every jitter figure is an estimate from the noise budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 11 11 52 18
+
+   * - Corner
+     - N = 31
+     - N = 32
+     - Largest sources at the worse N, with their share of the variance
+     - Bench CPU (noise runs)
+   * - tt
+     - 0.353 ps
+     - 0.311 ps
+     - supply pushing 263 fs (56 %), R3 121 fs (12 %), R1 106 fs (9 %)
+     - 13.5 min (5.7)
+   * - ss
+     - 0.428 ps
+     - 0.442 ps
+     - oscillator bias 286 fs (42 %), supply pushing 228 fs (27 %), R3 118 fs (7 %)
+     - 15.0 min (7.4)
+   * - ff
+     - 0.504 ps
+     - 0.515 ps
+     - oscillator bias 387 fs (56 %), supply pushing 286 fs (31 %), R3 88 fs (3 %)
+     - 14.6 min (5.4)
+
+Every corner meets the 1.5 ps limit and the 1.1 ps stretch goal, and ff at N = 32 is the worst case, 0.015 ps over
+the plan's design target of 0.5 ps. The measured pushing is -333 and -277 MHz/V at tt (N = 31 and 32), -337 and
+-293 at ss and -424 and -374 at ff, so the assumed supply noise gives 214 to 332 fs at every corner. At ss and ff
+the oscillator's bias row, the flicker of the tail current and its bias carried into phase by the tail's effect on
+the frequency, takes the lead: a 121 to 128 uA wider tail moves the frequency by 0.38 and 1.18 MHz at tt, 2.2 and
+3.4 MHz at ss and 4.4 and 5.7 MHz at ff. R1 and R3 give 160 fs together at tt. The edges of the reference and
+feedback paths give 8 to 65 fs a block, the counters the most, where the p1 stage drives its node with 91 uA at tt
+and 58 uA at ss. At 10 kHz the edges' flicker sets the floor of the output phase noise.
+
+The noise runs took 5.4 to 7.4 CPU minutes a corner, 5.1 to 7.2 of them the oscillator's two measurements, and
+the pump, filter and edges about 0.3. The whole bench took 13.5 to 15.0 CPU minutes.
+
+.. image:: ../plots/phase_noise.png
+   :alt: Output phase noise by source at ff, N = 32
+
+The plot shows L(f) = S_phi / 2 at ff for N = 32 by source, the seven largest drawn alone (model bench, ff,
+estimate).
+
+Reference spur
+--------------
+
+The bench's static detector run already drives the real refbuf, detector, pump, DAC, bias, forcing cell (off) and
+filter with vctrl held, and records the holding source's current over ten cycles at fb offsets of about -20, 0 and
++20 ps from ref. The bench averages the cycles at each offset, interpolates linearly between the two offsets either
+side of the zero-charge offset, and takes the harmonics of that period's current. The current at the lock code is
+that at the calibration code (14) times the ratio of the pump currents. The filter's transimpedance from vctrl
+current to vtune, with the fitted filter and the varactor load at the lock voltage, turns each line into a ripple
+of peak V_m on vtune, and the sideband at 200 MHz is 20 log10(Kv V_1 / (2 f_ref)) (narrow-band FM).
+
+=======  ============================  ===================  ===================
+Corner   Pump current at 200 MHz       Ripple on vtune,     Spur, N = 31 / 32
+         (code 14)                     N = 31 / 32
+=======  ============================  ===================  ===================
+tt       0.061 uA                      3.95 / 4.89 uV       -107.5 / -107.0 dBc
+ss       0.151 uA                      7.85 / 8.97 uV       -102.0 / -102.1 dBc
+ff       0.028 uA                      2.36 / 2.99 uV       -111.5 / -110.9 dBc
+=======  ============================  ===================  ===================
+
+The worst spur, -102.0 dBc at ss, lies 62 dB under the -40 dBc limit. At the zero-charge offset the up and dn
+pulses nearly cancel, so the second and third harmonics of the current (0.12 and 0.18 uA at tt) exceed the first,
+but the filter takes them down by a further 12 and 19 dB.
+
+The static run steps by at most 10 ps. The same run at a 2 ps step gave a fundamental of 0.0622 uA against 0.0613 uA
+and a spur 0.1 dB higher (scratch run of the bench's pfd_static deck, tt, schematic), so the 10 ps step was kept.

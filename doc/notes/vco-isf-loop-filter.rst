@@ -1,0 +1,28 @@
+Kicks through the loop filter
+=============================
+
+The first kicked transient used the tuning fit's set-up, with vctrl held by a source and the loop filter between
+vctrl and vtune. A kick changes the swing for about a nanosecond, the varactors' mean charge follows the swing, and
+the charge moves vtune, which then returns through R3. The phase therefore kept moving long after the swing had
+recovered. One kick of 2 % of q_max at the positive peak of the tank voltage gave these values of Gamma (ss,
+schematic).
+
+===================  =========================  ===========
+Time after the kick  Loop filter                vtune held
+===================  =========================  ===========
+0.3 ns               -0.012                     +0.041
+1.4 ns               -0.037                     +0.011
+3.4 ns               -0.041                     +0.009
+13.3 ns              -0.047, still moving       +0.009
+===================  =========================  ===========
+
+No slot of a few nanoseconds catches the final step with the filter in place, and the part that a slot catches
+depends on its length. The sine part of the sensitivity, which carries the conversion from amplitude to phase and
+with it the upconversion of the bias network's flicker, came out at -0.011 with the filter and 1.3 ns slots, and at
+-0.028 with vtune held (tt, schematic).
+
+The kicked transient now holds vtune with a bench source at the control voltage, which is where R3 holds it at low
+offsets, and uses slots of ten periods. The supply and tail steps are taken in the same set-up, which also removes
+the slow start of vtune from those short runs. The path from the swing through the varactors' charge into vtune is
+not in the oscillator's figures. It depends on the filter's impedance at the offset and belongs to the loop's noise
+analysis.

@@ -1,0 +1,92 @@
+import importlib.util
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ormeld import budget
+from ormeld.loop import Filter
+
+
+def load_bench():
+    path = Path(__file__).resolve().parents[1] / "bench" / "model_bench.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@dataclass(frozen=True)
+class StubOscillator:
+    carrier_hz: float
+    sources: dict
+    pushing_hz_per_v: float
+    isf_rms: float = 0.36
+    isf_dc: float = 0.0
+    q_max_c: float = 3.8e-13
+
+
+def test_edge_runs_hold_each_node_only_during_its_own_runs():
+    print("every held node gets a probe and a hold, closed for its edge's run and opened after")
+    bench = load_bench()
+    text = bench.edge_runs(2, 1.2)
+    sources, edges = bench.EDGE_PARTS[2]
+    holds = dict(re.findall(r"^Vp(\d+) (\S+) hn\d+ 0$", text, re.M))
+    assert sorted(holds.values()) == sorted({n for _, _, node, h in edges for n in [node, *h] if n not in sources})
+    for name, _, node, held in edges:
+        run = text.split(f"* {name}\n")[1].split("\n\n")[0]
+        k = next(k for k, n in holds.items() if n == node)
+        assert f"alter vh{k} dc = 0.6" in run and f"noise v(hm{k}) vh{k}" in run
+        closed = re.findall(r"alter rh(\d+) = 1e-3", run)
+        opened = re.findall(r"alter rh(\d+) = 1e12", run)
+        assert sorted(closed) == sorted(opened) and len(closed) == len([n for n in held if n not in sources]) + 1
+    assert "alter vpre dc = 1.2" in text.split("* counter_q0\n")[1].split("\n\n")[0]
+
+
+def budget_inputs(bench):
+    freq = np.logspace(3, 11, 81)
+    blocks = {"edges": [], "filter": Filter(r1=7e3, c1=60e-12, c2=1.5e-12, r3=8e3, c3=0.01e-12),
+              "detector": {"reset": 150e-12}}
+    point = {"n": 31, "band": 3, "code": 11, "v_lock": 0.6, "kv": 430e6, "icp": 140e-6, "load": 0.69e-12}
+    pump = (freq, {"pump": np.full(freq.shape, 1e-22)})
+    loop_filter = (freq, {"R1": np.full(freq.shape, 1e-16)})
+    oscillator = StubOscillator(6.2e9, {"pair": (5.0, 4.0)}, -330e6)
+    return blocks, point, pump, loop_filter, oscillator
+
+
+def test_budget_weights_the_pump_by_its_duty_and_takes_the_oscillator_as_measured():
+    print("white pump noise counts times t_reset / T_ref; oscillator and pushing enter behind 1/(1+G)")
+    bench = load_bench()
+    blocks, point, pump, loop_filter, oscillator = budget_inputs(bench)
+    result = bench.noise_budget(point, blocks, pump, loop_filter, oscillator)
+    rows = {row.name: row for row in result.rows}
+    assert set(rows) == {"reference -150 dBc/Hz assumed", "pump", "R1", "oscillator pair", "supply pushing"}
+    loop = bench.locked_loop(point, blocks)
+    freq = result.freq
+    duty = 150e-12 * 200e6
+    expected = budget.shaping(loop, freq, budget.INPUT) * 1e-22 * duty * (2 * math.pi / 140e-6) ** 2
+    # the gate's 100 harmonics hold 97 % of a white spectrum's share
+    assert rows["pump"].variance == pytest.approx(budget.integrate(freq, expected), rel=0.05)
+    assert rows["pump"].variance < budget.integrate(freq, expected)
+    behind = budget.shaping(loop, freq, budget.OSCILLATOR)
+    assert rows["oscillator pair"].variance == pytest.approx(
+        budget.integrate(freq, behind * (5.0 / freq ** 2 + 4.0 / freq ** 3)))
+    assert rows["supply pushing"].variance == pytest.approx(
+        budget.integrate(freq, behind * (330e6 * 30e-9 / freq) ** 2))
+    assert result.carrier_hz == pytest.approx(31 * 200e6)
+
+
+def test_check_nodes_refuses_a_node_that_the_cell_lacks(tmp_path):
+    print("an internal node that the cell holds passes, a renamed one fails")
+    bench = load_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt counters pre_out s0 s1 mc fb_pre vdd vss\nXMd7 p1 dy vdd vdd sg13_lv_pmos w=0.6u\n"
+                       ".ends counters\n.subckt cp up vctrl vdd vss\nXMa replica vbnc vss vss sg13_lv_nmos\n.ends cp\n")
+    bench.check_nodes(netlist, ["xcnt.dy", "xcnt.p1", "fb_pre", "xcp.replica", "xcp.vbnc"])
+    with pytest.raises(bench.SimulationError):
+        bench.check_nodes(netlist, ["xcnt.d"])
+    with pytest.raises(bench.SimulationError):
+        bench.check_nodes(netlist, ["xpfd.upb_core"])
