@@ -20,6 +20,12 @@ module ormeld_model (
     real ref_start_s;
     real first_edge_s;
 
+    // Delay of the gate into the monitor, for gates opened without and with cal_up
+    real gate_delay_s = 0.0;
+    real gate_delay_up_s = -1.0;
+    real gate_shift_s;
+    bit gate_at_monitor;
+
     // Logic outputs
     logic [2:0] band;
     logic [4:0] code;
@@ -73,6 +79,7 @@ module ormeld_model (
         preset_mode = block_params::get_or("preset", 0) == 1;
         hold = preset_mode;
         ref_start_s = block_params::get_or("ref_start_s", 1e-9);
+        void'($value$plusargs("ref_start_s=%f", ref_start_s));
         params_serial++;
     endtask
 
@@ -83,8 +90,21 @@ module ormeld_model (
 
     initial begin
         string path;
+        void'($value$plusargs("gate_delay_s=%f", gate_delay_s));
+        if (!$value$plusargs("gate_delay_up_s=%f", gate_delay_up_s)) gate_delay_up_s = gate_delay_s;
+        if (gate_delay_s < 0.0 || gate_delay_up_s < 0.0)
+            $fatal(1, "+gate_delay_s and +gate_delay_up_s must not be negative");
         if ($value$plusargs("params=%s", path)) load_params(path);
     end
+
+    // Move the gate against fb; each gate keeps the delay chosen when it opened
+    /* verilator lint_off ZERODLY */
+    always @(gate) begin
+        if (gate) gate_shift_s = cal_up ? gate_delay_up_s : gate_delay_s;
+        if (gate_shift_s > 0.0) gate_at_monitor <= #(gate_shift_s * 1e9) gate;
+        else gate_at_monitor = gate;
+    end
+    /* verilator lint_on ZERODLY */
 
     // Release a preset run when the logic first enables the detector
     always @(posedge pfd_en) begin
@@ -200,7 +220,7 @@ module ormeld_model (
         .up(up),
         .dn(dn),
         .fb(fb),
-        .gate(gate),
+        .gate(gate_at_monitor),
         .clear(clear),
         .flag_up(flag_up),
         .flag_dn(flag_dn),

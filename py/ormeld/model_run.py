@@ -19,6 +19,8 @@ VERILATOR_FLAGS = ["--binary", "--timing", "--assert", "--timescale", "1ns/1ps",
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 PROGRESS = re.compile(r"^model: ")
 FINISH = re.compile(r"^- \S+: Verilog \$finish$")
+ASSERTION = re.compile(r"^\[\d+\] %Error: \S+: Assertion failed in \S+\.(\w+): (.*)$")
+STOP = re.compile(r"^(%Error: \S+: Verilog \$stop|Aborting\.\.\.)$")
 
 
 class ModelError(RuntimeError):
@@ -96,8 +98,34 @@ def is_preset(params_path):
     return False
 
 
-def run(binary, params_path, n, folder):
-    """Run the model binary in folder and return its figures."""
+def split_assertions(text):
+    """Names of the failed assertions, and the output without their lines and the stop that follows."""
+    kept, failed = [], []
+    for line in text.splitlines():
+        match = ASSERTION.match(line.rstrip())
+        if match:
+            failed.append(match.group(1))
+        elif not STOP.match(line.rstrip()):
+            kept.append(line)
+    return "\n".join(kept), failed
+
+
+def run(binary, params_path, n, folder, options=None):
+    """Run the model binary in folder and return its figures.
+
+    options holds extra plusargs by name, such as {"gate_delay_s": 1e-9}.
+    """
+    figures, failed = run_recorded(binary, params_path, n, folder, options, stop_on_failure=True)
+    return figures
+
+
+def run_recorded(binary, params_path, n, folder, options=None, stop_on_failure=False, quiet=False):
+    """Run the model and return its figures with the names of the assertions that failed.
+
+    The model prints its figures before it checks them, so a run that an assertion stopped
+    still gives them. Any other non-zero exit, and a failed assertion when stop_on_failure
+    is set, raise.
+    """
     params_path = Path(params_path).resolve()
     folder = Path(folder).resolve()
     if not params_path.is_file():
@@ -106,17 +134,23 @@ def run(binary, params_path, n, folder):
         raise ModelError(f"N must be 31 or 32, not {n}")
     folder.mkdir(parents=True, exist_ok=True)
     preset = is_preset(params_path)
-    log(f"running {'a preset run' if preset else 'start-up'} with N = {n} from {params_path.name}")
-    result = subprocess.run([str(binary), f"+params={params_path}", f"+n={n}", "+verilator+quiet"],
+    if not quiet:
+        log(f"running {'a preset run' if preset else 'start-up'} with N = {n} from {params_path.name}")
+    extra = [f"+{name}={value:.6e}" for name, value in (options or {}).items()]
+    result = subprocess.run([str(binary), f"+params={params_path}", f"+n={n}", "+verilator+quiet"] + extra,
                             cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(result.stdout + result.stderr)
+    text, failed = result.stdout, []
     if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-12:]
-        raise ModelError(f"the model exited with {result.returncode}:\n" + "\n".join(tail))
-    figures = parse_output(result.stdout, PRESET_FIGURES if preset else STARTUP_FIGURES)
+        if not stop_on_failure:
+            text, failed = split_assertions(result.stdout)
+        if not failed:
+            tail = (result.stdout + result.stderr).strip().splitlines()[-12:]
+            raise ModelError(f"the model exited with {result.returncode}:\n" + "\n".join(tail))
+    figures = parse_output(text, PRESET_FIGURES if preset else STARTUP_FIGURES)
     if preset and not (folder / "phase_error.csv").is_file():
         raise ModelError("the preset run wrote no phase_error.csv")
-    return figures
+    return figures, failed
 
 
 def format_value(value):
