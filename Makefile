@@ -29,7 +29,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/prescaler.gds
 EXTRACTED := build/pex/prescaler.spice
 
-.PHONY: setup loop bench fit model test pytest signoff plots gds extract layout-plot check-corner check-n check-block
+.PHONY: setup loop bench fit model test pytest signoff plots gds extract layout-plot check-corner check-n check-block datasheet sweep flow budget crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -45,20 +45,23 @@ check-block:
 
 # The whole loop at one corner and N; its progress lines are printed while it runs
 LOOP_OUT = build/loop/$(CORNER)_n$(N)
-loop: check-corner check-n
+loop: check-corner check-n $(EXTRACTED)
 	@$(MAKE) --no-print-directory setup
 	@ORMELD_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) & pid=$$!; \
 	  tail -s 5 -F --pid=$$pid $(LOOP_OUT)/spec/loop/$(CORNER)/command.log 2>/dev/null; wait $$pid
 
-bench: check-corner check-block
+bench: check-corner check-block $(EXTRACTED)
 	@$(MAKE) --no-print-directory setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Fit the model at one corner; the parameters land in build/fit/CORNER/spec/model/CORNER/model.params
 FIT_PARAMS = build/fit/$(CORNER)/spec/model/$(CORNER)/model.params
-fit: check-corner
+# signoff sim exits non-zero after a fit alone, because the model's rows stay unmeasured, so the fit is judged
+# by its parameter file, which exists only when the fit ran through (the run folder is emptied first)
+fit: check-corner $(EXTRACTED)
 	@$(MAKE) --no-print-directory setup
-	ORMELD_FIT_ONLY=1 signoff sim $(CONFIG) model --corner $(CORNER) -j 2 --out build/fit/$(CORNER)
+	-ORMELD_FIT_ONLY=1 signoff sim $(CONFIG) model --corner $(CORNER) -j 2 --out build/fit/$(CORNER)
+	@test -s $(FIT_PARAMS) || { echo "error: the fit at $(CORNER) wrote no $(FIT_PARAMS)" >&2; exit 1; }
 
 # Run the model around the real logic from reset, for N = 31 and 32
 model: check-corner
@@ -79,6 +82,10 @@ extract: gds
 	@mkdir -p build/pex
 	signoff extract -D pex= signoff/prescaler.toml prescaler
 	$(PYTHON) py/ormeld/reduce_extracted.py build/extracted/prescaler.spice $(EXTRACTED)
+
+# Extract once on a fresh machine before any bench that simulates the prescaler
+$(EXTRACTED): layout/prescaler.py py/ormeld/reduce_extracted.py
+	@$(MAKE) --no-print-directory extract
 
 # Sign off the drawn prescaler beside the whole IP, and print its log after
 # The prescaler's sign-off takes minutes on one core, the IP's over an hour on the other seven, where the
@@ -101,9 +108,62 @@ plots:
 		"Whole loop, tt, extracted prescaler (loop bench); by py/plot_lock.py"
 	$(PYTHON) py/plot_tuning.py $(RUN)/osc/tt/run.log doc/plots/tuning_tt.png \
 		"Tuning curves, tt, extracted prescaler (osc bench); by py/plot_tuning.py" 1.2
+	$(PYTHON) py/plot_phase_noise.py $(RUN)/model/ff/phase_noise_n32.csv doc/plots/phase_noise.png \
+		"Phase noise by source, ff, N = 32 (model bench, schematic, estimate); by py/plot_phase_noise.py"
 	@$(MAKE) --no-print-directory layout-plot
 
 # Draw the prescaler's layout image from its GDS
 layout-plot: gds
 	$(PYTHON) py/plot_layout.py $(GDS) doc/plots/prescaler_layout.png prescaler \
 		"Prescaler layout (layout/prescaler.py), image by py/plot_layout.py"
+
+# Collect every figure of the last sign-off run of both configurations, with its source
+SIGNOFF_RESULTS ?= build/signoff
+datasheet: $(SIGNOFF_RESULTS)/ormeld/report.json
+
+# Sign off first on a machine that has no run yet
+build/signoff/ormeld/report.json:
+	@$(MAKE) --no-print-directory signoff
+
+datasheet:
+	$(PYTHON) py/datasheet.py --results $(SIGNOFF_RESULTS) --out doc/datasheet.rst
+
+# Long model sweeps on two cores; fits missing under build/fit/ are made first
+sweep: $(EXTRACTED)
+	@$(MAKE) --no-print-directory setup
+	$(PYTHON) py/run_sweeps.py --out build/sweep --doc doc/sweeps.rst --jobs 2
+
+# Run the logic through the stock flow into build/flow
+flow:
+	flow/run.sh
+
+# The model bench at every corner, three side by side on two cores each, then its jitter budget (an estimate
+# from simulated device noise) source by source
+# The tables are printed even when a row of the bench fails, and the target then fails with signoff's status.
+budget: $(EXTRACTED)
+	@$(MAKE) --no-print-directory setup
+	@signoff sim $(CONFIG) model --corner tt,ss,ff -j 6 --out build/budget; status=$$?; \
+	  $(PYTHON) py/budget_table.py build/budget $(CORNERS) && exit $$status
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI, on two cores (about 2 hours)
+# The model bench runs two simulations of its own, and signoff sim starts two runs even with -j 1, so the model
+# bench gets one signoff sim for each crossing.
+CROSSINGS := slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc
+comma := ,
+CROSSINGS_OUT ?= build/crossings
+crossings: $(EXTRACTED)
+	@$(MAKE) --no-print-directory setup
+	@failed=""; \
+	  for bench in osc outbuf monitor divider; do \
+	    signoff sim bench/crossings/ormeld.toml $$bench --corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/$$bench \
+	      || failed="$$failed $$bench"; \
+	  done; \
+	  signoff sim bench/crossings/ormeld.toml pump --samples 0 --corner $(CROSSINGS),sf,fs -j 2 \
+	    --out $(CROSSINGS_OUT)/pump || failed="$$failed pump"; \
+	  for corner in $(subst $(comma), ,$(CROSSINGS)) sf fs; do \
+	    signoff sim bench/crossings/ormeld.toml model --corner $$corner -j 1 --out $(CROSSINGS_OUT)/model_$$corner \
+	      || failed="$$failed model_$$corner"; \
+	  done; \
+	  signoff sim bench/crossings/prescaler.toml prescaler --corner $(CROSSINGS) -j 2 \
+	    --out $(CROSSINGS_OUT)/prescaler || failed="$$failed prescaler"; \
+	  if [ -n "$$failed" ]; then echo "crossings: signoff sim failed for$$failed" >&2; exit 1; fi

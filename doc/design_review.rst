@@ -44,7 +44,7 @@ Review of the plan
      - Each gated count can be off by one period and the switch adds to Rcal, so the bandwidth error passed 20 %.
      - moderate
      - 30 us gain windows, a rounded code, a switch under 100 ohm and a Kv curvature within 6 %.
-     - ``tests/test_calibration.py`` checks the code arithmetic on known answers, rounding, both orders of the counts and both clamps; the logic bench's code_arithmetic case checks the logic's division against it. The Kv curvature stays open (pending row vco_kv_curvature). The gate-phase sweep of the model is not built (pending make_sweep).
+     - ``tests/test_calibration.py`` checks the code arithmetic on known answers, rounding, both orders of the counts and both clamps; the logic bench's code_arithmetic case checks the logic's division against it. The Kv curvature stays open (pending row vco_kv_curvature). The model sweep over the gate phase at ff (``make sweep``, 256 start-ups for each N) gives a count difference of 104 to 106 and codes 12 or 13 for N = 31, bandwidth 2.032 to 2.113 MHz (+-2.0 %), and codes 15 to 17 for N = 32, 1.975 to 2.093 MHz (+-2.9 %), with no failing run.
    * - DR-5
      - cnt_clk reaches 58 MHz and aliases when the 100 MHz logic clock samples it.
      - moderate
@@ -125,12 +125,12 @@ Review of the first transistor loop
      - The calibration measures a secant of Kv, while the loop runs at the local Kv.
      - serious
      - The model bench takes seven points a band, from 0.35 V to vdd - 0.35 V, in each band the search can keep, and its bandwidth and phase-margin rows use the local Kv at the lock voltage with the code that the logic chose.
-     - bandwidth_n31 and bandwidth_n32 at every corner: 2.034 and 1.984 MHz at tt, 2.099 and 2.006 at ss, 2.031 and 2.041 at ff; local Kv 429 and 365, 403 and 351, 449 and 382 MHz/V. The sweep of bandwidth over the lock voltage is not built (pending make_sweep).
+     - bandwidth_n31 and bandwidth_n32 at every corner: 2.034 and 1.984 MHz at tt, 2.099 and 2.006 at ss, 2.031 and 2.041 at ff; local Kv 429 and 365, 403 and 351, 449 and 382 MHz/V. The model sweep of bandwidth over the lock voltage (``make sweep``) spreads it by +-1.2 to +-6.9 % over Vmid +- 0.15 V, the widest at ss for N = 32, over the plan's +-6 % for curvature (pending vco_kv_curvature). At tt and -40 C the model locks 76 mV above Vmid with 2.439 MHz for N = 32, over the limit (pending bandwidth_cold).
    * - RV-5
      - vforce's tap switches leaked 0.73 to 1.25 uA into vctrl at ff and 125 C with forcing off.
      - serious
      - The T-switch is split by polarity and sits in the divider's supply legs, so both devices next to vctrl are reverse-biased when off.
-     - The pump bench's vforce_leakage row of the project's own: 0.021, 5.59 and 0.051 nA at tt, ss and ff. A scratch op run of vforce alone at ff and 125 C gives 10.6 nA at 1.26 V and 9.2 nA at 1.14 V. The crossings run is not built (pending crossings).
+     - The pump bench's vforce_leakage row of the project's own: 0.021, 5.59 and 0.051 nA at tt, ss and ff. A scratch op run of vforce alone at ff and 125 C gives 10.6 nA at 1.26 V and 9.2 nA at 1.14 V. At the fast and hot crossing (ff, 1.14 V, 125 C, bcs passives) the pump bench gives 6.67 nA (``make crossings``, page on the crossings).
    * - RV-6
      - The tank swung 0.48 to 0.51 V above vdd.
      - serious
@@ -140,7 +140,7 @@ Review of the first transistor loop
      - Supply noise reaches the oscillator through the varactor bias, and no budget item covered it.
      - moderate
      - The osc bench measures the pushing, for the jitter budget.
-     - The osc bench prints the pushing: -327, -317 and -406 MHz/V at tt, ss and ff. The budget is not built (pending budget).
+     - The osc bench prints the pushing: -327, -317 and -406 MHz/V at tt, ss and ff. The model bench measures it again for the jitter budget and carries it, times an assumed 30 nV/sqrt(Hz) on vdd, as a source of its own: 263, 228 and 286 fs at tt, ss and ff at the worse N, the largest or second largest source at every corner (estimate from the noise budget).
    * - RV-8
      - At ff the gain step ran from 0.47 to 0.66 V while the loop locks from about 0.50 to 0.76 V, so the bandwidth could fall under 1.6 MHz from curvature.
      - serious
@@ -160,12 +160,12 @@ Review of the first transistor loop
      - The calibration picked code 6 of 31 at tt, six codes from the lower clamp.
      - moderate
      - A DAC of Iu x (10 + code) calibrated at code 14, and a varactor brought nearer the plan's Kv.
-     - The model bench prints the code and its distance from the nearer clamp: 11 and 15 at tt, 10 and 13 at ss, 12 and 14 at ff, all at least 4. The crossings are not run (pending crossings).
+     - The model bench prints the code and its distance from the nearer clamp: 11 and 15 at tt, 10 and 13 at ss, 12 and 14 at ff, all at least 4. At the crossings the model bench's codes are 13 and 17 (slow and cold), 8 and 7 (fast and hot at 1.14 V), 15 and 14 (ss with fast passives) and 16 and 15 (ff with slow passives), at least 7 codes from a clamp, CAL_FAIL low (``make crossings``).
    * - RV-12
      - vtune carried 34 mV of the second harmonic, with only C3 as RF ground.
      - moderate
      - C3 (0.25 pF) now sits inside the oscillator at the varactors' vtune terminal as its RF ground, and the filter cell keeps R3 only with its wire; the osc bench feeds vtune through R3.
-     - The osc bench prints the second-harmonic ripple on vtune: 17.3, 15.6 and 21.1 mV at tt, ss and ff. The budget's oscillator item is not built (pending budget).
+     - The osc bench prints the second-harmonic ripple on vtune: 17.3, 15.6 and 21.1 mV at tt, ss and ff. The budget's oscillator item holds vtune with a bench source, because through the real filter a kick's phase step had not settled after 13 ns, so the item with the real filter on vtune that the fix asks for is not run (pending vco_noise_vtune_filter).
 
 The transistor loop
 -------------------

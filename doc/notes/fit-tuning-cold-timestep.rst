@@ -13,6 +13,8 @@ The deck integrates with the trapezoidal rule at a fixed largest step of 3 ps. A
 ps it completes as well, but gives 6.517 GHz, 27 MHz lower, because Gear damps the tank. The step was chosen to
 match the loop bench's 3.2 ps, so that both lower the oscillator frequency by about the same 0.1 %.
 
-The fix belongs in the model bench's tuning run: a step that keeps that match and converges at every corner and
-temperature (2.5 ps did here), or a retry of a failed point at a smaller step that the bench reports. Until then the
-sweep lists -40 C at tt as a failure and ``make sweep`` exits non-zero.
+The model bench now repeats a tuning run that stops with "Timestep too small" once at 2.5 ps, and its log says
+so. The 3 ps step stays for every other run, so the figures at the CI corners do not change. With the repeat, the
+fit at tt and -40 C runs through and the temperature sweep has its -40 C result (``make sweep``, page of the model sweeps):
+band 3, code 14 and 2.264 MHz for N = 31, and band 5, code 20 and 2.439 MHz for N = 32, over the 2.4 MHz of the
+bandwidth rows. That miss is listed in the pending list (bandwidth_cold).

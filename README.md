@@ -10,8 +10,9 @@ the detector flags phase errors for the lock detector and the built-in self-test
 Every analog block is a hand-written ngspice subcircuit in `ip/`, simulated on the kit's devices with junction areas
 and estimated wire loads. The prescaler, which runs at the oscillator's full rate, is also drawn (`layout/prescaler.py`),
 and every bench simulates it from its extracted layout. The logic is synthesisable SystemVerilog in `rtl/`, and a
-real-number model of the analog blocks in `model/` runs around it. The noise budget, the spur figure and the logic's
-OpenROAD flow are not built yet; `signoff/pending` lists them.
+real-number model of the analog blocks in `model/` runs around it. The model bench also estimates the jitter source
+by source and the reference spur from simulated device noise and the pump's current in lock, and the logic goes
+through the kit's stock OpenROAD flow (`flow/`).
 
 ## Block diagram
 
@@ -119,9 +120,9 @@ The logic's choices when the model runs it from reset (model bench, schematic):
 
 | Corner | N = 31: band, code, CAL_FAIL | N = 32: band, code, CAL_FAIL | Lock time, worse N |
 |---|---|---|---|
-| tt | 3, 11, 0 | 5, 15, 0 | 74.11 us |
-| ss | 3, 10, 0 | 5, 13, 0 | 74.44 us |
-| ff | 3, 12, 0 | 5, 17, 0 | 74.53 us |
+| tt | 3, 11, 0 | 5, 15, 0 | 74.72 us |
+| ss | 3, 10, 0 | 5, 13, 0 | 74.72 us |
+| ff | 3, 12, 0 | 5, 16, 0 | 74.38 us |
 
 At ff with N = 32 the fitted curves put band 6 nearer the target by less than half a count, and the logic keeps band
 5; the design note on the expected band explains why the model's check accepts either.
@@ -153,14 +154,15 @@ the CI run of the same sources gave the same figures.
 | logic_bench: failed checks | 0 | 0 | | | logic (no corner) |
 | logic_cases | at least 6 | 17 | | | logic (no corner) |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic (no corner) |
-| slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast | at least 0 ns | pending: the flow is not built | | | flow |
-| route_violations | 0 | pending: the flow is not built | | | flow |
+| slack_setup_slow, slack_hold_slow | at least 0 ns | 1.628 / 0.288 | | | flow (no corner) |
+| slack_setup_fast, slack_hold_fast | at least 0 ns | 3.191 / 0.122 | | | flow (no corner) |
+| route_violations | 0 | 0 | | | flow (no corner) |
 | bandwidth_n31 | 1.6 to 2.4 MHz | 2.033 | 2.100 | 2.032 | model |
 | bandwidth_n32 | 1.6 to 2.4 MHz | 1.981 | 2.007 | 1.975 | model |
 | phase_margin_n31 | at least 55 deg | 62.86 | 62.08 | 62.80 | model |
 | phase_margin_n32 | at least 55 deg | 63.35 | 62.62 | 63.28 | model |
-| reference_spur | at most -40 dBc | pending: not simulated | | | model |
-| jitter (stretch 1.1) | at most 1.5 ps rms | pending: not simulated | | | model |
+| reference_spur | at most -40 dBc | -107.0 | -102.0 | -110.9 | model |
+| jitter, an estimate from the noise budget (stretch 1.1) | at most 1.5 ps rms | 0.353 | 0.442 | 0.515 | model |
 | lock_time | at most 100 us | 74.72 | 74.72 | 74.38 | model |
 | static_phase_error, worst of 30 mismatch samples | at most 50 ps | 33.0 | 38.3 | 29.5 | pump |
 | range_low: lowest frequency over all bands | 5.4 to 6.2 GHz | 5.886 | 5.861 | 5.869 | osc |
@@ -242,6 +244,55 @@ model bench (3 and 11, 10 and 12 at tt, ss and ff).
 
 The plots are drawn by `make plots` from the last `signoff run` and the GDS (py/plot_lock.py, py/plot_tuning.py and py/plot_layout.py).
 
+### Jitter and reference spur
+
+The model bench estimates the jitter from 10 kHz to 100 MHz as a budget, source by source. ngspice has no periodic
+noise analysis and its devices are silent in transient, so every jitter and phase-noise figure here is an estimate
+from simulated sensitivities and device noise, never a transient noise run. Each source is measured on the cells at
+the bench's corner: the oscillator's devices through its impulse sensitivity (charge kicks into the tank) and .noise
+over its cycle, the supply pushing, the pump with its DAC and bias at the lock point, R1 and R3 through the filter,
+and the clock edges of refbuf, the drivers, the counters and the detector. Two inputs are assumed, because they are
+the user's: a reference floor of -150 dBc/Hz and 30 nV/sqrt(Hz) of white noise on vdd. The linear loop that the
+model locks at each N (band, code, local Kv, pump current, fitted filter, varactor load and sampling delay) shapes
+every source. `make budget` prints the whole budget at each corner, and the design notes on the jitter budget and on
+oscillator phase noise give the method and each source.
+
+| Corner | Jitter, N = 31 / 32 | Three largest sources at the worse N | Spur, N = 31 / 32 |
+|---|---|---|---|
+| tt | 0.353 / 0.311 ps | supply pushing 263 fs, R3 121 fs, R1 106 fs | -107.5 / -107.0 dBc |
+| ss | 0.428 / 0.442 ps | oscillator bias 286 fs, supply pushing 228 fs, R3 118 fs | -102.0 / -102.1 dBc |
+| ff | 0.504 / 0.515 ps | oscillator bias 387 fs, supply pushing 286 fs, R3 88 fs | -111.5 / -110.9 dBc |
+
+The free-running oscillator gives about -111, -103 and -99 dBc/Hz at 1 MHz offset at tt, ss and ff (N = 31). At ss
+and ff the flicker of the bias network that feeds the tail sets that figure, because the frequency moves 6 and 11
+times as far per mA of tail current as at tt. The loop removes most of it, so the jitter stays near the plan's 0.5 ps
+design target and well inside 1.5 ps.
+
+The spur comes from the pump's current over one reference period at the zero-charge offset (the model bench's
+detector run, real refbuf, PFD, pump, DAC, bias and vforce), through the fitted filter's transimpedance to vtune
+and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 3.9 to 9.0 uV.
+
+![Phase noise by source, ff, N = 32](doc/plots/phase_noise.png)
+
+### Logic flow
+
+`make flow` takes the logic through the stock OpenROAD flow of ihp-sg13g2 (`flow/run.sh`, `flow/config.mk`,
+`flow/constraint.sdc`) into build/flow. It times clk_logic at 100 MHz and cnt_clk at 60 MHz as asynchronous clocks
+at the slow and fast library corners with a 5 % derate, and repairs at both. The flow bench runs it and reads the
+flow's own reports. The page on the logic flow gives the constraints and port budgets.
+
+| Figure | Value |
+|---|---|
+| Worst setup / hold slack, slow corner | 1.628 / 0.288 ns |
+| Worst setup / hold slack, fast corner | 3.191 / 0.122 ns |
+| Detailed-route violations | 0 |
+| Standard-cell area | 32703 um2 (about 2100 cells, 277 registers) |
+| Power, slow corner, the flow's default switching activity | 2.65 mW |
+
+The analog blocks draw 22.63 mW in the locked transistor loop at tt (power row), so with the logic's 2.65 mW, a
+figure from the slow corner, the IP draws about 25.3 mW against the 36 mW limit. The logic's share is over the
+plan's 1.2 mW (pending logic_power).
+
 ### Prescaler layout
 
 The prescaler is drawn by `layout/prescaler.py` from the kit's PCells. The two 600 fF input capacitors stand at the
@@ -317,7 +368,7 @@ fails there while it passes here. Each patch's first lines say that it is a deli
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| vforce_rcal_one_unit | Rcal built from one rppd unit instead of nine in parallel | cal_step (pump bench) |
+| vforce_rcal_one_unit | Rcal built from one rppd unit instead of nine in parallel | bandwidth_n31 (model bench) |
 | prescaler_clock_crossing_open | the clock lines that cross the prescaler's clock channel stop on Metal4, short of the far trunk | LVS of signoff/prescaler.toml |
 | outbuf_tail_multiplier | the output stage's tail given m=2 instead of m=24 | output_swing (outbuf bench) |
 | logic_counter_sync_clear | the coarse feedback counter cleared on cnt_clk instead of at once | logic_bench (logic bench) |
@@ -340,6 +391,12 @@ the apt packages).
 | `make gds` | Draws the prescaler into build/gds/prescaler.gds |
 | `make extract` | Extracts the prescaler with Magic through `signoff extract`, and merges its equal fingers into build/pex/prescaler.spice, the netlist that every bench simulates |
 | `make layout-plot` | Draws doc/plots/prescaler_layout.png from the GDS |
+| `make budget` | Runs the model bench at tt, ss and ff and prints each corner's jitter budget, source by source |
+| `make flow` | Takes the logic through the stock OpenROAD flow into build/flow |
+| `make datasheet` | Collects every figure of the last `make signoff` run, with its limit, corners and source, into doc/datasheet.rst (it runs `make signoff` first when there is no run) |
+| `make sweep` | Runs the long model sweeps (gate phase at ff, lock voltage, temperature, reference phase at start) and records them, failures too, in doc/sweeps.rst |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI, for the page on the crossings |
+| `make plots` | Redraws the committed plots from the last sign-off run |
 
 CORNER is tt, ss or ff, and N is 31 or 32.
 
@@ -359,11 +416,12 @@ failed stands in `signoff/pending`, with its reason.
 |---|---|
 | ip/ | One subcircuit per block, and the top level `ormeld.spice` |
 | layout/ | The prescaler's klayout.db script |
+| flow/ | The logic's OpenROAD configuration, constraints, flow script and flow bench |
 | rtl/ | The logic, one SystemVerilog module a file, top `ormeld_logic.sv` |
 | model/ | The real-number models of the analog blocks and the model's top around the real logic |
 | tb/ | The logic bench (Verilator) and the reset test (Icarus), and their runner |
 | bench/ | The ngspice decks and scripts of the benches, the behavioural blocks in `bench/behav/` and the d_cosim wrapper in `bench/cosim/` |
 | py/ | The measurement, fit, calibration and loop-analysis library that the bench scripts share, and the plot scripts |
 | signoff/ | The configuration, the copied limits and the pending list |
-| doc/ | The design review, the design notes and the plots |
+| doc/ | The datasheet, the design review, the logic flow, the sweeps, the crossings, the design notes and the plots |
 | tests/ | Tests of the Python code and the model; test inputs in tests/cases/, planted faults in tests/faults/ |
