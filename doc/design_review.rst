@@ -120,7 +120,7 @@ Review of the first transistor loop
      - The transistor loop started last in CI, which took 80 to 90 minutes.
      - serious
      - The locked limits list the longest benches first; the loop, settle and model benches measure only what their own model run needs; the loop bench stops 86 reference cycles after its first comparison.
-     - The loop bench took 49.2 CPU minutes at tt (over the plan's 30, pending loop_cpu); the closing note of each landing gives every bench's CPU minutes and CI's wall time.
+     - The loop bench took 59.9 CPU minutes at tt in the last CI run (over the plan's 30, pending loop_cpu); the closing note of each landing gives every bench's CPU minutes and CI's wall time.
    * - RV-4
      - The calibration measures a secant of Kv, while the loop runs at the local Kv.
      - serious
@@ -155,7 +155,7 @@ Review of the first transistor loop
      - A settle run with the buffers on transistors would take about 59 CPU minutes a corner, and CI would reach about 105 minutes.
      - serious
      - The settle run puts one behavioural block from vtune to fb in place of the oscillator, its buffers, the prescaler and the counters, fitted to that corner's oscillator; each pump sample is shorter.
-     - The settle bench took 14.3 to 16.4 CPU minutes a corner (pending settle_cpu against about 15); the pump bench about 45 CPU seconds a sample with all 30 kept. The closing note gives CI's wall time.
+     - The settle bench took 16.2 to 17.5 CPU minutes a corner in the last CI run, against about 15; the pump bench about 45 CPU seconds a sample with all 30 kept. The closing note gives CI's wall time.
    * - RV-11
      - The calibration picked code 6 of 31 at tt, six codes from the lower clamp.
      - moderate
@@ -181,12 +181,12 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      - ff
      - Bench
    * - Phase error at the first comparison
-     - 213.22 ps
+     - 213.17 ps
      - run at tt only
      - run at tt only
      - loop
    * - Largest phase error over the last 20 cycles
-     - 19.78 ps
+     - 20.15 ps
      -
      -
      - loop
@@ -196,24 +196,24 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      -
      - loop
    * - Overshoot and settling against the model
-     - 1.11 and 1.55 %
+     - 1.20 and 1.31 %
      -
      -
      - loop
    * - Power
-     - 22.67 mW
+     - 22.63 mW
      -
      -
      - loop
    * - Phase error at the first comparison
-     - 200.96 ps
-     - 199.36 ps
-     - 211.24 ps
+     - 197.51 ps
+     - 202.78 ps
+     - 187.25 ps
      - settle
    * - Largest phase error over the last 20 cycles
-     - 7.81 ps
-     - 8.62 ps
-     - 5.61 ps
+     - 7.59 ps
+     - 8.70 ps
+     - 5.37 ps
      - settle
    * - Lock output of the logic
      - 1
@@ -221,9 +221,9 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      - 1
      - settle
    * - Overshoot and settling against the model
-     - 1.35 and 4.95 %
-     - 4.08 and 2.15 %
-     - 0.22 and 5.07 %
+     - 1.25 and 4.81 %
+     - 4.17 and 2.50 %
+     - 0.81 and 3.71 %
      - settle
    * - Count errors and wrong-way corrections, N = 31 and 32, 60 ps of each sign
      - 0 and 0

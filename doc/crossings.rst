@@ -1,0 +1,651 @@
+Crossings of the ranges
+=======================
+
+The CI corners pair slow transistors with the low supply, 125 C and slow passives (ss), and fast transistors with
+the high supply, -40 C and fast passives (ff). The specification's ranges, a 1.2 V +-5 % supply and -40 to 125 C,
+allow other combinations as well. Each block's shortest bench is therefore run once at the crossings below, outside
+CI, and every row that the bench prints at the CI corners is read against its limit there. The benches, cells and
+limits are exactly those of CI, and only the corner changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors, capacitors and HBT
+     - Benches
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs
+     - osc, outbuf, monitor, divider, prescaler, pump, model
+   * - fast_hot_low
+     - ff
+     - 1.14 V
+     - 125 C
+     - bcs
+     - the same
+   * - ss_fast_rc
+     - ss
+     - 1.14 V
+     - 125 C
+     - bcs
+     - the same
+   * - ff_slow_rc
+     - ff
+     - 1.26 V
+     - -40 C
+     - wcs
+     - the same
+   * - sf
+     - sf
+     - 1.2 V
+     - 27 C
+     - typical
+     - pump, model
+   * - fs
+     - fs
+     - 1.2 V
+     - 27 C
+     - typical
+     - pump, model
+
+ss_fast_rc and ff_slow_rc keep the supply and temperature of the CI corner whose transistors they take. The IP
+contains no HBT, so the hbt library simply follows the passives. The loop, settle and cycles benches are not run
+here, because they are the longest.
+
+Running the crossings
+---------------------
+
+``make crossings`` runs every bench at its crossings, one ``signoff sim`` at a time on two cores, into
+``build/crossings/BENCH`` (set ``CROSSINGS_OUT`` to move it). It takes about 200 CPU minutes and 2 hours of wall
+time. It keeps going after a bench whose ``signoff sim`` exits non-zero, as it does for a missed row, and at the end
+names those benches and fails. While the misses below stand, the divider and the model bench at fast_hot_low are
+named.
+
+The crossings are corners in ``bench/crossings/corners.toml``. ``bench/crossings/ormeld.toml`` adds them to
+``signoff/ormeld.toml`` by include, and ``bench/crossings/prescaler.toml`` adds them to ``signoff/prescaler.toml``,
+so the benches and the locked limits are read from the CI configurations and never copied. The files stay out of
+``signoff/`` because CI runs every configuration there. The CI corners remain defined, so ``--corner`` must name the
+crossings. To run one bench at one crossing, for example:
+
+.. code-block:: sh
+
+   signoff sim bench/crossings/ormeld.toml osc --corner slow_cold -j 2 --out build/crossings/osc
+
+The pump bench runs with ``--samples 0``, which leaves out the 30 mismatch samples of static_phase_error, while its
+nominal run still prints every other figure. The model bench runs two simulations of its own, and ``signoff sim``
+starts two runs side by side even with ``-j 1``, so the model bench gets one ``signoff sim`` for each crossing,
+into ``build/crossings/model_CROSSING``.
+
+Results
+-------
+
+The figures below come from the commands that ``make crossings`` runs, on the sources of commit 7d8a784 and the
+working changes that add the noise budget to the model bench. They are simulated on the schematic with junction
+areas and estimated wire loads, with the prescaler's extracted layout wherever a bench contains the prescaler. The
+prescaler bench simulates the extracted layout alone, and the model bench's loop figures come from the real-number
+model fitted to the blocks at that crossing.
+
+Oscillator
+~~~~~~~~~~
+
+Command, schematic with the extracted prescaler:
+``signoff sim bench/crossings/ormeld.toml osc --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+   * - range_low (f_low_ghz)
+     - 5.4 to 6.2 GHz
+     - 5.825
+     - 5.781
+     - 6.049
+     - 5.652
+   * - range_high (f_high_ghz)
+     - 6.4 to 7.2 GHz
+     - 6.665
+     - 6.492
+     - 6.769
+     - 6.523
+   * - band_overlap (overlap_min_pct)
+     - at least 20 %
+     - 32.8
+     - 45.9
+     - 36.2
+     - 55.3
+   * - tank_peak (tank_peak_above_vdd_v)
+     - at most 0.4 V
+     - 0.187
+     - 0.395
+     - 0.397
+     - 0.251
+
+Every row is met. The margins are small in three places. At fast_hot_low the highest frequency is 92 MHz above
+6.4 GHz and 6.4 GHz needs band 7, as it does at ff_slow_rc. At ss_fast_rc the tank reaches 0.397 V above vdd, and
+at fast_hot_low 0.395 V. The figures that have no row are given for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+   * - Bands for 6.2 and 6.4 GHz (lock_band_6g2, lock_band_6g4)
+     - 3, 5
+     - 4, 7
+     - 1, 4
+     - 5, 7
+   * - Differential tank peak (amp_diff_min_v to amp_diff_max_v)
+     - 0.33 to 0.37 V
+     - 0.67 to 0.73 V
+     - 0.70 to 0.75 V
+     - 0.43 to 0.49 V
+   * - Oscillator current in band 0 (vco_current_ma)
+     - 1.89 mA
+     - 4.66 mA
+     - 4.09 mA
+     - 2.58 mA
+   * - Kv curvature (kv_curvature_pct)
+     - 42.4 %
+     - 13.8 %
+     - 16.1 %
+     - 25.9 %
+   * - Supply pushing (pushing_mhz_per_v)
+     - -404 MHz/V
+     - -572 MHz/V
+     - -512 MHz/V
+     - -153 MHz/V
+   * - Second-harmonic ripple on vtune (vtune_ripple_mv)
+     - 8.0 mV
+     - 25.8 mV
+     - 22.9 mV
+     - 12.1 mV
+   * - Margin of the built filter, worst crossover (filter_pm_min_deg)
+     - 59.9 deg
+     - 60.2 deg
+     - 61.7 deg
+     - 58.0 deg
+
+The oscillator's tail current follows the bias, so it falls to 1.89 mA at slow_cold and the tank swings about 60 %
+of its swing at ss. The divider still divided every case at slow_cold with the buffer driven at 0.12 and 0.16 V a
+side instead of the divider bench's 0.35 V (scratch divider decks at slow_cold, six cases from N = 30 at 5.4 GHz to
+N = 33 at 7.2 GHz, schematic with the extracted prescaler). The Kv curvature is over the plan's 6 % at every
+crossing and reaches 42 % at slow_cold. The plan's figure is already missed at the CI corners (vco_kv_curvature in
+the pending list). The model bench takes the local Kv at the lock voltage, and its bandwidth rows hold at every
+crossing.
+
+Output buffer
+~~~~~~~~~~~~~
+
+Command, schematic with the extracted prescaler:
+``signoff sim bench/crossings/ormeld.toml outbuf --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+   * - output_swing (swing_mvpp)
+     - at least 400 mV
+     - 646
+     - 739
+     - 587
+     - 1114
+
+Phase monitor
+~~~~~~~~~~~~~
+
+Command, schematic:
+``signoff sim bench/crossings/ormeld.toml monitor --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+   * - monitor_threshold_up (threshold_up_ps)
+     - 50 to 250 ps
+     - 180
+     - 130
+     - 190
+     - 100
+   * - monitor_threshold_dn (threshold_dn_ps)
+     - 50 to 250 ps
+     - 170
+     - 110
+     - 180
+     - 90
+   * - monitor_quiet (false_flags)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - monitor_flags (missed_flags)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - monitor_count (count_errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - monitor_stopped_fb (stopped_fb_missed)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Divider
+~~~~~~~
+
+Command, schematic with the extracted prescaler:
+``signoff sim bench/crossings/ormeld.toml divider --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+   * - divider_ratio (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - divider_selftest (errors_selftest)
+     - 0
+     - 0
+     - 0
+     - **3, missed**
+     - 0
+   * - divider_band_top (errors_band_top)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - prescaler_power (prescaler_power_mw), judged at tt only
+     - at most 9 mW at tt
+     - 5.35
+     - 7.31
+     - 6.06
+     - 8.68
+   * - Highest frequency at N = 33 (f_max_ghz), no row
+     -
+     - 7.6
+     - 8.6
+     - 7.2
+     - 8.6
+
+At ss_fast_rc all three wrong periods are those of N = 30 at 5.4 GHz, where the prescaler never divides. The section
+on misses gives the reason.
+
+Prescaler
+~~~~~~~~~
+
+Command, extracted layout:
+``signoff sim bench/crossings/prescaler.toml prescaler --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+   * - prescaler_divides (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Highest dividing frequency (f_max_ghz), no row
+     -
+     - 8.4 GHz
+     - 9.6 GHz
+     - 8.8 GHz
+     - 10.0 GHz
+   * - Power at 7.2 GHz divided by 3 (power_mw), no row
+     -
+     - 5.64 mW
+     - 7.65 mW
+     - 6.36 mW
+     - 9.15 mW
+
+Pump and calibration path
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Command, schematic:
+``signoff sim bench/crossings/ormeld.toml pump --samples 0 --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc,sf,fs -j 2``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+     - sf
+     - fs
+   * - cal_step (cal_ratio_error_pct)
+     - at most 5 %
+     - 0.01
+     - 2.82
+     - 0.97
+     - 0.73
+     - 0.27
+     - 0.15
+   * - vforce_leakage (vforce_leak_na)
+     - at most 100 nA
+     - 0.003
+     - 6.67
+     - 5.59
+     - 0.051
+     - 0.045
+     - 0.016
+   * - static_phase_error, nominal run only (static_error_ps), without the row's 30 mismatch samples
+     - at most 50 ps
+     - 16.5
+     - 11.2
+     - 17.1
+     - 23.2
+     - 13.0
+     - 15.3
+   * - Detector reset pulse (pfd_reset_min_ps to pfd_reset_ps), no row
+     -
+     - 203 to 205
+     - 149 to 150
+     - 215 to 220
+     - 114 to 115
+     - 153 to 155
+     - 155 to 157
+   * - Pump current at code 14 (icp_ua), no row
+     -
+     - 97.7 uA
+     - 227.9 uA
+     - 183.4 uA
+     - 133.1 uA
+     - 154.2 uA
+     - 156.9 uA
+
+vforce's leakage into vctrl is 6.67 nA at fast_hot_low, against the 100 nA that the design review asks for at
+that crossing. The reset pulse stays outside the plan's 120 to 180 ps at slow_cold, ss_fast_rc and ff_slow_rc, as
+it does at ss and ff (pfd_reset_pulse in the pending list). The pump current at code 14 spreads 2.3 to 1 over the
+crossings, against 1.03 to 1 over the CI corners, which is what the calibration takes up.
+
+Calibration and loop
+~~~~~~~~~~~~~~~~~~~~
+
+Commands, model fitted to the schematic benches with the extracted prescaler at each crossing:
+``signoff sim bench/crossings/ormeld.toml model --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 1``
+and the same with ``--corner sf,fs``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+     - sf
+     - fs
+   * - bandwidth_n31 (bw_n31_mhz)
+     - 1.6 to 2.4 MHz
+     - 1.959
+     - 1.966
+     - 2.040
+     - 1.911
+     - 2.024
+     - 2.212
+   * - bandwidth_n32 (bw_n32_mhz)
+     - 1.6 to 2.4 MHz
+     - 2.205
+     - 2.257
+     - 1.701
+     - 2.005
+     - 1.970
+     - 2.189
+   * - phase_margin_n31 (pm_n31_deg)
+     - at least 55 deg
+     - 63.92
+     - 63.28
+     - 63.02
+     - 62.98
+     - 63.51
+     - 62.78
+   * - phase_margin_n32 (pm_n32_deg)
+     - at least 55 deg
+     - 62.88
+     - 62.64
+     - 63.70
+     - 62.64
+     - 64.03
+     - 63.18
+   * - lock_time (lock_time_us)
+     - at most 100 us
+     - 74.19
+     - 74.36
+     - 76.39
+     - 74.47
+     - 74.19
+     - 74.02
+   * - reference_spur (spur_dbc), estimate
+     - at most -40 dBc
+     - -118.6
+     - -101.5
+     - -97.3
+     - -118.8
+     - -105.6
+     - -105.1
+   * - jitter (jitter_ps), estimate
+     - at most 1.5 ps rms
+     - 0.487
+     - **1.613, missed**
+     - 1.351
+     - 0.368
+     - 0.365
+     - 0.420
+   * - jitter_stretch (jitter_ps), gates nothing
+     - at most 1.1 ps rms
+     - 0.487
+     - 1.613, missed
+     - 1.351, missed
+     - 0.368
+     - 0.365
+     - 0.420
+   * - Band and code, N = 31 (band_n31, code_n31)
+     -
+     - 3, 13
+     - 4, 8
+     - 1, 15
+     - 5, 16
+     - 2, 12
+     - 3, 12
+   * - Band and code, N = 32 (band_n32, code_n32)
+     -
+     - 5, 17
+     - 7, 7
+     - 3, 14
+     - 7, 15
+     - 4, 16
+     - 5, 16
+   * - Codes off the nearer clamp, N = 31 and 32 (code_clearance_n31, _n32)
+     - more than 0
+     - 13, 14
+     - 8, 7
+     - 15, 14
+     - 15, 15
+     - 12, 15
+     - 12, 15
+   * - CAL_FAIL, N = 31 and 32 (cal_fail_n31, _n32)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Pump current at the code, N = 31 and 32 (icp_n31_ua, icp_n32_ua)
+     -
+     - 93.8, 109.3 uA
+     - 175.7, 166.5 uA
+     - 188.1, 183.2 uA
+     - 143.7, 138.4 uA
+     - 141.8, 166.5 uA
+     - 144.7, 169.0 uA
+   * - Local Kv at lock, N = 31 and 32 (kv_local_n31_mhz_per_v, _n32)
+     -
+     - 559, 563 MHz/V
+     - 348, 440 MHz/V
+     - 339, 294 MHz/V
+     - 357, 403 MHz/V
+     - 413, 353 MHz/V
+     - 446, 389 MHz/V
+
+The calibrated code stays between 7 and 17, at least 7 codes off either clamp, and CAL_FAIL stays low at every
+crossing, so the calibration takes up the 2.3 to 1 spread of the pump current and the 1.9 to 1 spread of the local
+Kv. The logic keeps a band that the fit expects or its neighbour in the near ties (design note on the expected band)
+at every crossing. The bandwidth is lowest at ss_fast_rc for N = 32 (1.70 MHz), where the local Kv is lowest.
+
+The spur and jitter figures come from the model bench's noise budget as it stood in the working sources when these
+runs were made, and, like every figure of that budget, they are estimates from simulated sensitivities and device
+noise. The oscillator's bias network gives 90 % of the jitter at fast_hot_low and 88 % at ss_fast_rc, where the
+frequency moves by 121 and 81 MHz for each mA of tail current, against 9 to 31 MHz at the other crossings. The
+design note on the oscillator's bias noise at the hot crossings gives the runs.
+
+Misses
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Crossing
+     - Figure
+     - Reason
+   * - divider_selftest
+     - ss_fast_rc
+     - 3 wrong periods, all of N = 30 at 5.4 GHz
+     - With ss transistors at 125 C and bcs resistors, the prescaler's balanced point is a stable state below
+       about 6 GHz. At N = 30 mc stays low, nothing moves the prescaler off the point that its operating point gives
+       it, and pre_out never rises. A 20 mV start offset on latch 2 decays at 5.4 to 5.8 GHz and grows from 6.0 GHz,
+       and once dividing the prescaler keeps dividing at 5.4 GHz. The oscillator's lowest frequency at this crossing
+       is 6.05 GHz. The cure needs more latch gain, a change to the drawn block, so the case is listed. The design
+       note on the prescaler's balanced state has the scratch runs.
+   * - jitter
+     - fast_hot_low
+     - 1.613 ps rms at N = 31 against 1.5 ps, an estimate from simulated sensitivities and device noise
+     - The oscillator's bias network gives 90 % of it. The beta multiplier's current is highest at 125 C with bcs
+       resistors, the tank swings 0.67 to 0.73 V, and the frequency moves by 121 MHz for each mA of tail current,
+       so the network's flicker becomes phase noise. A cure changes the oscillator's bias or its varactors, and with
+       them every CI figure of the oscillator, so the case is listed. The design note on the oscillator's bias noise
+       at the hot crossings has the runs.
+
+The stretch row jitter_stretch (1.1 ps), which gates nothing, is also missed at fast_hot_low and ss_fast_rc
+(1.351 ps at N = 32). Neither crossing is a CI corner, so neither miss can become a CI row at the existing corners,
+and both stay listed here.
+
+CPU
+---
+
+CPU minutes of each run. The decks' figures are the time from the start to the end of each single-threaded
+ngspice run, and the model bench prints its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - ss_fast_rc
+     - ff_slow_rc
+     - sf
+     - fs
+   * - osc
+     - 4.5
+     - 4.7
+     - 3.5
+     - 3.4
+     -
+     -
+   * - outbuf
+     - 1.4
+     - 1.4
+     - 1.2
+     - 1.4
+     -
+     -
+   * - monitor
+     - 7.3
+     - 7.2
+     - 7.0
+     - 6.5
+     -
+     -
+   * - divider
+     - 8.8
+     - 8.8
+     - 7.4
+     - 8.2
+     -
+     -
+   * - prescaler (bench/crossings/prescaler.toml)
+     - 4.4
+     - 2.9
+     - 3.0
+     - 4.3
+     -
+     -
+   * - pump, nominal run only
+     - 1.0
+     - 0.7
+     - 0.8
+     - 0.9
+     - 0.8
+     - 0.9
+   * - model, with its noise budget
+     - 18.9
+     - 16.1
+     - 12.5
+     - 12.0
+     - 20.6
+     - 14.4
+
+The runs took 197 CPU minutes in all. An earlier run of the model bench at the first four crossings, before the
+noise budget was in it, took 6.3 to 9.3 CPU minutes a crossing and gave the same band, code, bandwidth, phase margin
+and lock time.

@@ -131,10 +131,11 @@ At ff with N = 32 the fitted curves put band 6 nearer the target by less than ha
 
 Every figure below comes from the schematic, with junction areas and estimated wire loads, and with the prescaler's
 extracted layout in place of its schematic, except those of the model bench, which come from the real-number model
-fitted to those blocks at that corner. Each names its bench. The benches are those that `signoff run` runs, at tt
+fitted to those blocks at that corner, those of the logic bench (RTL) and those of the flow bench (the logic's routed
+layout in the stock flow). The jitter and spur figures are estimates from simulated device noise. Each names its bench. The benches are those that `signoff run` runs, at tt
 (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and
-capacitors). The figures are from one `make signoff` run of both configurations on the sources of this commit, and
-the CI run of the same sources gave the same figures.
+capacitors). The figures are from the CI run (`.ci/run` on a clean clone) of these sources, which ended with SIGNOFF
+PASS for both configurations.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -293,6 +294,25 @@ The analog blocks draw 22.63 mW in the locked transistor loop at tt (power row),
 figure from the slow corner, the IP draws about 25.3 mW against the 36 mW limit. The logic's share is over the
 plan's 1.2 mW (pending logic_power).
 
+### Crossings and sweeps
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: slow and
+cold, fast and hot at 1.14 V, slow transistors with fast resistors and capacitors and the reverse, and sf and fs
+for the pump and the model (`make crossings`, about 200 CPU minutes). Every block works at every crossing. The
+calibrated code stays 7 or more codes from a clamp with CAL_FAIL low, and vforce leaks 6.67 nA at the fast and hot
+crossing. Two cases miss there and are listed in `signoff/pending`. At ss with fast passives the divider does not
+start at N = 30 and 5.4 GHz, below the oscillator's lowest frequency at that crossing. At the fast and hot crossing
+the jitter estimate is 1.61 ps, set by the oscillator bias's flicker. The page on the crossings gives every figure.
+
+`make sweep` runs the model over what CI holds fixed and records every result, failures too, in the page of the
+model sweeps. The gate phase at ff moves the bandwidth by +-2.0 % (N = 31) and +-2.9 % (N = 32). Over Vmid +- 0.15 V
+of lock voltage the bandwidth spreads by up to +-6.9 % (ss, N = 32). From 0 to 125 C at tt the codes run from 12 to 7
+(N = 31) and 17 to 9 (N = 32) with no CAL_FAIL, and at -40 C the model gives 2.439 MHz for N = 32, over the 2.4 MHz
+limit (pending bandwidth_cold). The lock time over the reference's phase at start is 74.0 to 74.8 us.
+
+The datasheet (`make datasheet`) collects every figure of the last `make signoff` run with its limit, its corner and
+its source, and includes the plots. It is generated and committed with the sources that made it.
+
 ### Prescaler layout
 
 The prescaler is drawn by `layout/prescaler.py` from the kit's PCells. The two 600 fF input capacitors stand at the
@@ -341,25 +361,27 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 58.9 minutes of wall time in
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 79.3 minutes of wall time in
 all), where the IP's sign-off ran on seven cores and the prescaler's on the eighth. Command benches print their own
 figure; the decks' figures are the time from the start to the end of each single-threaded ngspice run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 55.3 | | |
-| settle | 17.2 | 15.8 | 17.0 |
-| cycles | 14.5 | 14.1 | 14.9 |
-| model | 7.6 | 7.8 | 8.8 |
-| pump, 31 runs a corner | 23.7 | 19.6 | 25.9 |
-| divider | 8.9 | 7.4 | 9.1 |
-| monitor | 7.5 | 7.8 | 7.5 |
-| osc | 3.2 | 3.5 | 3.3 |
-| outbuf | 1.5 | 1.4 | 1.3 |
-| prescaler (signoff/prescaler.toml) | 4.3 | 5.8 | 6.0 |
+| loop (tt only) | 59.9 | | |
+| settle | 16.7 | 16.2 | 17.5 |
+| cycles | 14.8 | 14.3 | 16.0 |
+| model, with the jitter budget | 15.1 | 15.1 | 16.8 |
+| pump, 31 runs a corner | 28.8 | 23.3 | 24.8 |
+| divider | 9.7 | 7.8 | 10.0 |
+| monitor | 7.7 | 8.0 | 7.8 |
+| osc | 4.3 | 4.2 | 4.4 |
+| outbuf | 1.5 | 1.6 | 1.5 |
+| prescaler (signoff/prescaler.toml) | 3.6 | 5.4 | 6.8 |
+| flow (no corner) | 12.9 | | |
 
-The logic bench took 0.9 minutes. The IP's spec check took 3263 s and its faults 154 s; the whole loop, alone on
-its core for most of the run, sets the time.
+The logic bench took about 1 minute. The IP's spec check took 3619 s and its faults 1040 s, most of it the model
+bench at three corners under the fault aimed at bandwidth_n31. The whole run is over the 75 minutes that the plan
+allows CI (pending ci_time).
 
 ## Planted faults
 
