@@ -23,6 +23,9 @@ PREVIEW_STOP = 24e-9
 PREVIEW_FROM = 8e-9
 EDGE_TOLERANCE = 2e-12
 
+# the preset's block runs delay the long run, so they take more simulations at once than the settle bench's
+PRESET_WORKERS = 4
+
 # Stop 86 reference cycles after the first comparison. The lock flag rose 77.5
 # cycles after it at all three corners of the settle bench, and every further
 # cycle costs about 25 CPU seconds.
@@ -126,15 +129,16 @@ def main():
     log(f"corner {corner}, N = {n}")
 
     # measure the blocks and choose the preset
-    preset = settle.measure_preset(folder / "blocks", vdd, n, corner)
+    with ThreadPoolExecutor(max_workers=settle.THREADS) as pool:
+        preset = settle.measure_preset(folder / "blocks", vdd, n, corner, pool, PRESET_WORKERS)
 
-    # time the enable on the reference and logic paths, and find fb's phase on transistors
-    timing_bench = settle.Settle(folder / "settle", vdd, preset)
-    loop = Loop(folder / "loop", vdd, preset)
-    with ThreadPoolExecutor(max_workers=settle.WORKERS) as pool:
+        # time the enable on the reference and logic paths, and find fb's phase on transistors
+        timing_bench = settle.Settle(folder / "settle", vdd, preset)
+        loop = Loop(folder / "loop", vdd, preset)
         timing_job = pool.submit(timing_bench.run, "enable", settle.PREVIEW_STOP, settle.REF_DELAY, True)
         preview = loop.run("preview", PREVIEW_STOP, settle.REF_DELAY, held=True)
         timing = timing_job.result()
+        preset.finish()
     enable, shift, offset = plan_start(timing, preview, vdd, preset)
     print(f"preview_offset_mhz = {offset / 1e6:.3f}")
 

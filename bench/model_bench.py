@@ -9,6 +9,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,7 +23,9 @@ from ormeld.loop import Loop, filter_response, unity_gain  # noqa: E402
 from ormeld.measure import MeasureError, read_wrdata  # noqa: E402
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
-WORKERS = 2
+# simulations side by side; the jobs that wait on them run in threads of their own
+WORKERS = 4
+THREADS = 16
 RANGE_MARGIN = 0.35
 CURVE_POINTS = 7
 
@@ -105,14 +108,24 @@ class SimulationError(RuntimeError):
 
 
 class Simulator:
-    """Runs the fit decks, each in a folder of its own, on the corner's header and cells."""
+    """Runs the fit decks, each in a folder of its own, on the corner's header and cells.
 
-    def __init__(self, folder):
+    At most workers simulations run at once, whichever threads start them.
+    """
+
+    def __init__(self, folder, workers=WORKERS):
         self.folder = Path(folder)
         self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        self.slots = threading.BoundedSemaphore(workers)
         self.cpu = {}
+
+    def each(self, function, items):
+        """function(item) for every item, side by side, in order; raises the first failure."""
+        items = list(items)
+        with ThreadPoolExecutor(max_workers=max(1, len(items))) as pool:
+            return list(pool.map(function, items))
 
     def run(self, name, deck, params="", extra=None):
         work = self.folder / name
@@ -125,8 +138,8 @@ class Simulator:
         for file_name, text in (extra or {}).items():
             (work / file_name).write_text(text)
         shutil.copy(ROOT / "bench" / deck, work / deck)
-        log(f"{name}: ngspice {deck}")
-        with open(work / "run.log", "w") as out:
+        with self.slots, open(work / "run.log", "w") as out:
+            log(f"{name}: ngspice {deck}")
             process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -171,37 +184,40 @@ def measure_filter(sim):
 # Tuning curves
 
 def measure_band(sim, name, band, points, vdd):
-    def tuning_params(step):
-        return (f".param b0={band & 1} b1={band >> 1 & 1} b2={band >> 2 & 1} kick={KICK} vc={points[0]:.5f}\n"
+    """Frequency, vtune and varactor load at each control voltage, each point a run of its own."""
+    def tuning_params(volts, step):
+        return (f".param b0={band & 1} b1={band >> 1 & 1} b2={band >> 2 & 1} kick={KICK} vc={volts:.5f}\n"
                 f".csparam step_s={step} stop_s={TUNE_STOP}\n"
                 ".control\n"
-                f"set points = ( {' '.join(f'{v:.5f}' for v in points)} )\n"
+                f"set points = ( {volts:.5f} )\n"
                 ".endc\n")
 
-    # repeat a run that lost its time step once, at the smaller step
-    try:
-        work = sim.run(name, "fit_tuning.sp", tuning_params(TUNE_STEP))
-    except SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        log(f"{name}: stopped with timestep too small at {TUNE_STEP * 1e12:g} ps, "
-            f"repeated at {TUNE_RETRY_STEP * 1e12:g} ps")
-        work = sim.run(name, "fit_tuning.sp", tuning_params(TUNE_RETRY_STEP))
-    names = [f"c_load_p{k}" for k in range(len(points))] + ["points_done"]
-    figures = fit.read_figures(work / "run.log", names)
-    if figures["points_done"] != len(points):
-        raise fit.FitError(f"{name}: {figures['points_done']:g} of {len(points)} points ran")
-    result = []
-    for k, volts in enumerate(points):
-        data = read_wrdata(work / f"point{k}.dat")
+    def measure_point(item):
+        k, volts = item
+        run = name if len(points) == 1 else f"{name}_p{k}"
+
+        # repeat a run that lost its time step once, at the smaller step
+        try:
+            work = sim.run(run, "fit_tuning.sp", tuning_params(volts, TUNE_STEP))
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            log(f"{run}: stopped with timestep too small at {TUNE_STEP * 1e12:g} ps, "
+                f"repeated at {TUNE_RETRY_STEP * 1e12:g} ps")
+            work = sim.run(run, "fit_tuning.sp", tuning_params(volts, TUNE_RETRY_STEP))
+        figures = fit.read_figures(work / "run.log", ["c_load_p0", "points_done"])
+        if figures["points_done"] != 1:
+            raise fit.FitError(f"{run}: {figures['points_done']:g} of 1 point ran")
+        data = read_wrdata(work / "point0.dat")
         v_mean, hertz = fit.tank_frequency(data["time"], data["tank"], data["v(vtune)"], TUNE_START)
-        load = figures[f"c_load_p{k}"]
+        load = figures["c_load_p0"]
         if load <= 0:
-            raise fit.FitError(f"{name}: varactor load {load:g} F at {volts:.3f} V")
+            raise fit.FitError(f"{run}: varactor load {load:g} F at {volts:.3f} V")
         log(f"band {band} at {volts:.4f} V (vtune {v_mean:.4f} V): {hertz / 1e9:.5f} GHz, "
             f"varactor {load * 1e15:.0f} fF")
-        result.append({"set": volts, "volts": v_mean, "hertz": hertz, "load": load})
-    return result
+        return {"set": volts, "volts": v_mean, "hertz": hertz, "load": load}
+
+    return sim.each(measure_point, enumerate(points))
 
 
 def curve_voltages(vdd):
@@ -470,10 +486,7 @@ def measure_noise(sim, pool, points, vdd):
 
 # Model runs
 
-def run_models(folder, params_path, pool):
-    work = folder / "model"
-    work.mkdir(exist_ok=True)
-    binary = model_run.build(work)
+def run_models(work, binary, params_path, pool):
     jobs = {}
     for n in (31, 32):
         run_folder = work / f"n{n}"
@@ -486,23 +499,23 @@ def run_models(folder, params_path, pool):
 # Bench
 
 def measure_blocks(sim, vdd, pool, noise):
-    """Every block measurement that the fit needs, and the edges' noise, at most two simulations at a time."""
+    """Every block measurement that the fit needs, and the edges' noise."""
 
-    # measure the pump, filter and detector
+    # measure the detector, whose two runs take longest, the pump and the filter
+    detector_job = pool.submit(measure_detector, sim, vdd)
     pump_job = pool.submit(measure_pump, sim)
     filter_job = pool.submit(measure_filter, sim)
     pump = pump_job.result()
-    detector_job = pool.submit(measure_detector, sim, vdd)
+
+    # find each band's frequency at the forced Vmid
+    vmid_jobs = {b: pool.submit(measure_band, sim, f"band{b}_vmid", b, [pump["v_mid"]], vdd)
+                 for b in range(fit.BANDS)}
 
     # measure the clock edges' noise beside the tuning runs
     code = calibration.CAL_CODE
     icp = (pump["up"][code] + pump["down"][code]) / 2
     edge_jobs = [pool.submit(measure_edges, sim, part, vdd, icp, pump["v_mid"])
                  for part in (EDGE_PARTS if noise else [])]
-
-    # find each band's frequency at the forced Vmid
-    vmid_jobs = {b: pool.submit(measure_band, sim, f"band{b}_vmid", b, [pump["v_mid"]], vdd)
-                 for b in range(fit.BANDS)}
     vmid_points = {b: job.result() for b, job in vmid_jobs.items()}
 
     # take whole curves in the bands the search will keep
@@ -687,7 +700,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        # compile the model while the blocks are measured
+        model_folder = folder / "model"
+        build_job = None if args.fit_only else pool.submit(model_run.build, model_folder)
+
         sim = Simulator(folder)
         blocks = measure_blocks(sim, vdd, pool, noise=not args.fit_only)
 
@@ -708,7 +725,7 @@ def main():
 
         # run the model from reset and analyse the loop it locks, its spur and its noise
         if not args.fit_only:
-            points = report(run_models(folder, params_path, pool), curves, blocks)
+            points = report(run_models(model_folder, build_job.result(), params_path, pool), curves, blocks)
             report_spur(points, blocks)
             noise = measure_noise(sim, pool, points, vdd)
             budgets = {n: noise_budget(point, blocks, noise[("pump", n)], noise[("filter", n)],

@@ -56,30 +56,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-let k = 0
-while k < runs
 
-  * set up this run's kick gain, supply, tail width and length
-  setplot const
-  let gain_here = run_gain[k]
-  let supply_here = run_supply[k]
-  let stop_here = run_stop[k]
-  alterparam kick_gain = $&gain_here
-  alterparam supply = $&supply_here
-  reset
+* widen the tail device for the tail step
+let tail_here = tail_factor * @n.xvco.xmtail.nsg13_lv_nmos[mult]
+alter @n.xvco.xmtail.nsg13_lv_nmos[mult] = $&tail_here
 
-  * widen the tail device for the tail step
-  * The multiplier is altered on the simulated instance only, and reset restores it before the next run.
-  let tail_here = run_tail[k] * @n.xvco.xmtail.nsg13_lv_nmos[mult]
-  alter @n.xvco.xmtail.nsg13_lv_nmos[mult] = $&tail_here
-
-  * run the oscillator and keep the tank and the supply current
-  tran $&step_s $&stop_here 0 $&step_s
-  let tank = v(tank_p) - v(tank_n)
-  wrdata run{$&k}.dat tank v(tank_p) v(tank_n) v(vtune) i(vdd)
-  destroy all
-  let k = k + 1
-end
-echo runs_done = $&k
+* run the oscillator and keep the tank and the supply current
+tran $&step_s $&stop_s 0 $&step_s
+let tank = v(tank_p) - v(tank_n)
+wrdata run.dat tank v(tank_p) v(tank_n) v(vtune) i(vdd)
+echo run_done = 1
 .endc
 .end

@@ -8,8 +8,9 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -24,7 +25,9 @@ from ormeld.measure import (MeasureError, crossings, phase_errors, read_phase_cs
                             worst_error)
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+# block runs side by side while the preset is found; the detector's runs go on beside the search
 WORKERS = 2
+THREADS = 8
 REFERENCE_PERIOD = 5e-9
 REF_DELAY = 3e-9
 START_ERROR = -200e-12
@@ -89,83 +92,91 @@ class Preset:
     v_lock: float
     curve: fit.Curve
     c_varactor: float
-    values: dict
+    blocks: Callable[[], dict]
+    values: dict = field(default_factory=dict)
+
+    def finish(self):
+        """Wait for the block measurements that only the model needs, and take its parameters from them."""
+        if not self.values:
+            self.values = self.blocks()
+        return self.values
 
 
-def measure_preset(folder, vdd, n, corner):
+def measure_preset(folder, vdd, n, corner, pool, workers=WORKERS):
     """Band, code, lock voltage and model parameters, as the sequence and the fit would give them.
 
     The band is the one that the logic's binary search keeps, from oscillator runs
     at the forced Vmid, and the code the one that the gain step gives. The tuning
     curve is fitted through Vmid, both forced voltages and points either side of
-    the lock voltage.
+    the lock voltage. The detector and filter runs go on in pool after the preset
+    is returned, and its finish() waits for them.
     """
-    sim = blocks.Simulator(folder)
+    sim = blocks.Simulator(folder, workers)
     f_target = n * calibration.REFERENCE_HZ
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # measure the pump, filter and detector
-        pump_job = pool.submit(blocks.measure_pump, sim)
-        filter_job = pool.submit(blocks.measure_filter, sim)
-        pump = pump_job.result()
-        detector_job = pool.submit(blocks.measure_detector, sim, vdd)
+    # measure the detector, pump and filter
+    detector_job = pool.submit(blocks.measure_detector, sim, vdd)
+    pump_job = pool.submit(blocks.measure_pump, sim)
+    filter_job = pool.submit(blocks.measure_filter, sim)
+    pump = pump_job.result()
 
-        # search the band at Vmid as the logic does
-        rows = {}
+    # search the band at Vmid as the logic does
+    rows = {}
 
-        def count_at(band):
-            rows[band] = blocks.measure_band(sim, f"band{band}_vmid", band, [pump["v_mid"]], vdd)
-            return calibration.gate_count(rows[band][0]["hertz"], n, calibration.SEARCH_GATE)
+    def count_at(band):
+        rows[band] = blocks.measure_band(sim, f"band{band}_vmid", band, [pump["v_mid"]], vdd)
+        return calibration.gate_count(rows[band][0]["hertz"], n, calibration.SEARCH_GATE)
 
-        band, visited = calibration.band_search(count_at, fit.search_target())
-        log(f"search visits bands {visited} and keeps band {band}")
+    band, visited = calibration.band_search(count_at, fit.search_target())
+    log(f"search visits bands {visited} and keeps band {band}")
 
-        # count at both forced voltages and compute the code
-        step = blocks.measure_band(sim, f"band{band}_step", band, [pump["v_minus"], pump["v_plus"]], vdd)
-        count_minus = calibration.gate_count(step[0]["hertz"], n, calibration.GAIN_GATE)
-        count_plus = calibration.gate_count(step[1]["hertz"], n, calibration.GAIN_GATE)
-        result = calibration.pump_code(count_minus, count_plus, calibration.design_target(n))
-        if result.cal_fail:
-            raise BenchError(f"the gain step gives counts {count_minus} and {count_plus}, so calibration fails")
-        log(f"gain step counts {count_minus} and {count_plus}, code {result.code}")
+    # count at both forced voltages and compute the code
+    step = blocks.measure_band(sim, f"band{band}_step", band, [pump["v_minus"], pump["v_plus"]], vdd)
+    count_minus = calibration.gate_count(step[0]["hertz"], n, calibration.GAIN_GATE)
+    count_plus = calibration.gate_count(step[1]["hertz"], n, calibration.GAIN_GATE)
+    result = calibration.pump_code(count_minus, count_plus, calibration.design_target(n))
+    if result.cal_fail:
+        raise BenchError(f"the gain step gives counts {count_minus} and {count_plus}, so calibration fails")
+    log(f"gain step counts {count_minus} and {count_plus}, code {result.code}")
 
-        # add points either side of the lock voltage and fit the curve
-        coarse = [(r["volts"], r["hertz"]) for r in step + rows[band]]
-        v_guess = calibration.lock_voltage(coarse, f_target)
-        count = max(3, fit.CURVE_DEGREE + 2 - len(coarse))
-        near = sorted(v_guess + LOCK_STEP * ((k + 1) // 2) * (-1) ** k for k in range(count))
-        close = blocks.measure_band(sim, f"band{band}_lock", band, near, vdd)
-        measured = step + rows[band] + close
-        points = [(r["volts"], r["hertz"]) for r in measured]
-        volts = [v for v, _ in points]
-        curve = fit.fit_curve(band, points, min(volts), max(volts))
-        v_lock = fit.lock_voltage(curve, f_target)
-        c_varactor = blocks.varactor_load(measured, v_lock)
-        log(f"band {band}: lock at {v_lock:.4f} V, Kv {curve.kv(v_lock) / 1e6:.1f} MHz/V, "
-            f"fit residual {curve.residual() / 1e6:.3f} MHz, varactor {c_varactor * 1e15:.0f} fF")
-
-        loop_filter = filter_job.result()
-        detector = detector_job.result()
-
-    values = {
-        "corner": corner, "vdd": vdd, "f_ref_hz": calibration.REFERENCE_HZ,
-        **{f"icp_up_c{c}": pump["up"][c] for c in range(fit.CODES)},
-        **{f"icp_dn_c{c}": pump["down"][c] for c in range(fit.CODES)},
-        "pfd_reset_s": detector["reset"], "pfd_delay_s": detector["delay"],
-        "static_offset_s": detector["static"],
-        "r1_ohm": loop_filter.r1, "c1_f": loop_filter.c1, "c2_f": loop_filter.c2,
-        "r3_ohm": loop_filter.r3, "c3_f": loop_filter.c3, "c_varactor_f": c_varactor,
-        "v_mid_v": pump["v_mid"], "v_minus_v": pump["v_minus"], "v_plus_v": pump["v_plus"],
-        "r_force_ohm": pump["r_force"],
-        "threshold_up_s": detector["threshold_up"], "threshold_dn_s": detector["threshold_dn"],
-    }
+    # add points either side of the lock voltage and fit the curve
+    coarse = [(r["volts"], r["hertz"]) for r in step + rows[band]]
+    v_guess = calibration.lock_voltage(coarse, f_target)
+    count = max(3, fit.CURVE_DEGREE + 2 - len(coarse))
+    near = sorted(v_guess + LOCK_STEP * ((k + 1) // 2) * (-1) ** k for k in range(count))
+    close = blocks.measure_band(sim, f"band{band}_lock", band, near, vdd)
+    measured = step + rows[band] + close
+    points = [(r["volts"], r["hertz"]) for r in measured]
+    volts = [v for v, _ in points]
+    curve = fit.fit_curve(band, points, min(volts), max(volts))
+    v_lock = fit.lock_voltage(curve, f_target)
+    c_varactor = blocks.varactor_load(measured, v_lock)
+    log(f"band {band}: lock at {v_lock:.4f} V, Kv {curve.kv(v_lock) / 1e6:.1f} MHz/V, "
+        f"fit residual {curve.residual() / 1e6:.3f} MHz, varactor {c_varactor * 1e15:.0f} fF")
     print(f"band = {band}")
     print(f"code = {result.code}")
     print(f"vctrl_preset_v = {v_lock:.4f}")
     print(f"kv_lock_mhz_per_v = {curve.kv(v_lock) / 1e6:.2f}")
     print(f"icp_preset_ua = {(pump['up'][result.code] + pump['down'][result.code]) / 2 * 1e6:.2f}")
-    print(f"static_offset_ps = {detector['static'] * 1e12:.2f}")
-    return Preset(n, band, result.code, v_lock, curve, c_varactor, values)
+
+    def model_values():
+        loop_filter = filter_job.result()
+        detector = detector_job.result()
+        print(f"static_offset_ps = {detector['static'] * 1e12:.2f}")
+        return {
+            "corner": corner, "vdd": vdd, "f_ref_hz": calibration.REFERENCE_HZ,
+            **{f"icp_up_c{c}": pump["up"][c] for c in range(fit.CODES)},
+            **{f"icp_dn_c{c}": pump["down"][c] for c in range(fit.CODES)},
+            "pfd_reset_s": detector["reset"], "pfd_delay_s": detector["delay"],
+            "static_offset_s": detector["static"],
+            "r1_ohm": loop_filter.r1, "c1_f": loop_filter.c1, "c2_f": loop_filter.c2,
+            "r3_ohm": loop_filter.r3, "c3_f": loop_filter.c3, "c_varactor_f": c_varactor,
+            "v_mid_v": pump["v_mid"], "v_minus_v": pump["v_minus"], "v_plus_v": pump["v_plus"],
+            "r_force_ohm": pump["r_force"],
+            "threshold_up_s": detector["threshold_up"], "threshold_dn_s": detector["threshold_dn"],
+        }
+
+    return Preset(n, band, result.code, v_lock, curve, c_varactor, model_values)
 
 
 # Deck of the settling run
@@ -313,13 +324,13 @@ def model_response(folder, preset, first_error, duration, binary=None):
     work = Path(folder) / "model"
     work.mkdir(parents=True, exist_ok=True)
     v = preset.v_lock
-    values = dict(preset.values)
+    values = dict(preset.finish())
     values.update({"preset": 1, "preset_n": preset.n, "preset_band": preset.band,
                    "preset_code": preset.code, "preset_v_zero": v, "preset_v_ctrl": v,
                    "preset_v_tune": v, "preset_phase_s": first_error, "stop_s": MODEL_LEAD + duration})
     params = work / "model.params"
     params.write_text(fit.format_params(values, {preset.band: preset.curve},
-                                        [f"preset run of the {preset.values['corner']} corner"]))
+                                        [f"preset run of the {values['corner']} corner"]))
     log(f"model: preset run, {first_error * 1e12:.1f} ps at the first comparison")
     if binary is None:
         binary = model_run.build(work)
@@ -361,13 +372,15 @@ def main():
     log(f"corner {corner}, N = {n}")
 
     # measure the blocks and choose the preset
-    preset = measure_preset(folder / "blocks", vdd, n, corner)
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        preset = measure_preset(folder / "blocks", vdd, n, corner, pool)
 
-    # find fb's phase with the detector held off, then move the reference
-    bench = Settle(folder / "settle", vdd, preset)
-    data = bench.run("preview", PREVIEW_STOP, REF_DELAY, held=True)
-    enable, shift = plan_start(data, vdd, START_ERROR)
-    ref_delay = REF_DELAY + shift
+        # find fb's phase with the detector held off, then move the reference
+        bench = Settle(folder / "settle", vdd, preset)
+        data = bench.run("preview", PREVIEW_STOP, REF_DELAY, held=True)
+        enable, shift = plan_start(data, vdd, START_ERROR)
+        ref_delay = REF_DELAY + shift
+        preset.finish()
 
     # run the settling from the preset
     stop = enable + shift + SETTLE_TIME + 3 * REFERENCE_PERIOD

@@ -1,6 +1,4 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,8 +6,7 @@ import pytest
 from ormeld.cycles import correction, count_errors, cycle_counts, vctrl_levels
 from ormeld.measure import MeasureError
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-import cycles_bench  # noqa: E402
+import cycles_bench
 
 F_OSC = 6.2e9
 STEP = 3.2e-12

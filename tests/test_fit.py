@@ -13,6 +13,8 @@ from ormeld.fit import (Curve, FitError, borrowed_curve, cycle_charge, cycle_edg
                         read_figures, read_params, tank_frequency, threshold, zero_charge_offset)
 from ormeld.loop import Filter
 
+import model_bench as bench
+
 # tuning curve with a known slope and curvature around 0.6 V
 F0 = 6.2e9
 V0 = 0.6
@@ -336,18 +338,7 @@ def test_params_garbled_line_fails(tmp_path):
 
 # bench helpers
 
-def load_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "bench" / "model_bench.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_curve_voltages_leave_the_middle_to_the_vmid_run():
-    bench = load_bench()
     volts = bench.curve_voltages(1.2)
     assert len(volts) == 6
     assert volts[0] == pytest.approx(0.35) and volts[-1] == pytest.approx(0.85)
@@ -355,7 +346,6 @@ def test_curve_voltages_leave_the_middle_to_the_vmid_run():
 
 
 def test_bands_to_fit_add_close_calls_in_both_orders():
-    bench = load_bench()
     # N = 31 at Vmid: band 1 gives 397.4 counts and band 2 gives 403.0, both near the 400 target;
     # N = 32 lands on band 4 alone
     f_vmid = {0: 6.07e9, 1: 6.1596e9, 2: 6.2467e9, 3: 6.33e9, 4: 6.40e9, 5: 6.52e9, 6: 6.63e9, 7: 6.74e9}
@@ -364,14 +354,12 @@ def test_bands_to_fit_add_close_calls_in_both_orders():
 
 
 def test_varactor_load_interpolates_in_any_order():
-    bench = load_bench()
     rows = [{"set": 0.35, "load": 600e-15}, {"set": 0.85, "load": 200e-15}, {"set": 0.6, "load": 400e-15}]
     assert bench.varactor_load(rows, 0.7) == pytest.approx(320e-15)
     assert bench.varactor_load(rows[::-1], 0.7) == pytest.approx(320e-15)
 
 
 def test_detector_sources_place_fb_by_offset_less_skew():
-    bench = load_bench()
     text = bench.detector_sources([0.0, 30e-12], 1.2, -40e-12)
     fb_line = text[text.index("Vfb"):text.index("Vclear")]
     times = [float(item[:-1]) for item in fb_line.replace("+", " ").split() if item.endswith("p")]

@@ -1,8 +1,6 @@
-import importlib.util
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,13 +8,7 @@ import pytest
 from ormeld import budget
 from ormeld.loop import Filter
 
-
-def load_bench():
-    path = Path(__file__).resolve().parents[1] / "bench" / "model_bench.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+import model_bench as bench
 
 
 @dataclass(frozen=True)
@@ -31,7 +23,6 @@ class StubOscillator:
 
 def test_edge_runs_hold_each_node_only_during_its_own_runs():
     print("every held node gets a probe and a hold, closed for its edge's run and opened after")
-    bench = load_bench()
     text = bench.edge_runs(2, 1.2)
     sources, edges = bench.EDGE_PARTS[2]
     holds = dict(re.findall(r"^Vp(\d+) (\S+) hn\d+ 0$", text, re.M))
@@ -59,7 +50,6 @@ def budget_inputs(bench):
 
 def test_budget_weights_the_pump_by_its_duty_and_takes_the_oscillator_as_measured():
     print("white pump noise counts times t_reset / T_ref; oscillator and pushing enter behind 1/(1+G)")
-    bench = load_bench()
     blocks, point, pump, loop_filter, oscillator = budget_inputs(bench)
     result = bench.noise_budget(point, blocks, pump, loop_filter, oscillator)
     rows = {row.name: row for row in result.rows}
@@ -81,7 +71,6 @@ def test_budget_weights_the_pump_by_its_duty_and_takes_the_oscillator_as_measure
 
 def test_check_nodes_refuses_a_node_that_the_cell_lacks(tmp_path):
     print("an internal node that the cell holds passes, a renamed one fails")
-    bench = load_bench()
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt counters pre_out s0 s1 mc fb_pre vdd vss\nXMd7 p1 dy vdd vdd sg13_lv_pmos w=0.6u\n"
                        ".ends counters\n.subckt cp up vctrl vdd vss\nXMa replica vbnc vss vss sg13_lv_nmos\n.ends cp\n")

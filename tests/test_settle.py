@@ -1,12 +1,10 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
+import settle_bench
 
-import settle_bench  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 BEHAVIOUR = "Xosc vtune band0 band1 band2 s0 s1 fb_pre vdd vss osc_divider k0=6.2e9"
 
@@ -48,7 +46,7 @@ def preset_with(poly):
     from ormeld import fit
 
     curve = fit.Curve(2, poly, 0.4, 0.8, 2, [])
-    return settle_bench.Preset(31, 2, 14, 0.6, curve, 0.4e-12, {})
+    return settle_bench.Preset(31, 2, 14, 0.6, curve, 0.4e-12, dict)
 
 
 def test_behaviour_line_carries_every_term():

@@ -100,7 +100,6 @@ def test_known_steps_give_known_isf_and_dc():
 
 def test_delayed_edges_give_negative_steps():
     print("delayed edges lower the phase")
-    period = 1 / F0
     omega = 2 * math.pi * F0
     time = np.arange(0, 4e-9, STEP)
     centre = 2e-9

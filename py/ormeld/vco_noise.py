@@ -17,7 +17,6 @@
 # analysis.
 
 import math
-import resource
 import sys
 from dataclasses import dataclass
 
@@ -395,11 +394,6 @@ def source_of(device):
 
 # Simulations
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _bits(band):
     return f"b0={band & 1} b1={band >> 1 & 1} b2={band >> 2 & 1}"
 
@@ -412,25 +406,21 @@ def control_vector(name, values):
 
 
 def run_oscillator(sim, name, band, vctrl, runs, kicks=""):
-    """Oscillator runs of (kick gain, supply, stop time, tail width factor); returns each run's columns."""
-    params = (f".param {_bits(band)} vc={vctrl:.6f} supply={runs[0][1]:.6f} start={START_KICK} kick_gain=0\n"
-              f".csparam step_s={STEP} runs={len(runs)}\n"
-              ".control\n"
-              + control_vector("run_gain", [r[0] for r in runs])
-              + control_vector("run_supply", [r[1] for r in runs])
-              + control_vector("run_stop", [r[2] for r in runs])
-              + control_vector("run_tail", [r[3] for r in runs])
-              + ".endc\n")
-    started = _cpu()
-    work = sim.run(name, ISF_DECK, params, {"kicks.spice": kicks or kick_wave([], [])})
-    log(f"{name}: {_cpu() - started:.1f} CPU s")
-    try:
-        figures = fit.read_figures(work / "run.log", ["runs_done"])
-    except fit.FitError as error:
-        raise NoiseError(str(error)) from error
-    if figures["runs_done"] != len(runs):
-        raise NoiseError(f"{name}: {figures['runs_done']:g} of {len(runs)} runs ran")
-    return [read_wrdata(work / f"run{k}.dat") for k in range(len(runs))]
+    """Columns of each oscillator run of (kick gain, supply, stop time, tail width factor), run side by side."""
+    def one(item):
+        k, (gain, supply, stop, tail) = item
+        run = f"{name}_r{k}"
+        params = (f".param {_bits(band)} vc={vctrl:.6f} supply={supply:.6f} start={START_KICK} kick_gain={gain:g}\n"
+                  f".csparam step_s={STEP} stop_s={stop:.9g} tail_factor={tail:g}\n")
+        work = sim.run(run, ISF_DECK, params, {"kicks.spice": kicks or kick_wave([], [])})
+        log(f"{run}: {sim.cpu[run]:.1f} CPU s")
+        try:
+            fit.read_figures(work / "run.log", ["run_done"])
+        except fit.FitError as error:
+            raise NoiseError(str(error)) from error
+        return read_wrdata(work / "run.dat")
+
+    return sim.each(one, enumerate(runs))
 
 
 def _frequency(run):
@@ -495,9 +485,8 @@ def measure_devices(sim, name, band, vdd, carrier, reference, coefficients):
               + control_vector("point_vt", values["vt"])
               + control_vector("point_gp", gamma_p) + control_vector("point_gn", gamma_n)
               + ".endc\n")
-    started = _cpu()
     work = sim.run(name, DEVICE_DECK, params)
-    log(f"{name}: {_cpu() - started:.1f} CPU s")
+    log(f"{name}: {sim.cpu[name]:.1f} CPU s")
     try:
         figures = fit.read_figures(work / "run.log", ["points_done"])
     except fit.FitError as error:
