@@ -28,3 +28,10 @@ signoff` run where the prescaler's own sign-off ran on three more cores for its 
 run once the prescaler's sign-off was held to one core and the IP's to the other seven (loop bench, tt). Both gave a
 final error of 20.15 ps from 213.17 ps, with overshoot and settling errors of 1.20 and 1.31 %. The extraction itself
 costs the loop little: the last CI run on the schematic took 57.1.
+
+The preset now goes ahead as soon as the band, the code and the tuning curve are known, without waiting for the
+detector's runs, which only the model comparison needs, and it runs up to four block simulations at a time. The
+closed-loop run of the whole loop began 58 s sooner in a scratch run at tt, with the same preset and reference shift
+(loop bench, tt, beside other simulations). Before that change a whole run of the bench took 53.6 CPU minutes and
+51.0 minutes of wall time at tt, with scratch runs of the model bench beside it for about a third of that time, and
+its closed loop ran at 5.4 CPU seconds a nanosecond while it ran alone (loop bench, tt).
