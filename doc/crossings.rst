@@ -77,9 +77,10 @@ crossings. To run one bench at one crossing, for example:
    signoff sim bench/crossings/ormeld.toml osc --corner slow_cold -j 2 --out build/crossings/osc
 
 The pump bench runs with ``--samples 0``, which leaves out the 30 mismatch samples of static_phase_error, while its
-nominal run still prints every other figure. The model bench runs two simulations of its own, and ``signoff sim``
-starts two runs side by side even with ``-j 1``, so the model bench gets one ``signoff sim`` for each crossing,
-into ``build/crossings/model_CROSSING``.
+nominal run still prints every other figure. The model bench runs up to four simulations of its own at a time, so
+it gets one ``signoff sim`` for each crossing, with ``-j 1``, into ``build/crossings/model_CROSSING``. The results
+below were made when it ran two at a time, with each band's tuning points in one simulation. At tt the bench gave
+the same figures both ways (scratch runs of the model bench); the crossings were not run again.
 
 Results
 -------

@@ -20,3 +20,8 @@ is about the same, 14 to 17 minutes, because the same simulations run.
 The loop bench's preset no longer waits for the detector's runs, which only the model comparison needs, and it takes
 four simulations at a time. Its closed-loop run started 301 s after the bench began, against 359 s, with the same
 preset and reference shift (loop bench, tt, scratch runs beside other simulations). The settle bench keeps two.
+
+The next clean CI run took 32.1 minutes, with a spec check of 1626 s and faults of 244 s, every figure as before,
+but on a machine about 2.3 times as fast: the same loop, pump, osc and cycles simulations took 2.1 to 2.5 times less
+CPU there. Scaled by that factor it would take about 74 minutes on the machine of the 79.3-minute run, so the limit
+holds there with little margin.
