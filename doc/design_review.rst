@@ -167,6 +167,98 @@ Review of the first transistor loop
      - C3 (0.25 pF) now sits inside the oscillator at the varactors' vtune terminal as its RF ground, and the filter cell keeps R3 only with its wire; the osc bench feeds vtune through R3.
      - The osc bench prints the second-harmonic ripple on vtune: 17.3, 15.6 and 21.1 mV at tt, ss and ff. The budget's oscillator item holds vtune with a bench source, because through the real filter a kick's phase step had not settled after 13 ns, so the item with the real filter on vtune that the fix asks for is not run (pending vco_noise_vtune_filter).
 
+Review of the whole range
+-------------------------
+
+A review of the crossings and of the noise budget found where the first version does not hold over the whole range
+of the specification (RV-13 to RV-22), and a reading of the second version's first plan added five more (SV-1 to
+SV-5). The plan of the second version carries their fixes; the rows below say which are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-13
+     - The tail current follows the bias, so at tt and -40 C the local Kv spans 237 to 476 MHz/V over Vmid +- 0.15 V and the calibrated bandwidth lands between 1.26 and 2.42 MHz.
+     - serious
+     - An amplitude loop that holds the swing within +-5 %.
+     - Not built yet (pending v2_amplitude_loop).
+   * - RV-14
+     - At the fast and hot crossing the pair has 24 mV of drain-source voltage, the bias noise goes straight into frequency, and the budget drops the tail's white floor (about 1.85 ps in all).
+     - serious
+     - Tail gates behind at least 10 pF, 100 mV of margin on the pair, the whole tail spectrum in the budget.
+     - Not built yet (pending v2_amplitude_loop, v2_budget_tail_spectrum); the present estimate at that crossing stands in crossing_jitter_fast_hot_low.
+   * - RV-15
+     - The oscillator's amplitude reaches vtune through the real filter, and no budget item covers it.
+     - moderate
+     - A vtune item from a tail-current step through the real filter, summed with the held-vtune item.
+     - Not built yet (pending vco_noise_vtune_filter).
+   * - RV-16
+     - The supply pushes the frequency by -327 MHz/V at tt and -572 MHz/V at fast_hot_low, and the spur leaves out the supply.
+     - serious
+     - Varactors coupled through cap_cmim and biased from the amplitude loop's reference; the spur printed with a stated ripple on vdd.
+     - Not built yet (pending v2_varactor_bias, v2_spur_supply).
+   * - RV-17
+     - The pump's up source loses current at the top of the control range (8.9 % at ss and code 14, 15.0 % at code 31, at Vmid + 0.2 V), and the model takes Icp at Vmid.
+     - serious
+     - A pump whose current holds within 3 % over Vmid +- 0.2 V; the fit's Icp against vctrl and the model's Icp at the lock voltage.
+     - Not built yet. The pump bench prints the spread, icp_flat_pct: 9.0, 15.6 and 1.9 % at tt, ss and ff, up to 17.7 % at the crossings (pump bench, schematic). A first pump that met it raised the transistor loop's overshoot and was withdrawn (design note on the pump current at the top of the control range; pending v2_pump_flatness, v2_model_icp_at_lock).
+   * - RV-18
+     - The self-test's N +- 1 pair lasts one logic cycle, and its timing is in no constraint.
+     - serious
+     - The pair held for two logic cycles; swallow and pfd_en constrained against the clk port.
+     - Not built yet (pending v2_selftest_pair).
+   * - RV-19
+     - With the reference stopped, lock stays high while the pump sinks vctrl to the rail.
+     - serious
+     - A reference-loss flag in the monitor that clears lock without clk_logic.
+     - Not built yet (pending v2_reference_loss).
+   * - RV-20
+     - rst_n is released without a synchroniser, and the logic draws 2.65 mW against 1.2.
+     - moderate
+     - A reset synchroniser, clock gating after lock, COUNT_HI held.
+     - Not built yet (pending logic_reset_release, logic_power).
+   * - RV-21
+     - The divider is judged at 0.35 V a side while the tank gives 0.12 to 0.17 V at slow_cold, and stops at N = 30 and 5.4 GHz at ss_fast_rc.
+     - moderate
+     - The amplitude loop's swing, the divider bench at the lowest swing, more latch gain.
+     - Not built yet (pending v2_prescaler_gain, crossing_divider_ss_fast_rc).
+   * - RV-22
+     - The make targets lose runs and trust stale or partial files.
+     - moderate
+     - signoff in the foreground, plots from a complete report only, the fit depending on its sources, progress and durations.
+     - Not built yet (pending v2_make_targets).
+   * - SV-1
+     - A gain step centred on a predicted lock voltage is off by 35 to 50 mV and its points leave the pump's range.
+     - serious
+     - The gain step stays on Vmid; a fourth bank bit keeps the lock near Vmid.
+     - Not built yet (pending v2_sixteen_bands).
+   * - SV-2
+     - With eight bands the lock voltage reaches about 0.17 V from Vmid.
+     - serious
+     - Sixteen bands of at most 60 MHz and 4 us search counts.
+     - Not built yet (pending v2_sixteen_bands).
+   * - SV-3
+     - The bandwidth budget summed to 21.8 % linear against +-10 %.
+     - serious
+     - The symmetric gain step on Vmid, 25 us counts, a DAC step of at most 2 %, items summed as root of squares.
+     - Not built yet (pending v2_pump_flatness, v2_dac_step, v2_sixteen_bands).
+   * - SV-4
+     - Splitting the filter's capacitors cannot hold the pushing at the fast and hot crossing.
+     - serious
+     - The varactors' bias from the amplitude loop's reference; the filter stays on vss.
+     - Not built yet (pending v2_varactor_bias).
+   * - SV-5
+     - A reference-loss flag on the second fb edge fires at an ordinary start.
+     - serious
+     - The flag takes a third fb edge while dn stays high.
+     - Not built yet (pending v2_reference_loss).
+
 The transistor loop
 -------------------
 

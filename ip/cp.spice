@@ -3,32 +3,30 @@
 .subckt cp up upb dn dnb cal_up cal_dn icp vctrl vdd vss
 
 * input, self-cascoded diode fed by the DAC
-XMin_top pin icp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 ; triode, 8 to 1 below the lower device
-XMin_bot icp icp pin vdd sg13_lv_pmos w=384u l=0.3u ng=48 ; three times the first size, so the source stays saturated 0.37 V below vdd at 400 uA
+XMin_top pin icp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ; triode, 8 to 1 below the lower device
+XMin_bot icp icp pin vdd sg13_lv_pmos w=128u l=0.3u ng=16 ; 0.25 V headroom at 300 uA, ss
 
 * up source, same self-cascode
-* Icp stays within 3 % of its Vmid value over Vmid +- 0.2 V at codes 0, 14 and 31 at every corner and crossing
-* (pump bench); at the first size the source left saturation and lost 15 % at ss and code 31.
-XMsrc_top psrc icp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12
-XMsrc_bot pout icp psrc vdd sg13_lv_pmos w=384u l=0.3u ng=48
+XMsrc_top psrc icp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+XMsrc_bot pout icp psrc vdd sg13_lv_pmos w=128u l=0.3u ng=16
 
 * steer the up current into vctrl or into the replica node
-* Both switches sit in triode, so the current splits by drain voltage while both conduct. They are as narrow
-* as the source's headroom allows, so that a few millivolts between replica and vctrl move little charge at code 0.
-XMup_main vctrl gate_main pout pout sg13_lv_pmos w=16u l=0.13u ; own well at pout; at 4 um it dropped 0.34 V and starved the source
-XMup_dummy replica gate_dummy pout pout sg13_lv_pmos w=16u l=0.13u
+* Both switches sit in triode, so the current splits by drain voltage while both conduct. Keep them
+* narrow, so that a few millivolts between replica and vctrl move little charge at code 0.
+XMup_main vctrl gate_main pout pout sg13_lv_pmos w=4u l=0.13u ; own well at pout, no body effect near vctrl = 0.35 V
+XMup_dummy replica gate_dummy pout pout sg13_lv_pmos w=4u l=0.13u
 
 * down sink, self-cascode driven by the amplifier
-XMsnk_bot nout vbnc nsnk vss sg13_lv_nmos w=33u l=0.3u ng=6 ; 1.5 times the first size: the down current held within 3 % at vctrl = 0.37 V and 400 uA
-XMsnk_top nsnk vbnc vss vss sg13_lv_nmos w=8.25u l=0.5u
+XMsnk_bot nout vbnc nsnk vss sg13_lv_nmos w=22u l=0.3u ng=4 ; gate 0.45 V at ff code 0 to 0.87 V at ss code 31
+XMsnk_top nsnk vbnc vss vss sg13_lv_nmos w=5.5u l=0.5u
 
 * steer the down current from vctrl or from the replica node
 XMdn_main vctrl gate_dn_main nout vss sg13_lv_nmos w=4u l=0.13u
 XMdn_dummy replica gate_dn_dummy nout vss sg13_lv_nmos w=4u l=0.13u
 
 * bias both amplifier tails at about Icp / 40
-XMap_tail ptail icp vdd vdd sg13_lv_pmos w=6u l=1u ; scaled with the input diode, so the tails keep their share of Icp
-XMnb_src nbias icp vdd vdd sg13_lv_pmos w=6u l=1u
+XMap_tail ptail icp vdd vdd sg13_lv_pmos w=2u l=1u
+XMnb_src nbias icp vdd vdd sg13_lv_pmos w=2u l=1u
 XMnb_diode nbias nbias vss vss sg13_lv_nmos w=1u l=4u
 XMan_tail ntail nbias vss vss sg13_lv_nmos w=1u l=4u
 
@@ -56,14 +54,13 @@ XMap_mo vbnc pm vdd vdd sg13_lv_pmos w=1u l=2u
 
 * compensate the replica loop
 * The amplifier's output and the replica node are both integrators, so the zero of Rz and Cc must sit
-* below the crossover and the pole of Rz with the sink gates above it. The crossover spans 0.18 to 25 MHz
-* over codes 0, 14 and 31, vctrl from 0.35 V to vdd - 0.35 V, the corners and the crossings, with at least
-* 49.6 degrees of margin (AC runs with the loop broken at the replica input). The stiffer source makes the
-* replica node a purer integrator, so the zero sits lower than before (three units and 16 pF).
+* below the crossover and the pole of Rz with the sink gates above it. The crossover spans 0.3 to 28 MHz
+* over codes, corners and the control range, with at least 49 degrees of margin.
 XRz1 vbnc rz1 vss rppd w=1u l=6.54u b=0
 XRz2 rz1 rz2 vss rppd w=1u l=6.54u b=0
-XRz3 rz2 zc vss rppd w=1u l=6.54u b=0
-XCc zc vss cap_cmim w=103u l=103u ; 16 pF, about 1/(2 pi 5.25k 16p) = 1.9 MHz
+XRz3 rz2 rz3 vss rppd w=1u l=6.54u b=0
+XRz4 rz3 zc vss rppd w=1u l=6.54u b=0
+XCc zc vss cap_cmim w=73u l=73u ; 8 pF
 XCr replica vss cap_cmim w=36.5u l=36.5u ; 2 pF, also holds the node through steering steps
 
 * invert cal_up
@@ -71,43 +68,41 @@ XMcal_n cal_upb cal_up vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMcal_p cal_upb cal_up vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * drive the up pair, make before break
-* Twice the first size for the 16 um switches; the down drivers are doubled too, so ref and fb see the same
-* load on up and dn and the static offset stays within 5 ps of the first design at the CI corners.
 * Each gate falls about twice as fast as it rises, so both switches conduct through every edge. A
 * slower rise keeps the dummy on through the whole 150 ps reset pulse.
-XMgm_n1 gate_main up vss vss sg13_lv_nmos w=4u l=0.13u
-XMgm_n2 gate_main cal_up vss vss sg13_lv_nmos w=1u l=0.13u
-XMgm_p1 gate_main up gm_stack vdd sg13_lv_pmos w=8u l=0.13u
-XMgm_p2 gm_stack cal_up vdd vdd sg13_lv_pmos w=16u l=0.13u
-XMgd_n1 gate_dummy upb gd_stack vss sg13_lv_nmos w=6u l=0.13u
-XMgd_n2 gd_stack cal_upb vss vss sg13_lv_nmos w=12u l=0.13u
-XMgd_p1 gate_dummy upb vdd vdd sg13_lv_pmos w=5.4u l=0.13u
-XMgd_p2 gate_dummy cal_upb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMgm_n1 gate_main up vss vss sg13_lv_nmos w=2u l=0.13u
+XMgm_n2 gate_main cal_up vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMgm_p1 gate_main up gm_stack vdd sg13_lv_pmos w=4u l=0.13u
+XMgm_p2 gm_stack cal_up vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMgd_n1 gate_dummy upb gd_stack vss sg13_lv_nmos w=3u l=0.13u
+XMgd_n2 gd_stack cal_upb vss vss sg13_lv_nmos w=6u l=0.13u
+XMgd_p1 gate_dummy upb vdd vdd sg13_lv_pmos w=2.7u l=0.13u
+XMgd_p2 gate_dummy cal_upb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * invert cal_dn
 XMcal_dn_n cal_dnb cal_dn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMcal_dn_p cal_dnb cal_dn vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * drive the down pair, make before break, rising faster than falling
-XMgn_n1 gate_dn_main dnb gn_stack vss sg13_lv_nmos w=3u l=0.13u
-XMgn_n2 gn_stack cal_dnb vss vss sg13_lv_nmos w=12u l=0.13u
-XMgn_p1 gate_dn_main dnb vdd vdd sg13_lv_pmos w=10u l=0.13u
-XMgn_p2 gate_dn_main cal_dnb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMgnd_n1 gate_dn_dummy dn vss vss sg13_lv_nmos w=3u l=0.13u
-XMgnd_n2 gate_dn_dummy cal_dn vss vss sg13_lv_nmos w=1u l=0.13u
-XMgnd_p1 gate_dn_dummy dn gnd_stack vdd sg13_lv_pmos w=10u l=0.13u
-XMgnd_p2 gnd_stack cal_dn vdd vdd sg13_lv_pmos w=20u l=0.13u
+XMgn_n1 gate_dn_main dnb gn_stack vss sg13_lv_nmos w=1.5u l=0.13u
+XMgn_n2 gn_stack cal_dnb vss vss sg13_lv_nmos w=6u l=0.13u
+XMgn_p1 gate_dn_main dnb vdd vdd sg13_lv_pmos w=5u l=0.13u
+XMgn_p2 gate_dn_main cal_dnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMgnd_n1 gate_dn_dummy dn vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMgnd_n2 gate_dn_dummy cal_dn vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMgnd_p1 gate_dn_dummy dn gnd_stack vdd sg13_lv_pmos w=5u l=0.13u
+XMgnd_p2 gnd_stack cal_dn vdd vdd sg13_lv_pmos w=10u l=0.13u
 
 * sink the replica branch through a copy of the down sink while cal_dn is on
 * With the main sink held on vctrl the replica node would only charge, and the amplifier would rail the sink.
 * The copy keeps the loop closed, so the main sink still carries the up current.
-XMcopy_bot ncopy vbnc ncopy_s vss sg13_lv_nmos w=33u l=0.3u ng=6
-XMcopy_top ncopy_s vbnc vss vss sg13_lv_nmos w=8.25u l=0.5u
+XMcopy_bot ncopy vbnc ncopy_s vss sg13_lv_nmos w=22u l=0.3u ng=4
+XMcopy_top ncopy_s vbnc vss vss sg13_lv_nmos w=5.5u l=0.5u
 XMcopy_sw replica cal_dn ncopy vss sg13_lv_nmos w=4u l=0.13u ; matches the down main switch
 
-Cw_pout pout vss 12f ; 60 um of M2 across the source and the wider switches
+Cw_pout pout vss 6f ; 30 um of M2
 Cw_nout nout vss 6f ; 30 um of M2
 Cw_replica replica vss 8f ; 40 um of M2
-Cw_vbnc vbnc vss 9f ; 45 um of M2 with the wider sink and its copy
+Cw_vbnc vbnc vss 7f ; 35 um of M2 with the copy sink
 Cw_ncopy ncopy vss 4f ; 20 um of M2
 .ends cp

@@ -195,7 +195,9 @@ The row of the drawn prescaler's own configuration, `signoff/prescaler.toml`, on
 
 Other figures the benches print: the supply pushing is -327, -317 and -406 MHz/V at tt, ss and ff (osc), the
 second-harmonic ripple on vtune 17.3, 15.6 and 21.1 mV (osc), the detector's reset pulse 151 to 157, 211 to 222 and
-112 to 117 ps (pump; the plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), and the divider's
+112 to 117 ps (pump; the plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), the pump current's
+spread over Vmid +- 0.2 V at codes 0, 14 and 31, 9.0, 15.6 and 1.9 % (pump, nominal runs; the second version's plan
+asks for 3 %, pending v2_pump_flatness), and the divider's
 highest divided frequency 8.6, 7.2 and 8.6 GHz (divider).
 
 ### Model against transistors
