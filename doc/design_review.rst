@@ -120,7 +120,7 @@ Review of the first transistor loop
      - The transistor loop started last in CI, which took 80 to 90 minutes.
      - serious
      - The locked limits list the longest benches first; the loop, settle and model benches measure only what their own model run needs; the loop bench stops 86 reference cycles after its first comparison.
-     - The last CI run (``.ci/run`` on a clean clone) took 32.1 minutes of wall time, with the loop bench at 26.3 CPU minutes at tt, on a machine about 2.3 times as fast as that of the runs before, where the loop bench took 55.3 to 59.9 and CI 79.3 minutes (pending loop_cpu). The README's CPU table gives every bench's CPU minutes in that run.
+     - The last CI run (``.ci/run`` on a clean clone) took 33.4 minutes of wall time, with the loop bench at 26.2 CPU minutes at tt, on a machine about 2.3 times as fast as that of the runs before, where the loop bench took 55.3 to 59.9 and CI 79.3 minutes (pending loop_cpu). The README's CPU table gives every bench's CPU minutes in that run.
    * - RV-4
      - The calibration measures a secant of Kv, while the loop runs at the local Kv.
      - serious
@@ -155,7 +155,7 @@ Review of the first transistor loop
      - A settle run with the buffers on transistors would take about 59 CPU minutes a corner, and CI would reach about 105 minutes.
      - serious
      - The settle run puts one behavioural block from vtune to fb in place of the oscillator, its buffers, the prescaler and the counters, fitted to that corner's oscillator; each pump sample is shorter.
-     - The settle bench took 6.3 to 7.0 CPU minutes a corner in the last CI run (16.2 to 17.5 on the slower machine of the runs before, against about 15); the pump bench about 23 to 31 CPU seconds a sample with all 30 kept. CI took 32.1 minutes of wall time.
+     - The settle bench took 6.5 to 7.3 CPU minutes a corner in the last CI run (16.2 to 17.5 on the slower machine of the runs before, against about 15); the pump bench about 20 to 30 CPU seconds a sample with all 30 kept. CI took 33.4 minutes of wall time.
    * - RV-11
      - The calibration picked code 6 of 31 at tt, six codes from the lower clamp.
      - moderate

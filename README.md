@@ -363,31 +363,35 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 32.1 minutes of wall time in
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 33.4 minutes of wall time in
 all), where the IP's sign-off ran on seven cores and the prescaler's on the eighth. Command benches print their own
 figure; the decks' figures are the time from the start to the end of each single-threaded ngspice run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 26.3 | | |
-| settle | 6.9 | 6.3 | 7.0 |
-| cycles | 6.1 | 6.0 | 6.3 |
-| model, with the jitter budget | 6.6 | 6.6 | 7.2 |
-| pump, 31 runs a corner | 11.9 | 12.4 | 16.1 |
-| divider | 3.9 | 3.0 | 4.1 |
-| monitor | 3.3 | 3.2 | 3.1 |
-| osc | 1.7 | 1.7 | 1.7 |
+| loop (tt only) | 26.2 | | |
+| settle | 6.9 | 6.5 | 7.3 |
+| cycles | 6.3 | 6.1 | 6.7 |
+| model, with the jitter budget | 6.9 | 7.2 | 7.9 |
+| pump, 31 runs a corner | 15.4 | 10.2 | 15.3 |
+| divider | 4.0 | 3.0 | 4.3 |
+| monitor | 2.8 | 2.8 | 2.7 |
+| osc | 1.4 | 1.4 | 1.4 |
 | outbuf | 0.6 | 0.6 | 0.6 |
-| prescaler (signoff/prescaler.toml) | 2.5 | 1.4 | 2.9 |
-| flow (no corner) | 5.2 | | |
+| prescaler (signoff/prescaler.toml) | 1.9 | 2.7 | 2.7 |
+| flow (no corner) | 5.7 | | |
 
-The logic bench took about half a minute. The IP's spec check took 1626 s and its faults 244 s; the prescaler's
-sign-off took 424 s beside them. The machine of this run was about 2.3 times as fast as that of the CI runs before:
-the same loop, pump, osc and cycles simulations took 55.3 to 59.9, 28.8, 4.3 and 14.8 CPU minutes at tt there. On
-that machine the last CI run took 79.3 minutes, with the fault runs of the model bench taking 1040 s; the design
-note on CI's fault time gives the cause and the change, which cut the model bench from 8.2 to about 5 minutes of
-wall time a corner there (model bench, tt, scratch runs). Scaled by the same factor, this run would take about 74
-minutes there, so the 75 minutes that the plan allows CI hold with little margin on a machine of that speed.
+The logic bench took about half a minute. The IP's spec check took 1610 s and its faults 339 s; the prescaler's
+sign-off took about 450 s beside them. The pump bench measures the pump current at Vmid and Vmid +- 0.2 V at three
+codes in every run, 18 more operating points, and took 40.9 CPU minutes over its three corners against 30.0 to 36.5
+in the two CI runs before it.
+
+The machine of this run was about 2.3 times as fast as that of the CI runs before it: the same loop, pump, osc and
+cycles simulations took 55.3 to 59.9, 28.8, 4.3 and 14.8 CPU minutes at tt there. On that machine the last CI run
+took 79.3 minutes, with the fault runs of the model bench taking 1040 s. The design note on CI's fault time gives
+the cause and the change, which cut the model bench from 8.2 to about 5 minutes of wall time a corner there (model
+bench, tt, scratch runs). Scaled by the same factor, this run would take about 77 minutes there, so on a machine of
+that speed CI would be at or just over the 75 minutes that the plan allows.
 
 ## Planted faults
 
