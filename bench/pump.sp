@@ -154,48 +154,6 @@ setplot const
 let icp_ua = 1e6 * $iup_s
 let idn_cal_ua = -1e6 * $idn_s
 
-* the pump current against vctrl at the lowest, the calibration and the highest code: up with cal_up and down
-* with cal_dn, vctrl held at Vmid and Vmid +- 0.2 V; py/pump_flatness.py takes the spread from these lines
-foreach code 0 14 31
-  let bits = $code
-  let bit = vector(5)
-  let n = 0
-  while n < 5
-    let bit[n] = bits - 2 * floor(bits / 2)
-    let bits = floor(bits / 2)
-    let n = n + 1
-  end
-  alter vcode0 dc = bit[0] * vdd_v
-  alter vcode1 dc = bit[1] * vdd_v
-  alter vcode2 dc = bit[2] * vdd_v
-  alter vcode3 dc = bit[3] * vdd_v
-  alter vcode4 dc = bit[4] * vdd_v
-  foreach offset -0.2 0 0.2
-    let vc = mid_v + $offset
-    alter vhold dc = vc
-    alter vcal_up dc = vdd_v
-    tran 1p 2p
-    let iup_now = i(vhold)[0]
-    set iup_s = $&iup_now
-    alter vcal_up dc = 0
-    alter vcal_dn dc = vdd_v
-    tran 1p 2p
-    let idn_now = i(vhold)[0]
-    set idn_s = $&idn_now
-    alter vcal_dn dc = 0
-    destroy all
-    setplot const
-    let up_ua = 1e6 * $iup_s
-    let dn_ua = -1e6 * $idn_s
-    echo icp_point code $code offset $offset vctrl $&vc up_ua $&up_ua dn_ua $&dn_ua
-  end
-end
-alter vcode0 dc = 0
-alter vcode1 dc = vdd_v
-alter vcode2 dc = vdd_v
-alter vcode3 dc = vdd_v
-alter vcode4 dc = 0
-
 * force Vmid, then step down with cal_dn and up with cal_up
 alter rhold = 1e12
 alter vforce dc = vdd_v
@@ -251,6 +209,31 @@ foreach code 0 14 31
   alter vcode2 dc = bit[2] * vdd_v
   alter vcode3 dc = bit[3] * vdd_v
   alter vcode4 dc = bit[4] * vdd_v
+
+  * the pump current against vctrl at this code, detector off: up with cal_up and down with cal_dn, vctrl held
+  * at Vmid and Vmid +- 0.2 V; py/pump_flatness.py takes the spread from these lines
+  alter ven dc = 0
+  foreach offset -0.2 0 0.2
+    let vc = mid_v + $offset
+    alter vhold dc = vc
+    alter vcal_up dc = vdd_v
+    tran 1p 2p
+    let iup_now = i(vhold)[0]
+    set iup_s = $&iup_now
+    alter vcal_up dc = 0
+    alter vcal_dn dc = vdd_v
+    tran 1p 2p
+    let idn_now = i(vhold)[0]
+    set idn_s = $&idn_now
+    alter vcal_dn dc = 0
+    destroy all
+    setplot const
+    let up_ua = 1e6 * $iup_s
+    let dn_ua = -1e6 * $idn_s
+    echo icp_point code $code offset $offset vctrl $&vc up_ua $&up_ua dn_ua $&dn_ua
+  end
+  alter ven dc = vdd_v
+
   let k = 0
   while k < 3
     alter vhold dc = vctrl_list[k]
