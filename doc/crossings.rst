@@ -401,11 +401,21 @@ Command, schematic:
      - 133.1 uA
      - 154.2 uA
      - 156.9 uA
+   * - Spread of the pump current over Vmid +- 0.2 V, codes 0, 14 and 31, both polarities (icp_flat_pct), no row; run on commit 05b8966, the same pump
+     - 3 % in the second version's plan
+     - 3.49
+     - 17.74
+     - 16.45
+     - 1.32
+     - 7.15
+     - 10.19
 
 vforce's leakage into vctrl is 6.67 nA at fast_hot_low, against the 100 nA that the design review asks for at
 that crossing. The reset pulse stays outside the plan's 120 to 180 ps at slow_cold, ss_fast_rc and ff_slow_rc, as
 it does at ss and ff (pfd_reset_pulse in the pending list). The pump current at code 14 spreads 2.3 to 1 over the
-crossings, against 1.03 to 1 over the CI corners, which is what the calibration takes up.
+crossings, against 1.03 to 1 over the CI corners, which is what the calibration takes up. The spread of the pump current is worst at
+code 31 and Vmid + 0.2 V at every crossing; the design note on the pump current at the top of the control range
+gives the cause and an attempt that was withdrawn (pending v2_pump_flatness).
 
 Calibration and loop
 ~~~~~~~~~~~~~~~~~~~~

@@ -120,7 +120,7 @@ Review of the first transistor loop
      - The transistor loop started last in CI, which took 80 to 90 minutes.
      - serious
      - The locked limits list the longest benches first; the loop, settle and model benches measure only what their own model run needs; the loop bench stops 86 reference cycles after its first comparison.
-     - The last CI run (``.ci/run`` on a clean clone) took 33.4 minutes of wall time, with the loop bench at 26.2 CPU minutes at tt, on a machine about 2.3 times as fast as that of the runs before, where the loop bench took 55.3 to 59.9 and CI 79.3 minutes (pending loop_cpu). The README's CPU table gives every bench's CPU minutes in that run.
+     - The last CI run (``.ci/run`` on a clean clone) took 33.4 minutes of wall time, with the loop bench at 26.2 CPU minutes at tt, on a machine about 2.3 times as fast as that of the runs before, where the loop bench took 55.3 to 59.9 and CI 79.3 minutes; scaled by that factor, the last run would take about 77 minutes there (README, CPU section). The README's CPU table gives every bench's CPU minutes in that run.
    * - RV-4
      - The calibration measures a secant of Kv, while the loop runs at the local Kv.
      - serious
