@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "py"))
 
 from ormeld import budget, calibration, fit, model_run, spice_noise, spur, vco_noise  # noqa: E402
-from ormeld.loop import Loop, filter_response, unity_gain  # noqa: E402
+from ormeld.loop import Loop, filter_response, unity_gain, vtune_impedance  # noqa: E402
 from ormeld.measure import MeasureError, read_wrdata  # noqa: E402
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -64,6 +64,8 @@ CODE_GUARD = 4
 REFERENCE_FLOOR = -150.0
 # white supply noise on vdd from 10 kHz to 100 MHz, the level that the review of the varactor bias takes
 SUPPLY_NOISE = 30e-9
+# The ripple on vdd at the reference frequency is the user's; the second spur figure takes this peak.
+SUPPLY_RIPPLE = 10e-3
 # The pump's gate is a rectangle up to its 100th harmonic, 20 GHz, beyond which its switching edges of
 # tens of picoseconds leave little of a rectangle's spectrum.
 GATE_HARMONICS = 100
@@ -647,12 +649,68 @@ def noise_budget(point, blocks, pump_noise, filter_noise, oscillator):
     sources += [budget.Source(label, budget.VTUNE, budget.interpolate(freq, filter_freq, values))
                 for label, values in filter_groups.items()]
 
-    # oscillator in this N's band at its lock voltage
+    # oscillator in this N's band at its lock voltage, the tail current also through vtune on the real filter
+    transfer = tail_transfer(point, blocks, oscillator, freq)
     sources += [budget.Source(f"oscillator {name}", budget.OSCILLATOR, values)
-                for name, values in vco_noise.psd(oscillator, freq).items()]
+                for name, values in vco_noise.psd(oscillator, freq, transfer).items()]
     sources.append(budget.Source("supply pushing", budget.OSCILLATOR,
                                  budget.pushing(freq, oscillator.pushing_hz_per_v, SUPPLY_NOISE)))
     return budget.evaluate(locked_loop(point, blocks), sources, n * f_ref, freq)
+
+
+def tail_transfer(point, blocks, oscillator, freq):
+    return vco_noise.tail_transfer(oscillator, freq, vtune_impedance(locked_loop(point, blocks), freq), point["kv"])
+
+
+def tail_budget(point, blocks, oscillator):
+    """The tail current's items alone: its white and flicker parts with vtune held, the path through vtune
+    alone, and both paths together, each summed over the tail sources."""
+    freq = budget.log_grid()
+    currents = vco_noise.tail_psd(oscillator, freq)
+    if not currents:
+        raise SimulationError(f"the oscillator measurement at N = {point['n']} has no tail sources")
+    current = sum(currents.values())
+    white, flicker = vco_noise.tail_parts(freq, current)
+    held = abs(oscillator.hertz_per_amp) ** 2 / freq ** 2
+    both = tail_transfer(point, blocks, oscillator, freq)
+    through_vtune = both - oscillator.hertz_per_amp
+    items = [("white", white * held), ("flicker", flicker * held),
+             ("vtune", current * np.abs(through_vtune) ** 2 / freq ** 2),
+             ("total", current * np.abs(both) ** 2 / freq ** 2)]
+    sources = [budget.Source(name, budget.OSCILLATOR, values) for name, values in items]
+    result = budget.evaluate(locked_loop(point, blocks), sources, point["n"] * calibration.REFERENCE_HZ, freq)
+    return {row.name: row.jitter_s for row in result.rows}
+
+
+def report_tail(points, blocks, noise):
+    for n, point in sorted(points.items()):
+        oscillator = noise[("oscillator", n)]
+        items = tail_budget(point, blocks, oscillator)
+        log(f"tail current at N = {n}: {oscillator.hertz_per_amp * 1e-9:+.3f} MHz/mA with vtune held and "
+            f"{oscillator.charge_per_amp * 1e12:+.4f} fC/mA into the varactors; white {items['white'] * 1e15:.1f} fs "
+            f"and flicker {items['flicker'] * 1e15:.1f} fs with vtune held, {items['vtune'] * 1e15:.1f} fs through "
+            f"vtune alone, {items['total'] * 1e15:.1f} fs by both paths (estimate)")
+        for name in ("white", "flicker", "vtune", "total"):
+            print(f"tail_{name}_n{n}_fs = {items[name] * 1e15:.2f}")
+
+
+def report_supply_spur(points, blocks, noise):
+    """Sideband at 200 MHz from the pump's ripple and the user's ripple on vdd through the measured pushing."""
+    pump = blocks["pump"]
+    code = calibration.CAL_CODE
+    measured_at = (pump["up"][code] + pump["down"][code]) / 2
+    f_ref = calibration.REFERENCE_HZ
+    levels = {}
+    for n, point in sorted(points.items()):
+        line = blocks["detector"]["ripple"][0] * point["icp"] / measured_at
+        ripple = float(np.abs(line * filter_response(locked_loop(point, blocks), f_ref)))
+        pushing = noise[("oscillator", n)].pushing_hz_per_v
+        levels[n] = spur.supply_spur_dbc(point["kv"], ripple, pushing, SUPPLY_RIPPLE, f_ref)
+        log(f"spur: N = {n}, {SUPPLY_RIPPLE * 1e3:.0f} mV at {f_ref / 1e6:.0f} MHz on vdd through "
+            f"{pushing / 1e6:.1f} MHz/V gives {spur.sideband_dbc(abs(pushing) * SUPPLY_RIPPLE, f_ref):.1f} dBc alone "
+            f"and {levels[n]:.1f} dBc with the pump's ripple, the two at the phase where they add")
+        print(f"spur_supply_n{n}_dbc = {levels[n]:.2f}")
+    print(f"spur_supply_dbc = {max(levels.values()):.2f}")
 
 
 def write_budget(folder, corner, budgets):
@@ -733,6 +791,8 @@ def main():
                        for n, point in points.items()}
             write_budget(folder, corner, budgets)
             report_jitter(budgets)
+            report_tail(points, blocks, noise)
+            report_supply_spur(points, blocks, noise)
             added = [name for name in sim.cpu if name.startswith(("noise_", "vco_noise"))]
             log(f"noise runs: {sum(sim.cpu[name] for name in added) / 60:.2f} CPU minutes, "
                 + ", ".join(f"{name} {sim.cpu[name]:.1f} s" for name in added))

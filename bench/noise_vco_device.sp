@@ -54,13 +54,19 @@ while k < points
   write point{$&k}_w.raw
   destroy all
 
-  * each probe and their sum at low offsets, for the flicker part and its sign
-  foreach out p n s
+  * each probe at low offsets, for the flicker part and its sign
+  foreach out p n
     noise v(out_$out) vhold_p dec 1 $&low_start $&low_stop 1
     setplot noise1
     write point{$&k}_{$out}.raw
     destroy all
   end
+
+  * their sum over the whole budget, for the tail current's spectrum
+  noise v(out_s) vhold_p dec $&tail_per_decade $&low_start $&tail_stop 1
+  setplot noise1
+  write point{$&k}_s.raw
+  destroy all
   let k = k + 1
 end
 echo points_done = $&k

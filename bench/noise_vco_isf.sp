@@ -64,7 +64,7 @@ alter @n.xvco.xmtail.nsg13_lv_nmos[mult] = $&tail_here
 * run the oscillator and keep the tank and the supply current
 tran $&step_s $&stop_s 0 $&step_s
 let tank = v(tank_p) - v(tank_n)
-wrdata run.dat tank v(tank_p) v(tank_n) v(vtune) i(vdd)
+wrdata run.dat tank v(tank_p) v(tank_n) v(vtune) i(vdd) i(vtune)
 echo run_done = 1
 .endc
 .end

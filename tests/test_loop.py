@@ -1,8 +1,10 @@
+import math
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
-from ormeld.loop import Filter, Loop, filter_poles, gain_for_bandwidth, unity_gain
+from ormeld.loop import Filter, Loop, filter_poles, gain_for_bandwidth, unity_gain, vtune_impedance
 
 
 def first_plan_values():
@@ -58,3 +60,13 @@ def test_margin_from_measured_response_matches_analysis():
     assert margin_at(freq, z, 6e6) < margin_at(freq, z, 2e6) - 5
     with pytest.raises(ValueError):
         margin_at(freq, z, 1e9)
+
+
+def test_vtune_impedance_sees_every_capacitor_low_and_its_own_high():
+    print("vtune with the pump open: C1 + C2 + C3 + the varactors low, C3 + the varactors high")
+    loop = Loop(loopfilter=Filter(r1=7e3, c1=60e-12, c2=1.5e-12, r3=8e3, c3=0.01e-12), c_varactor=0.69e-12)
+    low, high = vtune_impedance(loop, [1e2, 1e11])
+    assert low == pytest.approx(1 / (2j * math.pi * 1e2 * 62.2e-12), rel=1e-3)
+    assert high == pytest.approx(1 / (2j * math.pi * 1e11 * 0.7e-12), rel=1e-3)
+    middle = vtune_impedance(loop, np.array([1e6]))[0]
+    assert np.imag(middle) < 0 and np.real(middle) > 0

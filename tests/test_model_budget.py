@@ -1,12 +1,12 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import pytest
 
-from ormeld import budget
-from ormeld.loop import Filter
+from ormeld import budget, calibration, spur
+from ormeld.loop import Filter, vtune_impedance
 
 import model_bench as bench
 
@@ -19,6 +19,10 @@ class StubOscillator:
     isf_rms: float = 0.36
     isf_dc: float = 0.0
     q_max_c: float = 3.8e-13
+    tail_freq: np.ndarray = None
+    tail_spectra: dict = None
+    hertz_per_amp: float = 0.0
+    charge_per_amp: float = 0.0
 
 
 def test_edge_runs_hold_each_node_only_during_its_own_runs():
@@ -79,3 +83,65 @@ def test_check_nodes_refuses_a_node_that_the_cell_lacks(tmp_path):
         bench.check_nodes(netlist, ["xcnt.d"])
     with pytest.raises(bench.SimulationError):
         bench.check_nodes(netlist, ["xpfd.upb_core"])
+
+
+def tail_oscillator(charge_per_amp):
+    freq = np.logspace(4, 8, 41)
+    return StubOscillator(6.2e9, {"bias": (1e-3, 0.0)}, -330e6, tail_freq=freq,
+                          tail_spectra={"bias": 5e-20 + 2e-14 / freq}, hertz_per_amp=-2e9,
+                          charge_per_amp=charge_per_amp)
+
+
+def test_budget_carries_the_tail_current_through_both_paths():
+    print("the tail current's whole spectrum through df/dI and through vtune's filter, summed with its sign")
+    blocks, point, pump, loop_filter, _ = budget_inputs(bench)
+    oscillator = tail_oscillator(2e-13)
+    result = bench.noise_budget(point, blocks, pump, loop_filter, oscillator)
+    rows = {row.name: row for row in result.rows}
+    loop = bench.locked_loop(point, blocks)
+    freq = result.freq
+    transfer = -2e9 - 430e6 * vtune_impedance(loop, freq) * 2j * math.pi * freq * 2e-13
+    current = 5e-20 + 2e-14 / freq
+    expected = budget.shaping(loop, freq, budget.OSCILLATOR) * (1e-3 + np.abs(transfer) ** 2 * current) / freq ** 2
+    assert rows["oscillator bias"].variance == pytest.approx(budget.integrate(freq, expected), rel=2e-3)
+
+    # held alone, the white and flicker parts add up to the whole
+    held = bench.tail_budget(point, blocks, replace(oscillator, charge_per_amp=0.0))
+    assert held["white"] ** 2 + held["flicker"] ** 2 == pytest.approx(held["total"] ** 2, rel=1e-9)
+    assert held["vtune"] == 0.0
+
+    # charge that the varactors take from vtune lowers it and the frequency, so it adds to a negative df/dI
+    taken = bench.tail_budget(point, blocks, oscillator)
+    given = bench.tail_budget(point, blocks, replace(oscillator, charge_per_amp=-2e-13))
+    assert taken["vtune"] == pytest.approx(given["vtune"], rel=1e-9) and taken["vtune"] > 0
+    assert given["total"] < held["total"] < taken["total"]
+
+
+def test_tail_budget_fails_without_tail_sources():
+    blocks, point, _, _, oscillator = budget_inputs(bench)
+    with pytest.raises(Exception):
+        bench.tail_budget(point, blocks, replace(tail_oscillator(0.0), tail_spectra={}))
+    with pytest.raises(Exception):
+        bench.tail_budget(point, blocks, oscillator)
+
+
+def test_supply_spur_takes_the_worse_n_in_either_order(capsys):
+    print("10 mV on vdd through each N's pushing beside the pump's ripple; the worse N is printed last")
+    blocks, point, _, _, _ = budget_inputs(bench)
+    code = calibration.CAL_CODE
+    blocks["pump"] = {"up": {code: 140e-6}, "down": {code: 140e-6}}
+    blocks["detector"]["ripple"] = np.array([0.06e-6, 0.1e-6, 0.1e-6])
+    points = {31: point, 32: dict(point, n=32, kv=380e6)}
+    for pushing in ((-330e6, -280e6), (-280e6, -330e6)):
+        noise = {("oscillator", n): tail_oscillator(0.0) for n in points}
+        noise = {key: replace(value, pushing_hz_per_v=pushing[key[1] - 31]) for key, value in noise.items()}
+        bench.report_supply_spur(points, blocks, noise)
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+        levels = {}
+        for n, p in points.items():
+            ripple = abs(0.06e-6 * bench.filter_response(bench.locked_loop(p, blocks), 200e6))
+            levels[n] = spur.supply_spur_dbc(p["kv"], ripple, pushing[n - 31], 10e-3, 200e6)
+            assert float(figures[f"spur_supply_n{n}_dbc"]) == pytest.approx(levels[n], abs=0.006)
+        assert float(figures["spur_supply_dbc"]) == pytest.approx(max(levels.values()), abs=0.006)
+        assert levels[31 if pushing[0] == -330e6 else 32] == max(levels.values())
+        assert max(levels.values()) == pytest.approx(20 * math.log10(3.3e6 / 4e8), abs=0.05)

@@ -64,6 +64,35 @@ def test_spur_level():
     assert spur.spur_dbc(400e6, 2e-3, 200e6) == pytest.approx(-60.0 + 20 * math.log10(2))
 
 
+
+def test_supply_ripple_adds_its_deviation_at_either_sign():
+    print("4 kHz from the pump and 3.3 MHz from 10 mV on -330 MHz/V: the magnitudes add")
+    expected = 20 * math.log10((400e6 * 1e-5 + 330e6 * 1e-2) / 400e6)
+    assert spur.supply_spur_dbc(400e6, 1e-5, -330e6, 10e-3, 200e6) == pytest.approx(expected)
+    assert spur.supply_spur_dbc(400e6, 1e-5, 330e6, 10e-3, 200e6) == pytest.approx(expected)
+    doubled = 20 * math.log10((400e6 * 1e-5 + 330e6 * 2e-2) / 400e6)
+    assert spur.supply_spur_dbc(400e6, 1e-5, -330e6, 20e-3, 200e6) == pytest.approx(doubled)
+    assert doubled - expected == pytest.approx(6.0, abs=0.02)
+
+    # with the larger deviation on either side, the sum is the same
+    pump_first = spur.supply_spur_dbc(400e6, 1e-2, -1e5, 1e-2, 200e6)
+    supply_first = spur.supply_spur_dbc(400e6, 1e-5, -4e8, 1e-2, 200e6)
+    assert pump_first == pytest.approx(20 * math.log10((4e6 + 1e3) / 4e8))
+    assert supply_first == pytest.approx(20 * math.log10((4e3 + 4e6) / 4e8))
+
+    # with no ripple on vdd it is the pump's own spur
+    assert spur.supply_spur_dbc(400e6, 1e-3, -330e6, 0.0, 200e6) == pytest.approx(spur.spur_dbc(400e6, 1e-3, 200e6))
+    assert spur.sideband_dbc(4e5, 200e6) == pytest.approx(-60.0)
+
+
+def test_garbled_supply_inputs_raise():
+    for args in [(400e6, 1e-5, float("nan"), 1e-2, 200e6), (0.0, 1e-5, -330e6, 1e-2, 200e6),
+                 (400e6, -1e-5, -330e6, 1e-2, 200e6), (400e6, 1e-5, -330e6, -1e-2, 200e6),
+                 (400e6, 0.0, -330e6, 0.0, 200e6), (400e6, 1e-5, -330e6, 1e-2, 0.0)]:
+        with pytest.raises(SpurError):
+            spur.supply_spur_dbc(*args)
+
+
 def test_garbled_inputs_raise():
     print("a period outside the run, a bad waveform and an offset outside the runs raise")
     time, current = pulse_train(100e-6, 150e-12, 1e-9)

@@ -1,15 +1,16 @@
 """Oscillator phase noise arithmetic tests"""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from ormeld.vco_noise import (NoiseError, VcoNoise, control_vector, cycle_points, device_psd, flicker_amplitude,
-                              flicker_coefficient, fourier_fit, fourier_value, isf_dc, isf_rms, isf_samples,
-                              kick_centres, kick_schedule, kick_wave, linearity_error, psd, read_noise,
-                              source_of, split_flicker, ssb_dbc, tail_flicker_amplitude, tank_charge,
-                              white_coefficient)
+from ormeld.vco_noise import (NoiseError, VcoNoise, control_vector, cycle_points, decade_points, device_psd,
+                              flicker_amplitude, flicker_coefficient, fourier_fit, fourier_value, held_charge,
+                              isf_dc, isf_rms, isf_samples, kick_centres, kick_schedule, kick_wave,
+                              linearity_error, psd, read_noise, source_of, split_flicker, ssb_dbc, tail_parts,
+                              tail_psd, tail_spectrum, tail_transfer, tank_charge, white_coefficient)
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.0
@@ -198,22 +199,106 @@ def test_flicker_through_the_isf_dc_value():
     assert psd(noise, offset)["tail"] == pytest.approx(expected, rel=1e-9)
 
 
-def test_tail_flicker_is_frequency_modulation():
-    print("flicker through df/dI of the tail")
-    hertz_per_amp = -2.7e9
-    coefficient = 4e-14
-    q_max = 3.76e-13
-    flicker = flicker_coefficient(tail_flicker_amplitude(np.full(24, coefficient), hertz_per_amp, q_max), q_max)
-    offset = 1e6
-    frequency_noise = hertz_per_amp ** 2 * coefficient / offset
-    noise = VcoNoise(F0, {"bias": (0.0, flicker)}, 0.0, 0.0, 0.0, q_max)
-    assert psd(noise, offset)["bias"] == pytest.approx(frequency_noise / offset ** 2, rel=1e-9)
+def tail_noise(spectrum, hertz_per_amp=-2.7e9, charge_per_amp=0.0, white=0.0):
+    freq = np.logspace(4, 8, 21)
+    return VcoNoise(F0, {"bias": (white, 0.0)}, 0.0, 0.0, 0.0, 3.76e-13, tail_freq=freq,
+                    tail_spectra={"bias": spectrum(freq)}, hertz_per_amp=hertz_per_amp,
+                    charge_per_amp=charge_per_amp)
 
-    # the mean of the amplitude over the cycle, not of the coefficient
-    half = tail_flicker_amplitude(np.array([coefficient, 0.0]), 1e9, q_max)
-    assert half == pytest.approx(2 * math.pi * q_max * 1e9 * math.sqrt(coefficient) / 2, rel=1e-9)
+
+def test_tail_current_is_frequency_modulation_white_and_flicker():
+    print("the tail current's whole spectrum through df/dI, white floor included")
+    floor, coefficient = 7e-20, 4e-14
+    noise = tail_noise(lambda f: floor + coefficient / f, white=1e-3)
+    for offset in (1e4, 3.3e5, 1e8):
+        frequency_noise = 2.7e9 ** 2 * (floor + coefficient / offset)
+        expected = 1e-3 / offset ** 2 + frequency_noise / offset ** 2
+        assert psd(noise, [offset])["bias"][0] == pytest.approx(expected, rel=1e-9)
+
+    # the white floor alone sets the spectrum far above the flicker corner
+    at_top = psd(noise, [1e8])["bias"][0] - 1e-3 / 1e16
+    assert at_top == pytest.approx(2.7e9 ** 2 * floor / 1e16, rel=0.01)
+
+
+def test_tail_spectrum_is_interpolated_and_never_extended():
+    noise = tail_noise(lambda f: 1e-18 * (1e4 / f) ** 2)
+    middle = tail_psd(noise, [3e6])["bias"][0]
+    assert middle == pytest.approx(1e-18 * (1e4 / 3e6) ** 2, rel=1e-6)
+    with pytest.raises(NoiseError, match="beyond"):
+        tail_psd(noise, [1e4, 2e8])
+    with pytest.raises(NoiseError, match="beyond"):
+        tail_psd(noise, [5e3, 1e6])
     with pytest.raises(NoiseError):
-        tail_flicker_amplitude(np.array([-1e-14]), 1e9, q_max)
+        tail_psd(replace(noise, tail_spectra={"bias": np.zeros(21)}), [1e6])
+    with pytest.raises(NoiseError):
+        tail_psd(replace(noise, tail_spectra={"bias": np.ones(20)}), [1e6])
+    with pytest.raises(NoiseError):
+        tail_psd(replace(noise, tail_freq=np.logspace(8, 4, 21)), [1e6])
+
+
+def test_tail_spectrum_takes_the_mean_amplitude_over_the_cycle():
+    print("slow current over the cycle: mean of the amplitude, not of the PSD")
+    rows = np.array([[4e-20, 9e-20], [0.0, 1e-20]])
+    assert tail_spectrum(rows) == pytest.approx([1e-20, 4e-20], rel=1e-12)
+    with pytest.raises(NoiseError):
+        tail_spectrum(np.array([[1e-20, -1e-20]]))
+    with pytest.raises(NoiseError):
+        tail_spectrum(np.array([1e-20, 1e-20]))
+    with pytest.raises(NoiseError):
+        tail_spectrum(np.array([[np.nan, 1e-20]]))
+
+
+def test_tail_parts_add_up_to_the_spectrum():
+    freq = np.logspace(4, 8, 21)
+    white, flicker = tail_parts(freq, 2e-20 + 3e-14 / freq)
+    assert white == pytest.approx(np.full(21, 2e-20), rel=1e-6)
+    assert flicker == pytest.approx(3e-14 / freq, rel=1e-6)
+
+    # a pole of the bias filter stays in the white part, and the parts still add up
+    spectrum = 2e-20 / (1 + (freq / 3e4) ** 2) + 3e-16 / freq
+    white, flicker = tail_parts(freq, spectrum)
+    assert white + flicker == pytest.approx(spectrum, rel=1e-12)
+    assert np.all(white >= 0) and np.all(flicker <= spectrum)
+
+
+def test_tail_transfer_adds_the_path_through_vtune_with_its_sign():
+    print("the varactors' charge on a capacitor: Kv q / C against df/dI, in both signs")
+    freq = np.logspace(4, 8, 5)
+    capacitor = 1 / (2j * math.pi * freq * 1e-12)
+    taken = tail_noise(lambda f: np.full(f.shape, 1e-20), hertz_per_amp=1e9, charge_per_amp=1e-12)
+    assert tail_transfer(taken, freq, capacitor, 4e8) == pytest.approx(np.full(5, 6e8))
+    given = replace(taken, charge_per_amp=-1e-12)
+    assert tail_transfer(given, freq, capacitor, 4e8) == pytest.approx(np.full(5, 1.4e9))
+    assert tail_transfer(taken, freq) == pytest.approx(np.full(5, 1e9))
+
+    # the sum's magnitude reaches the phase
+    expected = 6e8 ** 2 * 1e-20 / freq ** 2
+    assert psd(taken, freq, tail_transfer(taken, freq, capacitor, 4e8))["bias"] == pytest.approx(expected)
+    with pytest.raises(NoiseError):
+        tail_transfer(taken, freq, capacitor[:3], 4e8)
+    with pytest.raises(NoiseError):
+        tail_transfer(taken, freq, capacitor, -4e8)
+
+
+def test_held_charge_follows_the_source_current():
+    print("a source that pushes 2 fC into its node and then carries ripple")
+    time = np.arange(0, 5e-9, 1e-12)
+    current = np.where(time < 1e-9, -2e-6, 0.0) + 1e-4 * np.sin(2 * math.pi * 12.4e9 * time) * (time > 2e-9)
+    assert held_charge(time, current, 2.5e-9) == pytest.approx(2e-15, rel=0.01)
+    assert held_charge(time, -current, 2.5e-9) == pytest.approx(-2e-15, rel=0.01)
+    with pytest.raises(NoiseError):
+        held_charge(time[::-1], current, 2.5e-9)
+    with pytest.raises(NoiseError):
+        held_charge(time, np.where(time > 3e-9, np.nan, current), 2.5e-9)
+    with pytest.raises(NoiseError):
+        held_charge(time, current, 6e-9)
+
+
+def test_decade_points_find_the_probe_offsets():
+    freq = 1e4 * 10 ** (np.arange(21) / 5) * (1 + 1e-9)
+    assert list(decade_points(freq, [1e4, 1e5, 1e6, 1e7])) == [0, 5, 10, 15]
+    with pytest.raises(NoiseError):
+        decade_points(freq, [1e4, 2e9])
 
 
 def test_split_flicker_recovers_both_parts():

@@ -57,6 +57,14 @@ def filter_response(loop, freq_hz):
     return 1 / (y1 + s * f.c2 + y3) / (1 + s * f.r3 * c3)
 
 
+def vtune_impedance(loop, freq_hz):
+    """Impedance of vtune to ground with the pump open, the varactor load included."""
+    f = loop.loopfilter
+    s = 2j * math.pi * np.asarray(freq_hz, dtype=float)
+    control_side = 1 / (s * f.c1 / (1 + s * f.r1 * f.c1) + s * f.c2)
+    return 1 / (s * (f.c3 + loop.c_varactor) + 1 / (f.r3 + control_side))
+
+
 def open_loop_response(loop, freq_hz):
     """Exact open-loop gain at the given frequencies, delay included."""
     s = 2j * math.pi * np.asarray(freq_hz, dtype=float)

@@ -80,3 +80,27 @@ def spur_dbc(kv_hz_per_v, ripple_peak_v, f_ref):
     if not (kv_hz_per_v > 0 and f_ref > 0 and ripple_peak_v > 0):
         raise SpurError(f"no spur for Kv {kv_hz_per_v!r} Hz/V, ripple {ripple_peak_v!r} V at {f_ref!r} Hz")
     return 20 * math.log10(kv_hz_per_v * ripple_peak_v / (2 * f_ref))
+
+
+def sideband_dbc(deviation_hz, f_ref):
+    """Sideband at f_ref offset of narrow-band FM with the given peak deviation."""
+    if not (deviation_hz > 0 and f_ref > 0) or not math.isfinite(deviation_hz):
+        raise SpurError(f"no sideband for a deviation of {deviation_hz!r} Hz at {f_ref!r} Hz")
+    return 20 * math.log10(deviation_hz / (2 * f_ref))
+
+
+def supply_spur_dbc(kv_hz_per_v, ripple_peak_v, pushing_hz_per_v, supply_peak_v, f_ref):
+    """Sideband at f_ref offset from the ripple on vtune and a ripple of the same frequency on vdd.
+
+    Both deviations lie on one line, so they add as phasors. The supply ripple's phase against the reference
+    is not known, and at one of its phases the two add in full whatever the pushing's sign, so the
+    magnitudes are summed.
+    """
+    for label, value in (("Kv", kv_hz_per_v), ("ripple on vtune", ripple_peak_v), ("pushing", pushing_hz_per_v),
+                         ("ripple on vdd", supply_peak_v)):
+        if not math.isfinite(value):
+            raise SpurError(f"{label} {value!r}")
+    if not (kv_hz_per_v > 0 and ripple_peak_v >= 0 and supply_peak_v >= 0):
+        raise SpurError(f"no spur for Kv {kv_hz_per_v!r} Hz/V, ripple {ripple_peak_v!r} V on vtune and "
+                        f"{supply_peak_v!r} V on vdd")
+    return sideband_dbc(kv_hz_per_v * ripple_peak_v + abs(pushing_hz_per_v) * supply_peak_v, f_ref)

@@ -55,6 +55,10 @@ TAIL_STEP = 0.05
 POINTS = 24
 LOW_START = 1e4
 LOW_STOP = 1e7
+# The tail current's spectrum is kept whole over the budget's offsets, with enough points a decade to follow a
+# pole of the bias network's filter.
+TAIL_STOP = 1e8
+TAIL_PER_DECADE = 5
 
 # sources by instance name in the vco cell; every device of the coil cell is the coil
 SOURCES = (
@@ -66,7 +70,7 @@ SOURCES = (
     ("bank", ("xmswitch", "xrbank", "xcbank", "xminv", "xcfixed")),
 )
 
-# sources whose flicker moves the tail current, taken through the measured df/dI of the tail
+# sources whose slow current moves the tail current, taken through the measured df/dI of the tail
 TAIL_SOURCES = ("tail", "bias")
 
 
@@ -76,12 +80,23 @@ class NoiseError(ValueError):
 
 @dataclass(frozen=True)
 class VcoNoise:
+    """Open-loop phase noise of the oscillator at one band and vtune.
+
+    sources holds each source's (white, flicker) coefficients of S_phi. tail_spectra holds, for the sources
+    that move the tail current, that current's PSD (A^2/Hz) at tail_freq, which reaches the phase through
+    hertz_per_amp with vtune held and through charge_per_amp, the charge that the varactors take from vtune
+    per ampere of tail current, on the real filter.
+    """
     carrier_hz: float
     sources: dict
     pushing_hz_per_v: float
     isf_rms: float
     isf_dc: float
     q_max_c: float
+    tail_freq: np.ndarray = None
+    tail_spectra: dict = None
+    hertz_per_amp: float = 0.0
+    charge_per_amp: float = 0.0
 
 
 def log(message):
@@ -90,12 +105,63 @@ def log(message):
 
 # Phase noise
 
-def psd(noise, freq_hz):
-    """S_phi by source at the given offsets, rad^2/Hz one-sided."""
+def psd(noise, freq_hz, transfer=None):
+    """S_phi by source at the given offsets, rad^2/Hz one-sided.
+
+    transfer is the frequency change per ampere of tail current at each offset (tail_transfer); without it
+    the tail current counts with vtune held.
+    """
     freq = np.asarray(freq_hz, dtype=float)
     if np.any(freq <= 0):
         raise NoiseError("offsets must be positive")
-    return {name: white / freq ** 2 + flicker / freq ** 3 for name, (white, flicker) in noise.sources.items()}
+    result = {name: white / freq ** 2 + flicker / freq ** 3 for name, (white, flicker) in noise.sources.items()}
+    if noise.tail_spectra:
+        if transfer is None:
+            transfer = np.full(freq.shape, noise.hertz_per_amp)
+        for name, current in tail_psd(noise, freq).items():
+            result[name] = result.get(name, 0.0) + np.abs(transfer) ** 2 * current / freq ** 2
+    return result
+
+
+def tail_psd(noise, freq_hz):
+    """Tail current PSD (A^2/Hz) of each tail source at the given offsets, interpolated in log-log.
+
+    The offsets must lie within the measured spectrum, which is never extended beyond its ends.
+    """
+    freq = np.asarray(freq_hz, dtype=float)
+    measured = np.asarray(noise.tail_freq, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or np.any(np.diff(measured) <= 0) or np.any(measured <= 0):
+        raise NoiseError("the tail spectrum needs two or more rising positive frequencies")
+    if np.min(freq) < measured[0] * (1 - 1e-6) or np.max(freq) > measured[-1] * (1 + 1e-6):
+        raise NoiseError(f"offsets {np.min(freq):g} to {np.max(freq):g} Hz reach beyond the tail spectrum's "
+                         f"{measured[0]:g} to {measured[-1]:g} Hz")
+    result = {}
+    for name, values in noise.tail_spectra.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != measured.shape or np.any(values <= 0) or not np.all(np.isfinite(values)):
+            raise NoiseError(f"the tail spectrum of {name} must be finite and above zero at every frequency")
+        result[name] = np.exp(np.interp(np.log(freq), np.log(measured), np.log(values)))
+    return result
+
+
+def tail_transfer(noise, freq_hz, vtune_impedance=None, kv_hz_per_v=0.0):
+    """Frequency change per ampere of tail current (Hz/A, complex) at each offset.
+
+    With vtune held the tail moves the frequency by hertz_per_amp. On the real filter the varactors also take
+    charge_per_amp from vtune per ampere, so vtune moves by -Z(f) j 2 pi f charge_per_amp, where Z is vtune's
+    impedance with the pump open, and the frequency by Kv times that. Both come from the same current, so
+    they add with their signs.
+    """
+    freq = np.asarray(freq_hz, dtype=float)
+    held = np.full(freq.shape, noise.hertz_per_amp, dtype=complex)
+    if vtune_impedance is None:
+        return held
+    impedance = np.asarray(vtune_impedance, dtype=complex)
+    if impedance.shape != freq.shape or not np.all(np.isfinite(impedance)):
+        raise NoiseError("vtune's impedance must be finite at every offset")
+    if not math.isfinite(kv_hz_per_v) or kv_hz_per_v <= 0:
+        raise NoiseError(f"Kv {kv_hz_per_v!r} Hz/V")
+    return held - kv_hz_per_v * impedance * 2j * math.pi * freq * noise.charge_per_amp
 
 
 def ssb_dbc(s_phi):
@@ -157,16 +223,29 @@ def flicker_amplitude(gamma_p, gamma_n, flicker_p, flicker_n, flicker_sum):
     return float(np.mean(gamma_p * np.sqrt(flicker_p) + sign * gamma_n * np.sqrt(flicker_n)))
 
 
-def tail_flicker_amplitude(flicker_sum, hertz_per_amp, q_max):
-    """Gamma_dc_eff (A) of a source that moves the tail current, from df/dI of the tail.
+def tail_spectrum(spectra):
+    """PSD (A^2/Hz) of one device's current into both tank nodes, from its PSD at each point of the cycle.
 
-    flicker_sum is the flicker coefficient of the source's current into both tank nodes at each point of the
-    cycle. A slow current i changes the frequency by hertz_per_amp i, which is Gamma_dc_eff i / (2 pi q_max).
+    The slow current follows the device's noise through the cycle, so its amplitude is the mean of the
+    amplitude over the points (rows), at each frequency (columns).
     """
-    values = np.asarray(flicker_sum, dtype=float)
-    if values.size == 0 or np.any(values < 0) or not np.all(np.isfinite(values)):
-        raise NoiseError("the flicker coefficients must be finite and not negative")
-    return 2 * math.pi * q_max * hertz_per_amp * float(np.mean(np.sqrt(values)))
+    values = np.asarray(spectra, dtype=float)
+    if values.ndim != 2 or values.size == 0 or np.any(values < 0) or not np.all(np.isfinite(values)):
+        raise NoiseError("the tail spectra must be a finite, not negative array of points by frequencies")
+    return np.mean(np.sqrt(values), axis=0) ** 2
+
+
+def tail_parts(freq, spectrum):
+    """White and flicker parts of a tail current PSD, which add up to it at every frequency.
+
+    The flicker part is the fitted flicker / f, held under the spectrum, and the white part the rest, so a
+    pole of the bias network's filter stays in the white part.
+    """
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(spectrum, dtype=float)
+    _, flicker = split_flicker(freq, values)
+    slow = np.minimum(flicker / freq, values)
+    return values - slow, slow
 
 
 # Impulse sensitivity
@@ -442,6 +521,25 @@ def _supply_current(run):
     return float(np.trapezoid(current[settled], time[settled]) / (time[settled][-1] - time[settled][0]))
 
 
+def held_charge(time, current, settle=SETTLE):
+    """Charge that a holding source has put into its node since the start, averaged after the settling time.
+
+    current is the source's own current (ngspice's sign, out of the node into the source). The mean over the
+    settled part removes the ripple at the oscillator's harmonics.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or np.any(np.diff(time) <= 0):
+        raise NoiseError("time must rise and match the current")
+    if not np.all(np.isfinite(current)):
+        raise NoiseError("the holding current must be finite")
+    settled = time >= settle
+    if np.count_nonzero(settled) < 2:
+        raise NoiseError(f"fewer than two points after {settle * 1e9:.2f} ns")
+    charge = np.concatenate(([0.0], np.cumsum(-np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    return float(np.trapezoid(charge[settled], time[settled]) / (time[settled][-1] - time[settled][0]))
+
+
 def measure_isf(sim, name, band, vctrl, vdd, period_guess, q_guess):
     times, shares = kick_schedule(period_guess)
     charges = shares * q_guess
@@ -468,9 +566,11 @@ def measure_isf(sim, name, band, vctrl, vdd, period_guess, q_guess):
 
 
 def measure_devices(sim, name, band, vdd, carrier, reference, coefficients):
-    """Each device's Gamma_eff^2 S at the carrier, and its flicker coefficients into tank_p, tank_n and both.
+    """Each device's Gamma_eff^2 S at the carrier, its flicker coefficients into tank_p, tank_n and both, and
+    the PSD of its current into both tank nodes over the budget's offsets.
 
-    Each is an array over the points of the cycle, and the flicker rows hold the three coefficients.
+    Each is an array over the points of the cycle: the flicker rows hold the three coefficients and the
+    spectrum rows the PSD at each of the frequencies returned first.
     """
     phases, values = cycle_points(reference["time"], reference["tank"],
                                   {"vp": reference["v(tank_p)"], "vn": reference["v(tank_n)"],
@@ -480,6 +580,7 @@ def measure_devices(sim, name, band, vdd, carrier, reference, coefficients):
     params = (f".param {_bits(band)} supply={vdd:.6f} vp={values['vp'][0]:.6f} vn={values['vn'][0]:.6f} "
               f"vt={values['vt'][0]:.6f} gp=0 gn=0\n"
               f".csparam points={len(phases)} carrier={carrier:.6e} low_start={LOW_START:g} low_stop={LOW_STOP:g}\n"
+              f".csparam tail_stop={TAIL_STOP:g} tail_per_decade={TAIL_PER_DECADE}\n"
               ".control\n"
               + control_vector("point_vp", values["vp"]) + control_vector("point_vn", values["vn"])
               + control_vector("point_vt", values["vt"])
@@ -494,7 +595,8 @@ def measure_devices(sim, name, band, vdd, carrier, reference, coefficients):
     if figures["points_done"] != len(phases):
         raise NoiseError(f"{name}: {figures['points_done']:g} of {len(phases)} points ran")
 
-    weighted, flicker = {}, {}
+    weighted, flicker, whole = {}, {}, {}
+    tail_freq = None
     for k in range(len(phases)):
         for device, density in device_psd(read_noise(work / f"point{k}_w.raw")).items():
             weighted.setdefault(device, []).append(float(density[0]))
@@ -502,12 +604,31 @@ def measure_devices(sim, name, band, vdd, carrier, reference, coefficients):
         for out in "pns":
             vectors = read_noise(work / f"point{k}_{out}.raw")
             spectra[out] = (vectors["frequency"], device_psd(vectors))
+        tail_freq = spectra["s"][0]
+
+        # fit the sum's flicker on the probes' own offsets, so that every source's sign comes from one grid
+        low = decade_points(tail_freq, spectra["p"][0])
         for device in spectra["p"][1]:
-            row = [split_flicker(spectra[out][0], spectra[out][1][device])[1] for out in "pns"]
+            row = [split_flicker(spectra[out][0], spectra[out][1][device])[1] for out in "pn"]
+            row.append(split_flicker(tail_freq[low], spectra["s"][1][device][low])[1])
             flicker.setdefault(device, []).append(row)
+            whole.setdefault(device, []).append(spectra["s"][1][device])
     if set(weighted) != set(flicker):
         raise NoiseError(f"{name}: the carrier and low-offset runs name different devices")
-    return gamma_p, gamma_n, {d: np.array(v) for d, v in weighted.items()}, {d: np.array(v) for d, v in flicker.items()}
+    return (gamma_p, gamma_n, {d: np.array(v) for d, v in weighted.items()},
+            {d: np.array(v) for d, v in flicker.items()}, tail_freq, {d: np.array(v) for d, v in whole.items()})
+
+
+def decade_points(freq, wanted):
+    """Indices of freq that match each of the wanted frequencies."""
+    freq = np.asarray(freq, dtype=float)
+    index = []
+    for value in np.asarray(wanted, dtype=float):
+        k = int(np.argmin(np.abs(freq - value)))
+        if abs(freq[k] - value) > 1e-3 * value:
+            raise NoiseError(f"the tail spectrum has no point at {value:g} Hz")
+        index.append(k)
+    return np.array(index)
 
 
 def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -> VcoNoise:
@@ -523,9 +644,12 @@ def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -
     if tail_current <= 0:
         raise NoiseError(f"{name}: a wider tail drew {tail_current * 1e6:.1f} uA more")
     hertz_per_amp = (f_wide - f_middle) / tail_current
+    charge_per_amp = (held_charge(wide["time"], wide["i(vtune)"])
+                      - held_charge(middle["time"], middle["i(vtune)"])) / tail_current
     log(f"{name}: {f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz at {vdd - PUSH_STEP:.3f} and "
         f"{vdd + PUSH_STEP:.3f} V, pushing {pushing / 1e6:.1f} MHz/V; tail {tail_current * 1e6:+.1f} uA moves "
-        f"{(f_wide - f_middle) / 1e6:+.3f} MHz")
+        f"{(f_wide - f_middle) / 1e6:+.3f} MHz and puts {charge_per_amp * tail_current * 1e15:+.4f} fC "
+        "into the varactors from vtune")
 
     # find the impulse sensitivity from kicks into tank_p
     q_guess = tank_charge(f_middle, _amplitude(middle))
@@ -533,21 +657,29 @@ def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -
                                                           q_guess)
 
     # weigh each device's noise over the cycle and group the devices into sources
-    gamma_p, gamma_n, weighted, flicker = measure_devices(sim, f"{name}_device", band, vdd, carrier, reference,
-                                                          coefficients)
-    sources = {}
+    gamma_p, gamma_n, weighted, flicker, tail_freq, whole = measure_devices(sim, f"{name}_device", band, vdd,
+                                                                            carrier, reference, coefficients)
+    sources, tail_spectra = {}, {}
     for device in weighted:
         source = source_of(device)
-        rows = flicker[device]
-        if source in TAIL_SOURCES:
-            gamma_dc = tail_flicker_amplitude(rows[:, 2], hertz_per_amp, q_max)
-        else:
-            gamma_dc = flicker_amplitude(gamma_p, gamma_n, rows[:, 0], rows[:, 1], rows[:, 2])
         white, flicker_sum = sources.get(source, (0.0, 0.0))
-        sources[source] = (white + white_coefficient(weighted[device], q_max),
-                           flicker_sum + flicker_coefficient(gamma_dc, q_max))
-    for source, (white, flicker_sum) in sorted(sources.items()):
-        at = [ssb_dbc(white / f ** 2 + flicker_sum / f ** 3) for f in (1e6, 1e7)]
-        log(f"{name}: {source} {at[0]:.1f} dBc/Hz at 1 MHz and {at[1]:.1f} at 10 MHz (estimate)")
-    return VcoNoise(carrier_hz=carrier, sources=sources, pushing_hz_per_v=pushing,
-                    isf_rms=isf_rms(coefficients), isf_dc=isf_dc(coefficients), q_max_c=q_max)
+        white += white_coefficient(weighted[device], q_max)
+
+        # a tail source's slow current goes whole through df/dI, the others' flicker through Gamma_dc_eff
+        if source in TAIL_SOURCES:
+            tail_spectra[source] = tail_spectra.get(source, 0.0) + tail_spectrum(whole[device])
+        else:
+            rows = flicker[device]
+            gamma_dc = flicker_amplitude(gamma_p, gamma_n, rows[:, 0], rows[:, 1], rows[:, 2])
+            flicker_sum += flicker_coefficient(gamma_dc, q_max)
+        sources[source] = (white, flicker_sum)
+    noise = VcoNoise(carrier_hz=carrier, sources=sources, pushing_hz_per_v=pushing, isf_rms=isf_rms(coefficients),
+                     isf_dc=isf_dc(coefficients), q_max_c=q_max, tail_freq=tail_freq, tail_spectra=tail_spectra,
+                     hertz_per_amp=hertz_per_amp, charge_per_amp=charge_per_amp)
+    for source, values in sorted(psd(noise, [1e6, 1e7]).items()):
+        log(f"{name}: {source} {ssb_dbc(values[0]):.1f} dBc/Hz at 1 MHz and {ssb_dbc(values[1]):.1f} at 10 MHz "
+            "with vtune held (estimate)")
+    for source, values in sorted(tail_psd(noise, [1e5, 1e7, TAIL_STOP]).items()):
+        log(f"{name}: {source} current into the tank " + ", ".join(
+            f"{math.sqrt(v) * 1e12:.1f}" for v in values) + " pA/sqrt(Hz) at 100 kHz, 10 MHz and 100 MHz")
+    return noise
