@@ -5,10 +5,12 @@
 
 * supply, tuning voltage and band bits
 * The varactors' mean charge follows the swing, so a kick with the loop filter in place moves vtune and the phase
-* drifts on for more than 10 ns through R3, which no slot of a few nanoseconds can measure. vtune is therefore held
-* by a bench source at the control voltage, as it is at DC, and the filter path is left to the loop's analysis.
+* drifts on for more than 10 ns through R3, which no slot of a few nanoseconds can measure. vtune's mean is therefore
+* held at the control voltage through 500 ohm, which settles it within a nanosecond, while C3 and the varactors,
+* about 20 ohm at 12.4 GHz, carry the second harmonic as in the loop. The budget takes the slow path through R3.
 Vdd vdd 0 {supply}
-Vtune vtune 0 {vc}
+Vtune vtune_source 0 {vc}
+Rtune vtune_source vtune 500
 Vband0 band0_l 0 {b0*supply}
 Vband1 band1_l 0 {b1*supply}
 Vband2 band2_l 0 {b2*supply}

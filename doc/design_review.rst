@@ -192,17 +192,17 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - At the fast and hot crossing the pair has 24 mV of drain-source voltage, the bias noise goes straight into frequency, and the budget drops the tail's white floor (about 1.85 ps in all).
      - serious
      - Tail gates behind at least 10 pF, 100 mV of margin on the pair, the whole tail spectrum in the budget.
-     - Not built yet (pending v2_amplitude_loop, v2_budget_tail_spectrum); the present estimate at that crossing stands in crossing_jitter_fast_hot_low.
+     - The budget carries the tail current's whole spectrum and prints its white and flicker parts (design note on the tail current's white floor); the tail gates' RC and the pair's margin are not built (pending v2_amplitude_loop), and the estimate at that crossing stands in crossing_jitter_fast_hot_low.
    * - RV-15
      - The oscillator's amplitude reaches vtune through the real filter, and no budget item covers it.
      - moderate
      - A vtune item from a tail-current step through the real filter, summed with the held-vtune item.
-     - Not built yet (pending vco_noise_vtune_filter).
+     - The budget takes the varactors' charge per ampere of tail current through the real filter, summed with df/dI with its sign, and the noise runs keep vtune's second harmonic; the other sources' path through vtune is not built (pending vco_noise_vtune_filter).
    * - RV-16
      - The supply pushes the frequency by -327 MHz/V at tt and -572 MHz/V at fast_hot_low, and the spur leaves out the supply.
      - serious
      - Varactors coupled through cap_cmim and biased from the amplitude loop's reference; the spur printed with a stated ripple on vdd.
-     - Not built yet (pending v2_varactor_bias, v2_spur_supply).
+     - The spur is printed with 10 mV of 200 MHz ripple on vdd beside the pump's (spur_supply_dbc); the varactor coupling is not built (pending v2_varactor_bias, spur_supply_target).
    * - RV-17
      - The pump's up source loses current at the top of the control range (8.9 % at ss and code 14, 15.0 % at code 31, at Vmid + 0.2 V), and the model takes Icp at Vmid.
      - serious

@@ -51,6 +51,9 @@ Sources
    * - oscillator pair, coil, tail, bias, varactor, bank
      - oscillator
      - Open-loop phase noise by source from the impulse sensitivity (``vco_noise_n31_*``, ``vco_noise_n32_*``)
+   * - oscillator tail and bias, their slow current
+     - oscillator
+     - Tail current's spectrum through the measured df/dI and through vtune on the real filter (same runs)
    * - supply pushing
      - oscillator
      - Measured pushing times the assumed supply noise
@@ -91,8 +94,38 @@ Oscillator
    The oscillator's measurement takes the impulse sensitivity from charge kicks into the tank and weighs each
    device's noise over the cycle, in each N's own band at its lock voltage, with vtune held by a bench source, because
    through the filter a kick's phase step had not settled after 13 ns (design note on the impulse sensitivity and the
-   loop filter). The filter's own noise on vtune is a row of its own. The measurement also gives the supply pushing. The design note on scaling the oscillator noise from one N explains why both bands are
-   measured.
+   loop filter). The filter's own noise on vtune is a row of its own. The measurement also gives the supply pushing.
+   The design note on scaling the oscillator noise from one N explains why both bands are measured.
+
+Tail current
+   The tail device and the bias network that feeds it (the sources ``tail`` and ``bias``) move the frequency through
+   the tail current, which frozen points of the cycle cannot show (design note on tail flicker). For each of their
+   devices the device deck takes the PSD of its current into both tank nodes from 10 kHz to 100 MHz, five points a
+   decade, at each of the 24 points of the cycle, and the mean of its amplitude over the points. That spectrum, white
+   floor and flicker alike, reaches the frequency by two paths, and since one current drives both, they add with
+   their signs before the magnitude is squared:
+
+   =================  ==============================================  ==========================================
+   Path               Frequency change per ampere of tail current     Measured from
+   =================  ==============================================  ==========================================
+   vtune held         df/dI                                           The tail device 5 % wider, vtune held
+   through vtune      -Kv Z(f) j 2 pi f dQ/dI                         The holding source's charge in the same
+                                                                      two runs
+   =================  ==============================================  ==========================================
+
+   dQ/dI is the charge that the varactors take from vtune per ampere of tail current, the source's current
+   integrated from the start of each run and averaged over its last 2.5 ns. Z(f) is vtune's impedance to ground with
+   the pump open: C3 and the varactor load, and through R3 the rest of the fitted filter. At low offsets j 2 pi f Z
+   is one over the filter's whole capacitance, so this path is tiny there, and above R3's pole, near 28 MHz, it is
+   one over C3 and the varactors. The measured dQ/dI is negative at every corner: a wider swing gives charge back to
+   vtune, as the rise of vtune at start-up in the design note on the second harmonic on vtune also shows, so vtune
+   rises and the path opposes the negative df/dI.
+
+   The bench prints four items of the tail current at each N, each summed over both sources: ``tail_white`` and
+   ``tail_flicker``, the white and flicker parts with vtune held, where the flicker part is the fitted flicker / f
+   held under the spectrum and the white part the rest; ``tail_vtune``, the path through vtune alone; and
+   ``tail_total``, both paths together. The rows ``oscillator tail`` and ``oscillator bias`` hold both paths as well
+   as the white noise at the carrier through the impulse sensitivity.
 
 Assumptions
 -----------
@@ -107,13 +140,18 @@ Supply noise                30 nV/sqrt(Hz), white from  The level that the revie
 Pump gate                   Rectangle of the measured   The pump's switching edges, tens of picoseconds,
                             reset width, 100 harmonics  leave little of a rectangle's spectrum above 20 GHz
 Edge stages                 Inputs fully switched       A simple estimate of each edge
+Tail current's path         Static df/dI and dQ/dI      The amplitude follows the tail within a few
+                                                        periods, far faster than the budget's offsets
+Ripple on vdd               10 mV peak at 200 MHz       The user's supply; the second spur figure only
+Pushing at 200 MHz          The static pushing          Measured from steps of +-30 mV
 ==========================  ==========================  =================================================
 
 Results
 -------
 
-Model bench runs (``signoff sim signoff/ormeld.toml model --corner C -j 2``), schematic with junction areas and
-estimated wire loads and the prescaler's extracted layout. Every jitter figure is an estimate from the noise budget.
+Model bench runs (``signoff sim signoff/ormeld.toml model --corner C``, run folders ``final_tt``, ``final_ss`` and
+``final_ff``), schematic with junction areas and estimated wire loads and the prescaler's extracted layout. Every
+jitter figure is an estimate from the noise budget.
 
 .. list-table::
    :header-rows: 1
@@ -125,32 +163,51 @@ estimated wire loads and the prescaler's extracted layout. Every jitter figure i
      - Largest sources at the worse N, with their share of the variance
      - Bench CPU (noise runs)
    * - tt
-     - 0.353 ps
-     - 0.311 ps
+     - 0.351 ps
+     - 0.310 ps
      - supply pushing 263 fs (56 %), R3 121 fs (12 %), R1 106 fs (9 %)
-     - 13.5 min (5.7)
+     - 5.5 min (2.4)
    * - ss
-     - 0.428 ps
-     - 0.442 ps
-     - oscillator bias 286 fs (42 %), supply pushing 228 fs (27 %), R3 118 fs (7 %)
-     - 15.0 min (7.4)
+     - 0.435 ps
+     - 0.460 ps
+     - oscillator bias 316 fs (47 %), supply pushing 224 fs (24 %), R3 118 fs (7 %)
+     - 6.3 min (2.8)
    * - ff
-     - 0.504 ps
-     - 0.515 ps
-     - oscillator bias 387 fs (56 %), supply pushing 286 fs (31 %), R3 88 fs (3 %)
-     - 14.6 min (5.4)
+     - 0.531 ps
+     - 0.561 ps
+     - oscillator bias 447 fs (64 %), supply pushing 285 fs (26 %), R3 88 fs (2 %)
+     - 6.8 min (2.7)
 
-Every corner meets the 1.5 ps limit and the 1.1 ps stretch goal, and ff at N = 32 is the worst case, 0.015 ps over
-the plan's design target of 0.5 ps. The measured pushing is -333 and -277 MHz/V at tt (N = 31 and 32), -337 and
--293 at ss and -424 and -374 at ff, so the assumed supply noise gives 214 to 332 fs at every corner. At ss and ff
-the oscillator's bias row, the flicker of the tail current and its bias carried into phase by the tail's effect on
-the frequency, takes the lead: a 121 to 128 uA wider tail moves the frequency by 0.38 and 1.18 MHz at tt, 2.2 and
-3.4 MHz at ss and 4.4 and 5.7 MHz at ff. R1 and R3 give 160 fs together at tt. The edges of the reference and
-feedback paths give 8 to 65 fs a block, the counters the most, where the p1 stage drives its node with 91 uA at tt
-and 58 uA at ss. At 10 kHz the edges' flicker sets the floor of the output phase noise.
+The tail current's items, summed over the tail and its bias, at N = 31 / 32 (same runs, estimates):
 
-The noise runs took 5.4 to 7.4 CPU minutes a corner, 5.1 to 7.2 of them the oscillator's two measurements, and
-the pump, filter and edges about 0.3. The whole bench took 13.5 to 15.0 CPU minutes.
+=======  ===================  ===================  ==================  ====================
+Corner   White, vtune held    Flicker, vtune held  Through vtune alone  Both paths
+=======  ===================  ===================  ==================  ====================
+tt       5.8 / 42.6 fs        9.9 / 73.6 fs        6.5 / 4.3 fs        11.3 / 83.9 fs
+ss       105.5 / 153.7 fs     186.7 / 278.3 fs     6.8 / 4.7 fs        212.4 / 316.6 fs
+ff       188.5 / 227.9 fs     315.9 / 387.5 fs     6.2 / 4.0 fs        366.1 / 448.4 fs
+=======  ===================  ===================  ==================  ====================
+
+Every corner meets the 1.5 ps limit and the 1.1 ps stretch goal, and ff at N = 32 is the worst case, 0.061 ps over
+the plan's design target of 0.5 ps. The measured pushing is -332 and -277 MHz/V at tt (N = 31 and 32), -332 and
+-288 at ss and -419 and -372 at ff, so the assumed supply noise gives 214 to 328 fs at every corner. At ss and ff
+the oscillator's bias row, the tail current's spectrum carried into phase by the tail's effect on the frequency,
+takes the lead: a 120 to 127 uA wider tail moves the frequency by 0.12 and 0.96 MHz at tt, 2.1 and 3.3 MHz at ss
+and 4.2 and 5.6 MHz at ff. The white floor of the tail current gives about a quarter of that row's variance. The path
+through vtune opposes df/dI and changes the row by under 2 %. R1 and R3 give 160 fs together at tt. The edges of
+the reference and feedback paths give 8 to 65 fs a block, the counters the most, where the p1 stage drives its node
+with 91 uA at tt and 58 uA at ss. At 10 kHz the edges' flicker sets the floor of the output phase noise.
+
+Against the budget that took the tail's flicker alone with vtune held outright (0.353 / 0.311, 0.428 / 0.442 and
+0.504 / 0.515 ps), the whole spectrum raises the estimate at ss and ff, and keeping the second harmonic on vtune
+lowers df/dI, most at tt in band 3 (design note on the second harmonic on vtune). With the whole spectrum and vtune
+held outright the bench gave 0.353 / 0.315, 0.443 / 0.473 and 0.540 / 0.565 ps (run folders ``held_tt`` to
+``held_ff``).
+
+The noise runs took 2.4 to 2.8 CPU minutes a corner, 2.2 to 2.7 of them the oscillator's two measurements, and the
+whole bench 5.5 to 6.8, on a faster machine than that of the earlier figures of 13.5 to 15.0 minutes. The device
+deck's sum over 10 kHz to 100 MHz at five points a decade takes it from 2.6 to 2.8 and 3.2 CPU seconds at tt, and
+the bench at tt took 5.5 CPU minutes before and after the change (run folders ``base_tt`` and ``final_tt``).
 
 .. image:: ../plots/phase_noise.png
    :alt: Output phase noise by source at ff, N = 32
@@ -181,6 +238,28 @@ ff       0.028 uA                      2.36 / 2.99 uV       -111.5 / -110.9 dBc
 The worst spur, -102.0 dBc at ss, lies 62 dB under the -40 dBc limit. At the zero-charge offset the up and dn
 pulses nearly cancel, so the second and third harmonics of the current (0.12 and 0.18 uA at tt) exceed the first,
 but the filter takes them down by a further 12 and 19 dB.
+
+Supply ripple
+   The bench prints a second spur figure, ``spur_supply_dbc``, with 10 mV peak of 200 MHz ripple on vdd, the user's
+   input, through the pushing that the oscillator's noise runs measure at each N's lock point. The supply moves the
+   frequency by the pushing times the ripple, and the pump by Kv V_1, on the same line at 200 MHz, so the two add as
+   phasors. The ripple's phase against the reference is the user's and not known, and at one phase the two add in
+   full, whatever the pushing's sign, so the bench adds the magnitudes and the figure is the worst over that phase.
+   At the opposite phase the pump's part would come off the supply's. The pushing is taken from steps of +-30 mV,
+   so the figure assumes that the pushing at 200 MHz is the static one.
+
+   =======  ====================  ===========================  ===========================
+   Corner   Pushing, N = 31 / 32  Supply alone, N = 31 / 32    With the pump, N = 31 / 32
+   =======  ====================  ===========================  ===========================
+   tt       -332 / -277 MHz/V     -41.6 / -43.2 dBc            -41.6 / -43.2 dBc
+   ss       -332 / -288 MHz/V     -41.6 / -42.9 dBc            -41.6 / -42.9 dBc
+   ff       -419 / -372 MHz/V     -39.6 / -40.6 dBc            -39.6 / -40.6 dBc
+   =======  ====================  ===========================  ===========================
+
+   The pump's deviation is 1 to 3 kHz against 2.8 to 4.2 MHz from the supply, so the supply sets the figure. It
+   misses the plan's -60 dBc by 18 to 20 dB at every corner, and at ff it lies 0.4 dB over -40 dBc. The cure is
+   the varactor bias of the second version, which brings the pushing to the plan's +-60 MHz/V (model bench runs
+   ``final_tt`` to ``final_ff``, estimate).
 
 The static run steps by at most 10 ps. The same run at a 2 ps step gave a fundamental of 0.0622 uA against 0.0613 uA
 and a spur 0.1 dB higher (scratch run of the bench's pfd_static deck, tt, schematic), so the 10 ps step was kept.

@@ -21,8 +21,15 @@ depends on its length. The sine part of the sensitivity, which carries the conve
 with it the upconversion of the bias network's flicker, came out at -0.011 with the filter and 1.3 ns slots, and at
 -0.028 with vtune held (tt, schematic).
 
-The kicked transient now holds vtune with a bench source at the control voltage, which is where R3 holds it at low
-offsets, and uses slots of ten periods. The supply and tail steps are taken in the same set-up, which also removes
-the slow start of vtune from those short runs. The path from the swing through the varactors' charge into vtune is
-not in the oscillator's figures. It depends on the filter's impedance at the offset and belongs to the loop's noise
-analysis.
+The kicked transient now holds vtune's mean with a bench source at the control voltage, which is where R3 holds it
+at low offsets, and uses slots of ten periods. The source reaches vtune through 500 ohm, so vtune keeps its second
+harmonic (design note on the second harmonic on vtune) and its mean settles within a nanosecond. The supply and tail
+steps are taken in the same set-up, which also removes the slow start of vtune from those short runs.
+
+The path from the swing through the varactors' charge into vtune depends on the filter's impedance at the offset,
+so the loop's noise analysis takes it. The tail step gives the charge that the varactors take from the holding
+source per ampere of tail current, and the budget carries the tail current through that charge and vtune's
+impedance, summed with df/dI with its sign (design note on the jitter budget). The measured charge is negative at
+tt, ss and ff: a wider swing gives charge back to vtune. The kicks above, at ss and with the filter, moved the
+phase the other way, while vtune was still returning from its rise at start-up, so they do not settle the sign,
+and the sources other than the tail and its bias have no path through vtune in the budget.

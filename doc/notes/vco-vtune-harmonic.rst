@@ -20,8 +20,14 @@ ff      21.3                 0.63 V
 ======  ===================  ======================
 
 The ripple is half that of the first loop, mostly because the tank swing is smaller. Its steady effect on the
-frequency is part of every tuning point the bench measures. What it adds to the phase noise through amplitude noise
-has not been simulated.
+frequency is part of every tuning point the bench measures.
+
+The oscillator's noise runs first held vtune outright, which took the ripple away, and that changed the tail's
+effect on the frequency. With vtune's mean held through 500 ohm instead, so that C3 and the varactors carry the
+second harmonic as in the loop (14 mV at tt), the tail step at tt moved the frequency by -0.99 MHz per mA in band 3
+against -3.08 with vtune held outright, and by -7.92 against -9.64 in band 5. The pushing (-332.3 against -332.6
+MHz/V in band 3) and the impulse sensitivity (rms 0.3574 against 0.3567) hardly moved (model bench runs at tt with
+each deck, schematic). The noise runs now keep the ripple.
 
 Note that vtune rises by 7 to 14 mV during the first nanoseconds of oscillation and takes about 6 ns to return,
 because the varactors' mean charge changes as the swing grows and must pass through R3 (osc bench, all corners,

@@ -254,17 +254,18 @@ noise analysis and its devices are silent in transient, so every jitter and phas
 from simulated sensitivities and device noise, never a transient noise run. Each source is measured on the cells at
 the bench's corner: the oscillator's devices through its impulse sensitivity (charge kicks into the tank) and .noise
 over its cycle, the supply pushing, the pump with its DAC and bias at the lock point, R1 and R3 through the filter,
-and the clock edges of refbuf, the drivers, the counters and the detector. Two inputs are assumed, because they are
-the user's: a reference floor of -150 dBc/Hz and 30 nV/sqrt(Hz) of white noise on vdd. The linear loop that the
+and the clock edges of refbuf, the drivers, the counters and the detector. Three inputs are assumed, because they
+are the user's: a reference floor of -150 dBc/Hz, 30 nV/sqrt(Hz) of white noise on vdd, and for the second spur
+figure 10 mV peak of 200 MHz ripple on vdd. The linear loop that the
 model locks at each N (band, code, local Kv, pump current, fitted filter, varactor load and sampling delay) shapes
 every source. `make budget` prints the whole budget at each corner, and the design notes on the jitter budget and on
 oscillator phase noise give the method and each source.
 
-| Corner | Jitter, N = 31 / 32 | Three largest sources at the worse N | Spur, N = 31 / 32 |
-|---|---|---|---|
-| tt | 0.353 / 0.311 ps | supply pushing 263 fs, R3 121 fs, R1 106 fs | -107.5 / -107.0 dBc |
-| ss | 0.428 / 0.442 ps | oscillator bias 286 fs, supply pushing 228 fs, R3 118 fs | -102.0 / -102.1 dBc |
-| ff | 0.504 / 0.515 ps | oscillator bias 387 fs, supply pushing 286 fs, R3 88 fs | -111.5 / -110.9 dBc |
+| Corner | Jitter, N = 31 / 32 | Three largest sources at the worse N | Spur, N = 31 / 32 | Spur with 10 mV on vdd, N = 31 / 32 |
+|---|---|---|---|---|
+| tt | 0.351 / 0.310 ps | supply pushing 263 fs, R3 121 fs, R1 106 fs | -107.5 / -107.0 dBc | -41.6 / -43.2 dBc |
+| ss | 0.435 / 0.460 ps | oscillator bias 316 fs, supply pushing 224 fs, R3 118 fs | -102.0 / -102.1 dBc | -41.6 / -42.9 dBc |
+| ff | 0.531 / 0.561 ps | oscillator bias 447 fs, supply pushing 285 fs, R3 88 fs | -111.5 / -110.9 dBc | -39.6 / -40.6 dBc |
 
 The free-running oscillator gives about -111, -103 and -99 dBc/Hz at 1 MHz offset at tt, ss and ff (N = 31). At ss
 and ff the flicker of the bias network that feeds the tail sets that figure, because the frequency moves 6 and 11
@@ -273,7 +274,16 @@ design target and well inside 1.5 ps.
 
 The spur comes from the pump's current over one reference period at the zero-charge offset (the model bench's
 detector run, real refbuf, PFD, pump, DAC, bias and vforce), through the fitted filter's transimpedance to vtune
-and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 3.9 to 9.0 uV.
+and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 3.9 to 9.0 uV. The
+second figure (spur_supply_dbc) adds your ripple on vdd through the measured pushing, at the ripple's phase where
+the two add, and the supply sets it. It misses the plan's -60 dBc at every corner until the second version's
+varactor bias cuts the pushing (pending spur_supply_target). If your supply carries a different ripple at 200 MHz,
+scale the supply's part with it: 20 mV gives 6 dB more.
+
+The oscillator's tail and bias reach the phase through the tail current's whole measured spectrum, white floor and
+flicker, through df/dI with vtune's mean held and through the varactors' charge on the real filter, summed with its
+sign. The bench prints the tail current's white and flicker parts, its path through vtune and their sum at each N
+(tail_white, tail_flicker, tail_vtune and tail_total, in fs).
 
 ![Phase noise by source, ff, N = 32](doc/plots/phase_noise.png)
 
