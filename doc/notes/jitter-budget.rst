@@ -92,9 +92,10 @@ Clock edges
 
 Oscillator
    The oscillator's measurement takes the impulse sensitivity from charge kicks into the tank and weighs each
-   device's noise over the cycle, in each N's own band at its lock voltage, with vtune held by a bench source, because
-   through the filter a kick's phase step had not settled after 13 ns (design note on the impulse sensitivity and the
-   loop filter). The filter's own noise on vtune is a row of its own. The measurement also gives the supply pushing.
+   device's noise over the cycle, in each N's own band at its lock voltage. vtune's mean is held by a bench source
+   through 500 ohm, because through the filter a kick's phase step had not settled after 13 ns (design note on kicks
+   through the loop filter), while C3 and the varactors keep vtune's second harmonic as in the loop. The filter's own
+   noise on vtune is a row of its own. The measurement also gives the supply pushing.
    The design note on scaling the oscillator noise from one N explains why both bands are measured.
 
 Tail current
@@ -212,8 +213,8 @@ the bench at tt took 5.5 CPU minutes before and after the change (run folders ``
 .. image:: ../plots/phase_noise.png
    :alt: Output phase noise by source at ff, N = 32
 
-The plot shows L(f) = S_phi / 2 at ff for N = 32 by source, the seven largest drawn alone (model bench, ff,
-estimate).
+The plot shows L(f) = S_phi / 2 at ff for N = 32 by source, the seven largest drawn alone (model bench run
+``final_ff``, estimate).
 
 Reference spur
 --------------

@@ -1,11 +1,13 @@
 Oscillator bias noise at the hot crossings with fast resistors
 ==============================================================
 
-The jitter estimate of the model bench is 1.61 ps rms at fast_hot_low (ff, 1.14 V, 125 C, bcs passives) for N = 31,
-against the specification's 1.5 ps, and 1.35 ps at ss_fast_rc (ss, 1.14 V, 125 C, bcs passives) for N = 32. The
-oscillator's bias network gives 90 % and 88 % of it. At the other crossings the estimate is 0.36 to 0.49 ps (model
-bench with its noise budget, fitted to the schematic benches with the extracted prescaler). Like every figure of the
-budget, these are estimates from simulated sensitivities and device noise.
+The jitter estimate of the model bench is 1.81 ps rms at fast_hot_low (ff, 1.14 V, 125 C, bcs passives) for N = 31,
+against the specification's 1.5 ps, and 1.49 ps at ss_fast_rc (ss, 1.14 V, 125 C, bcs passives) for N = 32. The
+oscillator's bias network gives 92 % and 90 % of it. The budget first took only the flicker of the tail current and
+gave 1.61 and 1.35 ps. With its whole spectrum, the white floor gives 816 fs and the flicker 1543 fs of the tail
+current's item at fast_hot_low (model bench runs ``cross_fast_hot_low`` and ``cross_ss_fast_rc``, with its noise
+budget, fitted to the schematic benches with the extracted prescaler, and the design note on the tail current's
+white floor). Like every figure of the budget, these are estimates from simulated sensitivities and device noise.
 
 The budget takes the bias network's flicker through the change of frequency with the tail current, measured with the
 tail device 5 % wider and vtune held. At the N = 31 lock point that step moved the frequency by -19.7 MHz for 163 uA
