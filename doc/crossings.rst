@@ -483,22 +483,30 @@ and the same with ``--corner sf,fs``.
      - -118.8
      - -105.6
      - -105.1
+   * - Spur with 10 mV of 200 MHz ripple on vdd (spur_supply_dbc), estimate, no row
+     - the plan's -60 dBc
+     - -41.0
+     - -36.7
+     - -37.8
+     - -45.3
+     - -41.4
+     - -40.3
    * - jitter (jitter_ps), estimate
      - at most 1.5 ps rms
-     - 0.487
-     - **1.613, missed**
-     - 1.351
-     - 0.368
-     - 0.365
-     - 0.420
+     - 0.454
+     - **1.811, missed**
+     - 1.492
+     - 0.430
+     - 0.366
+     - 0.442
    * - jitter_stretch (jitter_ps), gates nothing
      - at most 1.1 ps rms
-     - 0.487
-     - 1.613, missed
-     - 1.351, missed
-     - 0.368
-     - 0.365
-     - 0.420
+     - 0.454
+     - 1.811, missed
+     - 1.492, missed
+     - 0.430
+     - 0.366
+     - 0.442
    * - Band and code, N = 31 (band_n31, code_n31)
      -
      - 3, 13
@@ -553,11 +561,15 @@ crossing, so the calibration takes up the 2.3 to 1 spread of the pump current an
 Kv. The logic keeps a band that the fit expects or its neighbour in the near ties (design note on the expected band)
 at every crossing. The bandwidth is lowest at ss_fast_rc for N = 32 (1.70 MHz), where the local Kv is lowest.
 
-The spur and jitter figures come from the model bench's noise budget as it stood in the working sources when these
-runs were made, and, like every figure of that budget, they are estimates from simulated sensitivities and device
-noise. The oscillator's bias network gives 90 % of the jitter at fast_hot_low and 88 % at ss_fast_rc, where the
-frequency moves by 121 and 81 MHz for each mA of tail current, against 9 to 31 MHz at the other crossings. The
-design note on the oscillator's bias noise at the hot crossings gives the runs.
+The spur and jitter figures come from later runs of the model bench, whose noise budget carries the tail current's
+whole spectrum and keeps the second harmonic on vtune (run folders ``cross_slow_cold`` to ``cross_fs``), and, like
+every figure of that budget, they are estimates from simulated sensitivities and device noise. Those runs gave the
+same band, code, bandwidth, phase margin, lock time and pump spur as the table's. The oscillator's bias network
+gives 92 % of the jitter at fast_hot_low and 90 % at ss_fast_rc, where the frequency moves by 120 and 80 MHz for
+each mA of tail current (N = 31), against 9 to 39 MHz at the other crossings. ss_fast_rc now lies 8 fs under the
+1.5 ps limit. The supply spur takes the user's 10 mV of 200 MHz ripple on vdd through the measured pushing (design
+note on the jitter budget) and misses the plan's -60 dBc at every crossing. The design note on the oscillator's
+bias noise at the hot crossings gives the runs.
 
 Misses
 ------
@@ -580,15 +592,15 @@ Misses
        note on the prescaler's balanced state has the scratch runs.
    * - jitter
      - fast_hot_low
-     - 1.613 ps rms at N = 31 against 1.5 ps, an estimate from simulated sensitivities and device noise
-     - The oscillator's bias network gives 90 % of it. The beta multiplier's current is highest at 125 C with bcs
-       resistors, the tank swings 0.67 to 0.73 V, and the frequency moves by 121 MHz for each mA of tail current,
-       so the network's flicker becomes phase noise. A cure changes the oscillator's bias or its varactors, and with
-       them every CI figure of the oscillator, so the case is listed. The design note on the oscillator's bias noise
-       at the hot crossings has the runs.
+     - 1.811 ps rms at N = 31 against 1.5 ps, an estimate from simulated sensitivities and device noise
+     - The oscillator's bias network gives 92 % of it, and the white floor of the tail current about a quarter of
+       that. The beta multiplier's current is highest at 125 C with bcs resistors, the tank swings 0.67 to 0.73 V,
+       and the frequency moves by 120 MHz for each mA of tail current, so the network's noise becomes phase noise.
+       A cure changes the oscillator's bias or its varactors, and with them every CI figure of the oscillator, so the
+       case is listed. The design note on the oscillator's bias noise at the hot crossings has the runs.
 
 The stretch row jitter_stretch (1.1 ps), which gates nothing, is also missed at fast_hot_low and ss_fast_rc
-(1.351 ps at N = 32). Neither crossing is a CI corner, so neither miss can become a CI row at the existing corners,
+(1.492 ps at N = 32). Neither crossing is a CI corner, so neither miss can become a CI row at the existing corners,
 and both stay listed here.
 
 CPU
@@ -659,4 +671,5 @@ ngspice run, and the model bench prints its own.
 
 The runs took 197 CPU minutes in all. An earlier run of the model bench at the first four crossings, before the
 noise budget was in it, took 6.3 to 9.3 CPU minutes a crossing and gave the same band, code, bandwidth, phase margin
-and lock time.
+and lock time. The later model runs that give the spur and jitter figures took 6.0 to 6.9 CPU minutes a crossing on
+a faster machine.

@@ -9,10 +9,11 @@ current's item at fast_hot_low (model bench runs ``cross_fast_hot_low`` and ``cr
 budget, fitted to the schematic benches with the extracted prescaler, and the design note on the tail current's
 white floor). Like every figure of the budget, these are estimates from simulated sensitivities and device noise.
 
-The budget takes the bias network's flicker through the change of frequency with the tail current, measured with the
-tail device 5 % wider and vtune held. At the N = 31 lock point that step moved the frequency by -19.7 MHz for 163 uA
-at fast_hot_low and by -11.9 MHz for 146 uA at ss_fast_rc, against -2.5 to +3.0 MHz for 82 to 121 uA at the other
-crossings and -0.38 MHz for 0.12 mA at tt (vco noise runs of the model bench, and the design note on tail flicker).
+The budget takes the bias network's noise through the change of frequency with the tail current, measured with the
+tail device 5 % wider and vtune's mean held. At the N = 31 lock point that step moved the frequency by -19.7 MHz for
+164 uA at fast_hot_low and by -11.7 MHz for 147 uA at ss_fast_rc, against -2.5 to +3.3 MHz for 112 to 135 uA at the
+other crossings and -0.12 MHz for 0.12 mA at tt (vco noise runs of the model bench, and the design note on tail
+flicker).
 Two things add up at the hot crossings. The beta multiplier's current rises at 125 C and with the lower rppd of bcs,
 so the oscillator draws 4.66 mA in band 0 at fast_hot_low and 4.09 mA at ss_fast_rc, against 3.04 mA at tt, and the
 tank swings 0.67 to 0.75 V differential instead of 0.54 to 0.60 V (osc bench). The frequency also falls steeply with
