@@ -30,6 +30,9 @@ The path from the swing through the varactors' charge into vtune depends on the 
 so the loop's noise analysis takes it. The tail step gives the charge that the varactors take from the holding
 source per ampere of tail current, and the budget carries the tail current through that charge and vtune's
 impedance, summed with df/dI with its sign (design note on the jitter budget). The measured charge is negative at
-tt, ss and ff: a wider swing gives charge back to vtune. The kicks above, at ss and with the filter, moved the
-phase the other way, while vtune was still returning from its rise at start-up, so they do not settle the sign,
-and the sources other than the tail and its bias have no path through vtune in the budget.
+tt, ss and ff: a wider swing gives charge back to vtune. A pair of tail steps with vtune behind R3 (7957 ohm) from
+a held source confirms the sign: with the tail 5 % wider, vtune sat 0.73 mV higher from 1 to 2 ns and the
+difference decayed with R3's time constant, to 0.14 mV at 9 to 10 ns (scratch runs of the bench's tail-step deck,
+tt, band 3, schematic). The kicks above, at ss, moved the phase the other way while vtune was still returning from
+its rise at start-up, so their sign is not that of the slow path. The sources other than the tail and its bias
+have no path through vtune in the budget.

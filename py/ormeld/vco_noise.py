@@ -665,7 +665,7 @@ def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -
         white, flicker_sum = sources.get(source, (0.0, 0.0))
         white += white_coefficient(weighted[device], q_max)
 
-        # a tail source's slow current goes whole through df/dI, the others' flicker through Gamma_dc_eff
+        # take a tail source's slow current whole through df/dI, the others' flicker through Gamma_dc_eff
         if source in TAIL_SOURCES:
             tail_spectra[source] = tail_spectra.get(source, 0.0) + tail_spectrum(whole[device])
         else:
