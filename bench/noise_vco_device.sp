@@ -67,6 +67,7 @@ while k < points
   setplot noise1
   write point{$&k}_s.raw
   destroy all
+
   let k = k + 1
 end
 echo points_done = $&k
