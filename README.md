@@ -267,8 +267,8 @@ oscillator phase noise give the method and each source.
 | ss | 0.435 / 0.460 ps | oscillator bias 316 fs, supply pushing 224 fs, R3 118 fs | -102.0 / -102.1 dBc | -41.6 / -42.9 dBc |
 | ff | 0.531 / 0.561 ps | oscillator bias 447 fs, supply pushing 285 fs, R3 88 fs | -111.5 / -110.9 dBc | -39.6 / -40.6 dBc |
 
-The free-running oscillator gives about -111, -103 and -99 dBc/Hz at 1 MHz offset at tt, ss and ff (N = 31). At ss
-and ff the flicker of the bias network that feeds the tail sets that figure, because the frequency moves 6 and 11
+The free-running oscillator gives about -112, -103 and -98 dBc/Hz at 1 MHz offset at tt, ss and ff (N = 31). At ss
+and ff the noise of the bias network that feeds the tail sets that figure, because the frequency moves 18 and 34
 times as far per mA of tail current as at tt. The loop removes most of it, so the jitter stays near the plan's 0.5 ps
 design target and well inside 1.5 ps.
 
