@@ -2,11 +2,12 @@ Accumulation varactor against supply pushing
 ============================================
 
 The kit's accumulation varactor, sg13_hv_svaricap, was tried in place of the oscillator's NMOS inversion varactors to
-remove the supply pushing at its cause. The design below was simulated at every corner and crossing that the kit's
-model allows and was not committed. It cuts the pushing at tt and ff, but the kit's model stops every transient above
-52.5 °C (note on the accumulation varactor's hot transient), and its wells load vtune with three times today's
-capacitance and 29 nA of leakage at 125 °C (note on the accumulation varactor's well). The oscillator stays as it
-is, and the pushing stays open (pending v2_varactor_bias).
+remove the supply pushing at its cause. The design below was simulated at the CI corners and the four crossings and
+was not committed. It cuts the pushing by a factor of 2.3 to 6.2, and to within the plan's ±60 MHz/V once the tail
+current stops following vdd. But the kit's model stops every transient above 52.5 °C (note on the accumulation
+varactor's hot transient), and its wells load vtune with three times today's capacitance and 29 nA of leakage at
+125 °C (note on the accumulation varactor's well). The oscillator stays as it is, and the pushing stays open (pending
+v2_varactor_bias).
 
 The device
 ----------
@@ -45,55 +46,86 @@ Design tried
 ------------
 
 Fifty-six units had G1 on node var_p, G2 on var_n and their wells on vtune. Each of var_p and var_n was coupled to its
-tank node through 2.4 pF of cap_cmim (40 by 40 um) and biased at 0.30 V through 10 kOhm of rppd. The bias came from
-an ideal source behind 100 kOhm and 10 pF in a scratch stand-in for a reference block, so the figures below leave out
-the reference's own supply sensitivity. The upper and lower NMOS groups, the slices, their bias network and the
-98 fF fixed capacitor were removed. The bank, the tail with its steps and C3 were left as they are.
+tank node through 2.4 pF of cap_cmim (40 by 40 um) and biased through 10 kOhm of rppd from a reference block, vcoref.
+The upper and lower NMOS groups, the slices, their bias network and the 98 fF fixed capacitor were removed. The bank,
+the tail with its steps and C3 were left as they are.
 
-The osc bench gave the figures below (osc bench runs a4, schematic, with the design as it stands from run base at tt
-in parentheses). The hot corners come from the runs with a corrected copy of the model, described further down.
+The reference is a beta multiplier in weak inversion whose PTAT current feeds an NMOS diode and a resistor divider, so
+its output is a share of a diode drop plus a PTAT drop. The degenerated device has a cascode biased by two diode
+drops, and the start-up device turns off once the multiplier runs (note on the varactor reference's supply
+sensitivity). The output passes through 104 kOhm and 5.4 pF. The table gives its DC figures (scratch operating
+points of vcoref alone at vdd and vdd ±30 mV, schematic).
 
-==========================  ================  ==========  ==========  ==========
-Figure                      tt                ff          slow_cold   ff_slow_rc
-==========================  ================  ==========  ==========  ==========
-pushing_mhz_per_v           -47.3 (-326.5)    -115.5      +122.4      +46.1
-f_low_ghz                   5.824 (5.886)     5.803       5.754       5.659
-f_high_ghz                  6.567 (6.685)     6.502       6.557       6.488
-overlap_min_pct             53.2 (45.7)       64.3        47.9        60.2
-kv_lock_mhz_per_v_6g2       379 (420)         385         443         461
-kv_lock_mhz_per_v_6g4       412 (362)         435         483         504
-kv_curvature_pct            6.5 (5.2)         11.2        7.1         12.9
-kv_spread_pct               13.7 (7.6)        13.0        14.5        14.3
-tank_peak_above_vdd_v       0.327 (0.310)     0.347       0.203       0.273
-vtune_ripple_mv             8.9 (17.3)        10.2        4.5         7.2
-vtune_cap_ff                1520 (511)        1480        1468        1506
-filter_pm_min_deg           49.4 (60.8)       51.2        48.1        47.6
-==========================  ================  ==========  ==========  ==========
+=============  ==========  ==============  ===============
+Corner         Output      Sensitivity     Supply current
+=============  ==========  ==============  ===============
+tt             0.277 V     0.0043 V/V      7.9 uA
+ss             0.307 V     0.0057 V/V      9.6 uA
+ff             0.250 V     0.0037 V/V      7.0 uA
+slow_cold      0.293 V     0.0059 V/V      5.5 uA
+fast_hot_low   0.271 V     0.0059 V/V      12.6 uA
+ss_fast_rc     0.327 V     0.0064 V/V      12.3 uA
+ff_slow_rc     0.242 V     0.0035 V/V      5.6 uA
+=============  ==========  ==============  ===============
 
-The range, the overlap and the tank peak are met, and the ripple on vtune halves. Kv rises with the band by the f
-cubed law (kv_spread_pct), because the design had no slices. The curvature exceeds today's at tt and ff and reaches
-12.9 % at ff_slow_rc, where the lock region sits highest on the C-V curve.
+At Kv per volt of bias, the reference adds at most 3 MHz/V of pushing. Its level follows the process by the diode's
+share, lowest at ff, where the lock region sits highest.
+
+The osc bench gave the figures below (osc bench runs b, schematic, with the design as it stands from run base at tt
+in parentheses). The kit's model stops the hot runs, so the figures at ss, fast_hot_low and ss_fast_rc come from a
+scratch copy of the model whose well diode has vj raised from 0.1 V to 0.336 V, the value of the kit's deep n-well
+junction. They are not from the kit and are given only to judge the design.
+
+==========================  ==============  ========  ========  =========  ==========  ============  ==========
+Figure                      tt              ss        ff        slow_cold  ff_slow_rc  fast_hot_low  ss_fast_rc
+==========================  ==============  ========  ========  =========  ==========  ============  ==========
+pushing_mhz_per_v           -52.7 (-326.5)  -58.2     -123.8    +119.2     +38.8       -247.8        -244.3
+f_low_ghz                   5.831 (5.886)   5.809     5.820     5.756      5.680       5.707         5.913
+f_high_ghz                  6.575 (6.685)   6.578     6.516     6.560      6.505       6.326         6.554
+overlap_min_pct             52.7 (45.7)     33.7      62.8      47.7       58.0        44.7          41.3
+kv_lock_mhz_per_v_6g2       375 (420)       335       367       442        433         319           285
+kv_lock_mhz_per_v_6g4       408 (362)       365       415       482        474         332           317
+kv_curvature_pct            8.2 (5.2)       4.0       14.7      7.9        16.9        2.1           4.8
+kv_spread_pct               13.7 (7.6)      14.0      13.0      14.5       14.4        12.2          12.4
+tank_peak_above_vdd_v       0.328 (0.310)   0.333     0.348     0.204      0.274       0.401         0.407
+vtune_ripple_mv             8.9 (17.3)      8.4       9.9       4.5        6.9         11.8          11.5
+vtune_cap_ff                1512 (511)      1540      1461      1466       1482        1540          1522
+filter_pm_min_deg           49.6 (60.8)     46.9      51.6      48.2       48.0        50.6          50.8
+==========================  ==============  ========  ========  =========  ==========  ============  ==========
+
+The overlap is met everywhere and the ripple on vtune halves. The range misses at fast_hot_low (6.326 GHz against
+6.4), and the tank peak exceeds 0.4 V at the two hot crossings, where the swing grows. Kv at the lock in the band
+nearest 6.2 GHz spans 285 to 442 MHz/V, against 391 to 442 at today's CI corners, and rises with the band by the f
+cubed law (kv_spread_pct), because the design had no slices. The curvature is 2 to 5 % at the hot corners and 8 to
+17 % at tt and the cold ones, where the swing is smaller and the reference sits lowest against the lock region.
 
 Pushing and the tail current
 ----------------------------
 
-With the gate bias fixed, the pushing that remains comes mostly from the swing. The tail's beta multiplier draws more current as
-vdd rises, the swing grows, and the varactor's capacitance averaged over the cycle changes with it. The sign depends
-on where the bias sits on the curve and on the swing, so the pushing is negative at tt and ff and positive at the
-cold crossings. To separate the two parts, the same runs were repeated with the multiplier's PMOS mirror on a fixed
-supply at the corner's nominal vdd (osc bench runs d1, schematic, scratch change of the mirror's supply only).
+With the gate bias fixed, the pushing that remains comes mostly from the swing. The tail's beta multiplier draws
+more current as vdd rises, the swing grows, and the varactor's capacitance averaged over the cycle changes with it.
+The sign depends on where the bias sits on the curve and on the swing, so the pushing is negative at most corners and
+positive at the cold crossings. To separate the two parts, the design was run with an ideal bias of 0.30 V behind
+100 kOhm and 10 pF in place of vcoref, once with today's tail (runs a4) and once with the multiplier's PMOS mirror on
+a fixed supply at the corner's nominal vdd (runs d1, the hot ones with the model copy). Both are scratch changes,
+osc bench, schematic.
 
-=============  =======================  ===========================
-Corner         pushing_mhz_per_v        With the tail's reference held
-=============  =======================  ===========================
-tt             -47.3                    +19.9
-ff             -115.5                   +7.7
-slow_cold      +122.4                   +40.9
-=============  =======================  ===========================
+=============  ====================  ==========================  ====================
+Corner         Ideal bias (a4)       Ideal bias, tail held (d1)  vcoref (b)
+=============  ====================  ==========================  ====================
+tt             -47.3                 +19.9                       -52.7
+ff             -115.5                +7.7                        -123.8
+slow_cold      +122.4                +40.9                       +119.2
+ff_slow_rc     +46.1                 not run                     +38.8
+ss             not run               +28.5                       -58.2
+fast_hot_low   not run               +35.6                       -247.8
+ss_fast_rc     not run               +1.2                        -244.3
+=============  ====================  ==========================  ====================
 
 With a tail current that does not follow vdd, as the plan's amplitude loop gives, the pushing is within ±60 MHz/V at
-each corner run. With today's tail it misses at ff and slow_cold. The bias level moves the pushing too, as the
-sweep below shows (osc bench runs a1 to a5, schematic). Each row is a separate design.
+every corner run. With today's tail it misses at ff, slow_cold and the two hot crossings, where the tail current
+moves the most with vdd. The bias level moves the pushing and the curvature too, as the sweep below shows (osc bench
+runs a1 to a5, ideal bias, schematic). Each row is a separate design.
 
 =================================  =============  =============  ============  ===============  ===============
 Units and bias                     Pushing, tt    Pushing, ff    Kv 6g2, tt    Curvature, tt    vtune_cap, tt
@@ -106,33 +138,6 @@ Units and bias                     Pushing, tt    Pushing, ff    Kv 6g2, tt    C
 =================================  =============  =============  ============  ===============  ===============
 
 The longer unit lowers the load on vtune by 15 % for the same Kv, at a Q of 17 instead of 24.
-
-Hot corners with a corrected model
-----------------------------------
-
-The kit's model cannot run the osc bench at ss, fast_hot_low or ss_fast_rc. To see whether the design would hold
-there once the model is corrected, the same decks were run with a scratch copy of the varactor's model in which the
-well diode's vj is raised from 0.1 V to 0.336 V, the value of the kit's deep n-well junction. These figures are not
-from the kit and are given only to judge the design (osc bench decks of runs a4, rerun with the copied model,
-schematic).
-
-==========================  ==========  ==============  ==============
-Figure                      ss          fast_hot_low    ss_fast_rc
-==========================  ==========  ==============  ==============
-pushing_mhz_per_v           +28.5       +35.6           +1.2
-f_low_ghz                   5.810       5.700           5.919
-f_high_ghz                  6.580       6.317           6.562
-overlap_min_pct             33.7        44.8            41.4
-kv_lock_mhz_per_v_6g2       335         319             287
-kv_curvature_pct            3.6         3.1             3.4
-tank_peak_above_vdd_v       0.333       0.400           0.408
-vtune_cap_ff                1538        1549            1515
-filter_pm_min_deg           46.8        50.3            50.7
-==========================  ==========  ==============  ==============
-
-At the hot crossings the swing grows, so the tank peak reaches the 0.4 V limit and range_high misses at fast_hot_low.
-Kv falls to 287 to 335 MHz/V, which spreads the lock-band Kv over the corners from 287 to 461 MHz/V, against 391 to
-442 today.
 
 Start-up at ss
 --------------
@@ -147,7 +152,7 @@ ss, bands 0, 3, 4 and 7 at 0.35, 0.57 and 0.79 V, schematic).
 Design              Start-up gain
 ==================  ===============
 As it stands        2.08 to 2.24
-Design tried (a4)   2.19 to 2.35
+Design tried (b)    2.19 to 2.35
 ==================  ===============
 
 The accumulation varactor costs no start-up gain. The held tank's loss conductance is 6 to 7 % lower than today's
@@ -162,13 +167,14 @@ plan. Three things stand in the way.
 #. The kit's model must run a transient above 52.5 °C with its well reverse biased, which takes a corrected model
    of the well diode from the kit.
 #. The wells' capacitance, 1.3 to 1.5 pF on vtune for the plan's Kv, takes the filter's phase margin from 60.8° at
-   tt to between 46.8° and 51.2°, so the loop filter would have to be sized afresh with the varactor as most of
+   tt to between 46.9° and 51.6°, so the loop filter would have to be sized afresh with the varactor as most of
    C3.
 #. The wells' leakage of 29 nA at 125 °C is a static phase error of about 1.2 ps at 120 uA of pump current.
 
 A tail current that does not follow vdd (the amplitude loop) and slices against the f cubed law are needed as well.
-The reference block was not built. Its output moves the frequency by Kv per volt, so it needs a sensitivity to vdd
-under 0.05 V/V to add less than 20 MHz/V of pushing. It also needs to hold about 0.30 V from -40 to 125 °C, because
-the steep region moves by less than 0.1 V over that range.
+The curvature wants a bias near 0.35 V at ff and the cold crossings and near 0.30 V at the hot ones (runs a2, a4 and
+b), so the reference's level should not fall at ff as the diode's share makes it do. The reference block was kept
+out of the repository with the design.
 
-The osc bench takes 2.0 CPU minutes at tt with the 56 units, against 1.5 for the design as it stands.
+The osc bench takes 2.0 CPU minutes at tt with the 56 units, against 1.5 for the design as it stands (runs a4 and
+base).

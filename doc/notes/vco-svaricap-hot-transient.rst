@@ -3,7 +3,7 @@ Accumulation varactor stops the transient when hot
 
 With sg13_hv_svaricap in the oscillator and its wells on vtune, the osc bench ran at tt, ff, slow_cold and
 ff_slow_rc, and at ss, fast_hot_low and ss_fast_rc every transient stopped at its first time point with "Timestep too
-small ... trouble with ... dsubw" (osc bench runs a4, schematic). The operating point and AC runs at 125 °C were
+small ... trouble with ... dsubw" (osc bench runs a4 and b, schematic). The operating point and AC runs at 125 °C were
 unaffected.
 
 The fault is in the kit's model of the well's junction to the substrate (dsubw), not in the varactor itself. Its

@@ -7,7 +7,7 @@ with it. With 56 units (l 0.5 um, w 3.74 um, Nx 1) for a lock-band Kv of 379 MHz
 schematic). About 12 fF of each unit's 27 fF is the well's junction, and the rest is the gates' capacitance, whose
 far side the tank and the bias capacitor hold (one-unit AC run from the well at 300 MHz, l 0.3 and 0.8 um, tt,
 schematic). With the filter sized for today's load, the margin that the osc bench computes from the measured response
-fell from 60.8° to 49.4° at tt, and to between 46.8° and 51.2° over the other corners.
+fell from 60.8° to 49.4° at tt, and to between 46.9° and 51.6° over the other corners (runs b).
 
 The same junction leaks. The model gives 0.52 nA for each unit at 125 °C and 0.6 pA at 27 °C, whatever the
 process corner, so the 56 units draw 29.2 to 29.3 nA from vtune at ss and fast_hot_low over the control range, against
