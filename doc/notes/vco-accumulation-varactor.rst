@@ -172,8 +172,9 @@ plan. Three things stand in the way.
 #. The wells' leakage of 29 nA at 125 °C is a static phase error of about 1.2 ps at 120 uA of pump current.
 
 A tail current that does not follow vdd (the amplitude loop) and slices against the f cubed law are needed as well.
-The curvature wants a bias near 0.35 V at ff and the cold crossings and near 0.30 V at the hot ones (runs a2, a4 and
-b), so the reference's level should not fall at ff as the diode's share makes it do. The reference block was kept
+At ff the curvature falls from 14.6 to 7.3 % as the bias rises from 0.25 to 0.35 V (runs a2 to a4), while the hot
+corners stay within 5 % at 0.27 to 0.33 V (runs b), so the reference's level should rise at ff rather than fall as
+the diode's share makes it do. The reference block was kept
 out of the repository with the design.
 
 The osc bench takes 2.0 CPU minutes at tt with the 56 units, against 1.5 for the design as it stands (runs a4 and
