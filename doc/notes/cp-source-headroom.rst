@@ -64,3 +64,257 @@ attempt has to keep the switch narrow and find the headroom elsewhere, or make t
 the acquisition: a replica loop whose crossover stays well above the PLL's 2 MHz at the lowest codes, where it
 sits at 2.4 to 3.1 MHz at ss (same AC runs), or the switches moved to the source side of a cascode that the replica
 holds.
+
+Limit of the 4 um switches
+--------------------------
+
+At code 31 and the 1.14 V, 125 C corners the DAC asks for more current than a 4 um up switch can pass at
+Vmid + 0.2 V, whatever the source above it. The table gives the DAC's current at code 31 with its output held at
+0.5 V, and the current of the switch alone with its gate at 0 V, its source 80 mV below vdd and its drain at
+Vmid + 0.2 V (scratch DC runs, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DAC at code 31
+     - 4 um up switch
+   * - tt
+     - 266 uA
+     - 422 uA
+   * - ss
+     - 290 uA
+     - 275 uA
+   * - ff
+     - 255 uA
+     - 669 uA
+   * - slow_cold
+     - 170 uA
+     - 300 uA
+   * - fast_hot_low
+     - 399 uA
+     - 441 uA
+   * - ss_fast_rc
+     - 345 uA
+     - 275 uA
+   * - ff_slow_rc
+     - 214 uA
+     - 669 uA
+   * - sf
+     - 260 uA
+     - 476 uA
+   * - fs
+     - 269 uA
+     - 381 uA
+
+The pump as it stands hides part of this, because its self-cascoded source already loses about 20 % at Vmid
+(222 uA at ss and code 31, against 278 uA from the DAC at the same icp). A source that copies the DAC one to one
+makes the current at Vmid larger, and the fall towards Vmid + 0.2 V steeper. On the down side the sink, not the
+switch, is the limit: at fast_hot_low, code 31 and vctrl = 0.37 V its gate reaches 1.07 V and it passes only 377 uA
+of the 430 uA asked for (scratch DC sweep with a 6 um up switch, so that the up side is not the limit). With its
+device at vss twice as wide, the 4 um down switch passes the whole current there (attempt 5).
+
+Reference runs
+--------------
+
+The attempts below are compared with these runs of the pump as it stands, made beside them (pump and settle
+benches, nominal runs, schematic). The overshoot is that of the phase-step response in the settle bench, on
+transistors and in the model fitted at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_flat_pct
+     - 9.0 %
+     - 15.6 %
+     - 1.9 %
+   * - static_error_ps
+     - 14.5 ps
+     - 19.0 ps
+     - 18.7 ps
+   * - Overshoot, transistors against model
+     - 14.91 against 13.59 %
+     - 16.28 against 11.82 %
+     - 15.75 against 15.54 %
+   * - Final error (final_error_ps)
+     - 7.70 ps
+     - 8.58 ps
+     - 5.64 ps
+
+At the crossings static_error_ps is 16.5, 11.2, 17.1, 23.2, 13.0 and 15.3 ps at slow_cold, fast_hot_low, ss_fast_rc,
+ff_slow_rc, sf and fs (Crossings of the ranges, pump and calibration path). The replica loop's worst margin is 46.3
+degrees, at ss_fast_rc, code 0 and Vmid, over seven corners and crossings (tt, ss, ff and the four crossings other
+than sf and fs), codes 0, 14 and 31 and vctrl at 0.35 V, Vmid and vdd - 0.35 V (scratch AC runs with the loop broken
+at the amplifier's replica input).
+
+Attempt 2: a regulated cascode on the up source (scratch runs, not committed)
+------------------------------------------------------------------------------
+
+The switches, the sink and the drivers stay as they are. The input and source devices at vdd are three times as
+wide (96 um, 0.11 V across them at 290 uA and ss), and the source's 128 um cascode is no longer tied to icp. Its
+gate is driven by a small amplifier that holds psrc at pin: two 4 um PMOS common-gate stages sense pin and psrc
+with equal sinks from nbias, an NMOS stage drives the gate against a load from icp, and 0.5 pF of Miller
+capacitance sets its crossover at 1.2 to 21 MHz with at least 42 degrees of margin (scratch AC runs with the loop
+broken at the cascode's gate, tt, ss and ff, codes 0, 14 and 31, Vmid and Vmid +- 0.2 V). The cascode's gate can
+fall to about 10 mV, so the source holds its current with about 0.1 V across it. At ss, code 31 and Vmid + 0.2 V
+the gate is at that limit and the regulation has no gain left. The wider input lifts icp by 0.15 V, so the
+amplifier tails became self-cascoded copies of the input at Icp / 24, close to the Icp / 19 to / 23 of the single
+2u/1u devices before. pout carries the same devices as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_flat_pct
+     - 0.30 %
+     - 12.6 %
+     - 0.03 %
+   * - static_error_ps
+     - 12.7 ps
+     - 17.2 ps
+     - 16.8 ps
+   * - Overshoot, transistors against model
+     - 15.11 against 13.46 %
+     - 18.21 against 11.85 %
+     - not run
+
+Codes 0 and 14 stay within 1.11 % at every corner and crossing (scratch DC sweeps), so only code 31 misses, at
+ss, fast_hot_low (16.5 %) and ss_fast_rc (16.8 %), as the switch's limit predicts. The overshoot at ss rose by
+1.9 points. The replica loop had lost its damping: the source's output resistance, about 20 kOhm at 125 C, had
+damped the replica node, and without it the margin at code 0 and vdd - 0.35 V fell to 32.9 degrees at ss_fast_rc
+against 65.4. At fast_hot_low, code 31 and vctrl = 0.35 V the replica loop has no gain left, because the sink's
+gate is at its limit.
+
+Attempt 3: attempt 2 with a damped replica loop (scratch runs, not committed)
+-----------------------------------------------------------------------------
+
+Rz has five rppd units and Cc 12 pF, in place of four and 8 pF. The zero moves from 2.9 to 1.6 MHz, and the
+crossover at the lowest codes rises a little (5.3 against 5.0 MHz at tt and 3.4 against 3.1 MHz at ss, code 0
+and Vmid). The worst margin is 43.5 degrees, at ff, code 31 and Vmid (49.3 before), and at the low codes it is
+higher than before (63.0 against 51.4 degrees at ss, code 0 and Vmid). The DC figures are those of attempt 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_flat_pct
+     - 0.30 %
+     - 12.6 %
+     - 0.03 %
+   * - static_error_ps
+     - 12.7 ps
+     - 17.2 ps
+     - 16.9 ps
+   * - Overshoot, transistors against model
+     - 14.72 against 13.46 %
+     - 15.39 against 11.84 %
+     - 15.35 against 15.24 %
+   * - Final error
+     - 5.85 ps
+     - 10.77 ps
+     - 4.01 ps
+
+The overshoot is lower than the reference at every CI corner. At the crossings the spread is 0.06, 16.5, 16.8,
+0.02, 0.29 and 0.30 %, and static_error_ps rose to 38.9 ps at fast_hot_low (code 31, vctrl = 0.35 V), where the
+replica loop has no gain (pump bench at the six crossings).
+
+Attempt 4: 6 um steering switches (scratch runs, not committed)
+---------------------------------------------------------------
+
+To pass the code-31 current, attempt 3 got 6 um up, down and copy switches with the drivers unchanged, the sink
+and its copy 1.5 times as wide, and Rz of four units with 15 pF (worst replica margin 43.2 degrees, at ff, code 31
+and Vmid). This meets the plan on DC: the spread is 0.06, 0.62 and 0.03 % at tt, ss and ff, and 0.04, 2.39, 1.48,
+0.04, 0.05 and 0.06 % at the six crossings (pump bench), the worst being the down current at fast_hot_low and
+code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_flat_pct
+     - 0.06 %
+     - 0.62 %
+     - 0.03 %
+   * - static_error_ps
+     - 21.2 ps
+     - 14.3 ps
+     - 25.2 ps
+   * - Overshoot, transistors against model
+     - 16.29 against 13.46 %
+     - 16.17 against 11.84 %
+     - 16.33 against 15.24 %
+   * - Final error
+     - 2.63 ps
+     - 9.07 ps
+     - 0.94 ps
+
+The overshoot rose by 1.4 points at tt and 0.6 at ff against the reference and stayed level at ss, and it rose by
+1.6, 0.8 and 1.0 points at tt, ss and ff against attempt 3. The nominal static error rose at code 0 and vctrl = 0.35
+V, to 21.2 and 25.2 ps at tt and ff and to 21.4, 30.5, 18.9 and 23.7 ps at slow_cold, ff_slow_rc, sf and fs, because
+the wider switches with the same drivers pass more edge charge at the bottom of the range. A variant with the sink's
+drain-side device back at 22 um and its device at vss twice as wide, so that nout is no larger, and Rz of three
+units with 20 pF and Cr of 1.5 pF (worst margin 48.3 degrees) gave 16.46 % at tt against 13.46 %. The extra
+overshoot therefore comes with the switch width, as in attempt 1, and not with the sink.
+
+Attempt 5: attempt 3 with a stronger sink (scratch runs, not committed)
+-----------------------------------------------------------------------
+
+The switches stay at 4 um. The sink's device at vss and that of its copy are twice as wide (11 um), so that the
+replica loop keeps its gain at fast_hot_low, code 31 and vctrl = 0.35 V (the sink's gate at 0.80 V there). The
+higher loop gain needs Rz of three units with 20 pF and Cr of 1.5 pF, which give a worst margin of 48.1 degrees, at
+ff, code 31 and Vmid, with the crossover at the lowest codes about where it was (5.1 MHz at tt and 3.2 MHz at ss,
+code 0 and Vmid).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_flat_pct
+     - 0.06 %
+     - 12.0 %
+     - 0.05 %
+   * - static_error_ps
+     - 13.4 ps
+     - 15.4 ps
+     - 17.4 ps
+   * - Overshoot, transistors against model
+     - 15.23 against 13.46 %
+     - 15.48 against 11.84 %
+     - 16.46 against 15.24 %
+   * - Final error
+     - 5.30 ps
+     - 9.25 ps
+     - 3.64 ps
+
+At the crossings the spread is 0.04, 16.9, 16.6, 0.05, 0.06 and 0.18 %, and static_error_ps is 12.8, 8.9, 15.1,
+21.3, 12.0 and 15.1 ps, at or below the reference everywhere (pump bench at the six crossings). Codes 0 and 14 stay
+within 0.59 % (scratch DC sweeps). The overshoot is lower than the reference at ss, but 0.3 and 0.7 points higher at
+tt and ff, and above attempt 3 at all three corners. With Cr kept at 2 pF (worst margin 47.8 degrees) the overshoot
+was 15.33 % at tt and 16.04 % at ff, so the stronger sink adds it, not the smaller Cr.
+
+Outcome
+-------
+
+No attempt meets 3 % without raising the overshoot. With 4 um switches the regulated source holds codes 0 and 14
+within 1.1 % at every corner and crossing, and attempt 3 does so with less overshoot than before at every CI corner,
+but code 31 at ss, fast_hot_low and ss_fast_rc is beyond what the switches can pass. Switches wide enough for code
+31 carry every code, so they raise the overshoot at the codes 7 to 17 at which the loop locks. Two ways remain open:
+switch segments that join the 4 um switches only at the upper codes (for example with code[4]), which needs the code
+at the pump and a new port, or a smaller code-31 current at the hot corners through the DAC's range. The 30 mismatch
+samples of the static phase error were not run for any attempt.
