@@ -19,3 +19,7 @@ ff      -407                441 MHz/V (band 3)
 
 The jitter budget takes this figure times the supply noise as an item of its own. Inside the loop bandwidth the loop
 removes it, so only supply noise above about 2 MHz counts.
+
+A gate bias referenced to vss for every group cut the pushing to -42, -71 and -108 MHz/V at tt, ss and ff, but such
+a bias cannot rise close enough to vdd to keep the varactors' steep region over the lock region, and the bands lost
+their overlap. The design note on the varactor bias referenced to vss gives the attempt and its figures.
