@@ -84,7 +84,13 @@ What a fix needs
 
 The steep region has to sit about 0.4 V above vtune's lock region, which puts some varactor gate at or above vdd
 while the rest of the loop stays below it. A bias referenced to vss can still work where the control variable is not
-the gate against vtune alone: for example a group whose channel side also swings with the opposite tank node, which
-doubles its swing and widens its C-V bell, or a lock region centred below vdd/2. Both change other blocks or the
-loop's dynamics and were not simulated. The reference block, its scratch decks and the runs are kept out of the
-repository.
+the gate against vtune alone, or with a lock region centred below vdd/2, which changes the pump and the calibration.
+
+One such group was tried in a scratch run of band 3 at tt, with ideal bias sources as in the table above (1.0, 0.6,
+0.9 and 0.4 V). The upper group's channel side was coupled through 0.6 pF to the opposite tank node and took its DC
+from vtune through 21 kOhm, so the group sees the differential swing and its C-V bell is twice as wide. Its 75 mV
+slopes over Vmid +- 0.15 V fell from 792 to 568 MHz/V, against 454 to 244 MHz/V with the group on vtune alone, and the
+pushing was +32 MHz/V. The band's centre fell from 6.30 to 5.96 GHz, because the channel's junctions now load the
+tank, and the resistor adds a pole and its own noise in the tuning path. It is flatter but still misses the Kv
+curvature of the design as it stands, so it needs the groups resized and the loop's dynamics checked before it is
+built. The reference block, its scratch decks and the runs are kept out of the repository.
