@@ -52,8 +52,8 @@ the tail with its steps and C3 were left as they are.
 
 The reference is a beta multiplier in weak inversion whose PTAT current feeds an NMOS diode and a resistor divider, so
 its output is a share of a diode drop plus a PTAT drop. The degenerated device has a cascode biased by two diode
-drops, and the start-up device turns off once the multiplier runs (note on the varactor reference's supply
-sensitivity). The output passes through 104 kOhm and 5.4 pF. The table gives its DC figures (scratch operating
+drops, and the start-up device turns off once the multiplier runs (note on the supply sensitivity of the accumulation
+varactor's reference). The output passes through 104 kOhm and 5.4 pF. The table gives its DC figures (scratch operating
 points of vcoref alone at vdd and vdd ±30 mV, schematic).
 
 =============  ==========  ==============  ===============

@@ -51,3 +51,28 @@ the edges of the lock region, where Kv falls across the region at ss and rises a
 local Kv at the lock voltage, so the remaining share of the bandwidth error is carried by its own budget item.
 Note that the slope also depends on the swing, so any change of the tail current or the bank must be followed by a
 new osc bench run.
+
+Varactors biased from vcoref
+----------------------------
+
+With every group coupled through cap_cmim and biased from vcoref, and the upper and lower groups on the followers of
+vtune (design note on supply pushing), the lower group has 17 fingers a side, the upper group 10 and each slice 3.
+The osc bench gives the curvature below (schematic).
+
+=============  ====================  =======================================
+Corner         kv_curvature_pct      Secant, bands nearest 6.2 and 6.4 GHz
+=============  ====================  =======================================
+tt             5.7 %                 459 and 435 MHz/V (bands 3 and 5)
+ss             3.9 %                 391 and 368 MHz/V (bands 3 and 5)
+ff             2.0 %                 488 and 459 MHz/V (bands 3 and 5)
+slow_cold      22.9 %                507 and 485 MHz/V (bands 3 and 5)
+fast_hot_low   3.1 %                 299 and 339 MHz/V (bands 4 and 7)
+ss_fast_rc     3.5 %                 334 and 306 MHz/V (bands 2 and 4)
+ff_slow_rc     31.5 %                436 and 476 MHz/V (bands 4 and 6)
+=============  ====================  =======================================
+
+The hot crossings improve most, because the followers and the varactors share their threshold's drift while vcoref
+holds still. At the cold crossings the tail gives 1.9 and 2.6 mA, the swing falls to 60 to 80 % of its value at ss,
+and every group's bell narrows, which the amplitude loop of the second version is to hold (RV-13). At the CI
+corners the secants are up to 20 % above those of the design with the varactors on vdd, so the calibration chooses
+lower pump codes.

@@ -1,26 +1,34 @@
-Varactor reference's supply sensitivity
-=======================================
+Supply sensitivity of the varactor reference
+============================================
 
-The reference for the accumulation varactor's gates (note on the accumulation varactor against supply pushing) is a
-beta multiplier in weak inversion whose PTAT current feeds an NMOS diode and a resistor divider. Its output moves
-the frequency by Kv per volt, so its sensitivity to vdd is pushing at about 400 MHz/V for each V/V.
+Every volt by which vcoref's outputs follow vdd comes back as Kv times that fraction of pushing, about 25 MHz/V for
+0.05 V/V. vcoref is a beta multiplier in weak inversion, degenerated with rsil, that feeds a rppd ladder. The faults
+below were found on scratch DC decks of vcoref alone at every corner and crossing, with the supply stepped by
++-30 mV (schematic).
 
-The first cut moved by 0.06 to 0.10 V/V over the corners and crossings (scratch operating points of the reference
-alone at vdd and vdd ±30 mV, schematic), for two reasons.
+Start-up leak
+-------------
 
-#. Its start-up device was a long PMOS from vdd into the core node with its gate on vss. It stayed on, so a current
-   that follows vdd flowed in the core for good. A detector on the core node now holds a small NMOS on the mirror's
-   gate off once the multiplier runs, and the detector's own pull-up current returns to vss outside the core. This
-   brought the output to 0.04 to 0.08 V/V.
-#. The degenerated device's drain follows vdd, and drain-induced barrier lowering changes the small difference of
-   gate voltages that sets the current. At 5 um length its current still rose by 24 % per volt at tt. A cascode on
-   that device, with its gate on a stack of two NMOS diodes fed from the mirror, holds the drain. The core and
-   mirror devices were widened to 16 um, so that the PMOS side leaves the cascode headroom at ss_fast_rc, where it
-   had moved by 0.067 V/V.
+A start-up resistor from the mirror node to vss, as in the tail's multiplier, carries a current that follows vdd,
+because the mirror node sits one Vsg below vdd. It doubled the output's sensitivity, 0.22 against 0.11 V/V at tt.
+Small PMOS leaks from vdd into the core node and into the cascode's gate stack start the loop instead, and their tens
+of nA change little with vdd.
 
-With the wider core, the first detector could no longer sink its pull-up current at slow_cold, the start-up device
-came back on, and the output moved by 0.14 V/V there. A detector four times wider and a pull-up twice as long fixed
-it.
+Drain voltages in weak inversion
+--------------------------------
 
-The output now moves by 0.0035 to 0.0064 V/V at every corner and crossing, at most 3 MHz/V of pushing. The
-reference was not committed, because the varactor it biases was not.
+The multiplier's current is set by the small Vgs difference between XMref and XMdeg, about 60 mV. In weak inversion
+drain-induced barrier lowering shifts a device's current with its drain voltage, and XMdeg's drain, the mirror node,
+follows vdd. An NMOS cascode on XMdeg, a PMOS cascode that holds XMmirror_b's drain 0.2 V below vdd, and 8 um long
+devices for XMref and XMdeg bring the output's sensitivity to 0.059, 0.090 and 0.053 V/V at tt, ss and ff. At the
+1.14 V crossings the cascode is close to leaving saturation, and the sensitivity is 0.24 V/V at ss_fast_rc and
+0.15 V/V at slow_cold.
+
+Ladder made of threshold drops
+------------------------------
+
+The first reference stacked two NMOS diodes and a rppd drop on the multiplier's current. The drop is proportional
+to temperature and the diodes follow the process, so the top output rose from 0.88 V at tt to 1.02 V at ss_fast_rc,
+into its source's headroom, and followed vdd there by 0.61 V/V. Degenerating the multiplier with rsil, whose
+resistance rises with temperature about as fast as the Vgs difference does, makes every ladder drop nearly flat over
+temperature. The followers in the oscillator now do the threshold tracking, so the ladder needs no diode.
