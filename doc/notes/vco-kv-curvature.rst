@@ -62,12 +62,12 @@ The osc bench gives the curvature below (schematic).
 =============  ====================  =======================================
 Corner         kv_curvature_pct      Secant, bands nearest 6.2 and 6.4 GHz
 =============  ====================  =======================================
-tt             5.7 %                 459 and 435 MHz/V (bands 3 and 5)
+tt             5.7 %                 460 and 435 MHz/V (bands 3 and 5)
 ss             3.9 %                 391 and 368 MHz/V (bands 3 and 5)
 ff             2.0 %                 488 and 459 MHz/V (bands 3 and 5)
-slow_cold      22.9 %                507 and 485 MHz/V (bands 3 and 5)
+slow_cold      22.9 %                507 and 486 MHz/V (bands 3 and 5)
 fast_hot_low   3.1 %                 299 and 339 MHz/V (bands 4 and 7)
-ss_fast_rc     3.5 %                 334 and 306 MHz/V (bands 2 and 4)
+ss_fast_rc     3.6 %                 334 and 306 MHz/V (bands 2 and 4)
 ff_slow_rc     31.5 %                436 and 476 MHz/V (bands 4 and 6)
 =============  ====================  =======================================
 

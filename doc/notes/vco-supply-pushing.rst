@@ -34,10 +34,10 @@ Corner         pushing_mhz_per_v   Before the change (varactors on vdd)
 tt             -3.6                -326.5
 ss             -21.8               -316.1
 ff             -65.2               -405.6
-slow_cold      +46.2               -404
+slow_cold      +46.0               -404
 fast_hot_low   -257.2              -572
-ss_fast_rc     -273.8              -512
-ff_slow_rc     +46.8               -153
+ss_fast_rc     -273.9              -512
+ff_slow_rc     +46.7               -153
 =============  ==================  ==================================
 
 What remains comes mostly from the tail, whose beta multiplier's current rises by 4.7 % between 1.17 and 1.23 V at
