@@ -54,5 +54,8 @@ N = 31 and 32, against 0.353 and 0.311 ps with the varactors on vdd, and the sup
 2 fs (model bench, estimate from the noise budget). The largest items at N = 32 are the oscillator bias (147 fs,
 28 %), R3 (124 fs) and R1 (108 fs). The oscillator bias item reaches the frequency through the same sensitivity to
 the tail current as the remaining pushing, -17 MHz/mA in band 5. The noise of vcoref and of the followers, which
-moves the varactors at Kv, is not yet an item of the budget. The calibration chooses codes 9 and 11 instead of 11
-and 15, because the secants are higher (design note on Kv curvature), and the bandwidths are 2.12 and 2.15 MHz.
+moves the varactors at Kv, is not yet an item of the budget. With vtune held, a .noise run at tt gives about
+9 nV/sqrt(Hz) on shift and shift_low from 3 to 10 MHz, and 51 and 23 nV/sqrt(Hz) at 100 kHz, while the thermal
+noise of R3 is 11.5 nV/sqrt(Hz). Behind their filters vcoref's outputs stay under 3 nV/sqrt(Hz) above 3 MHz (scratch
+deck, schematic, estimate). The calibration chooses codes 9 and 11 instead of 11 and 15, because the secants are
+higher (design note on Kv curvature), and the bandwidths are 2.12 and 2.15 MHz.
