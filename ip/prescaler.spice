@@ -21,10 +21,10 @@ XMc1d s1d ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8 ; sized with vbias for 
 XMc1h s1h ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
 XMa1 m1_p a_p s1d vss sg13_lv_nmos w=6.3u l=0.13u ng=2
 XMb1 m1_p b_p s1d vss sg13_lv_nmos w=6.3u l=0.13u ng=2
-XMan1 m1_n a_n x1 vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ; series pair wider to match one parallel device
-XMbn1 x1 b_n s1d vss sg13_lv_nmos w=10.4u l=0.13u ng=4
-XMh1p m1_p m1_n s1h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
-XMh1n m1_n m1_p s1h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+XMan1 m1_n a_n x1 vss sg13_lv_nmos w=8.4u l=0.13u ng=4 ; at 10.4 um the series pair loaded a and b too much for divide-by-3 at ss
+XMbn1 x1 b_n s1d vss sg13_lv_nmos w=8.4u l=0.13u ng=4
+XMh1p m1_p m1_n s1h vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 6.2 um held the balanced state at 125 C with bcs loads and 0.33 V of tank swing
+XMh1n m1_n m1_p s1h vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * latch 2, slave of the first flop
 XRl2p vdd a_p vss rppd w=2u l=6.3u b=0
@@ -33,20 +33,20 @@ XMc2d s2d ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
 XMc2h s2h ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
 XMd2p a_n m1_p s2d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
 XMd2n a_p m1_n s2d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
-XMh2p a_p a_n s2h vss sg13_lv_nmos w=6.2u l=0.13u ng=2 ; weaker than the data pair, so the latch follows at 9 GHz
-XMh2n a_n a_p s2h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+XMh2p a_p a_n s2h vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMh2n a_n a_p s2h vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * latch 3, master of the second flop, m2 = a and mcr
 XRl3p vdd m2_p vss rppd w=2u l=6.3u b=0
 XRl3n vdd m2_n vss rppd w=2u l=6.3u b=0
 XMc3d s3d ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
 XMc3h s3h ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
-XMa3 m2_n a_p x3 vss sg13_lv_nmos w=10.4u l=0.13u ng=4
-XMr3 x3 mcr_p s3d vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ; a 6 um switch lost divide-by-3 below 5.3 GHz at ss
+XMa3 m2_n a_p x3 vss sg13_lv_nmos w=8.4u l=0.13u ng=4
+XMr3 x3 mcr_p s3d vss sg13_lv_nmos w=8.4u l=0.13u ng=4 ; a 6 um switch lost divide-by-3 below 5.3 GHz at ss
 XMan3 m2_p a_n s3d vss sg13_lv_nmos w=6.3u l=0.13u ng=2
 XMrn3 m2_p mcr_n s3d vss sg13_lv_nmos w=3u l=0.13u ng=2 ; only holds m2 low while mcr is low
-XMh3p m2_p m2_n s3h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
-XMh3n m2_n m2_p s3h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+XMh3p m2_p m2_n s3h vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMh3n m2_n m2_p s3h vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * latch 4, slave of the second flop
 XRl4p vdd b_p vss rppd w=2u l=6.3u b=0
@@ -55,8 +55,8 @@ XMc4d s4d ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
 XMc4h s4h ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
 XMd4p b_n m2_p s4d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
 XMd4n b_p m2_n s4d vss sg13_lv_nmos w=6.8u l=0.13u ng=2
-XMh4p b_p b_n s4h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
-XMh4n b_n b_p s4h vss sg13_lv_nmos w=6.2u l=0.13u ng=2
+XMh4p b_p b_n s4h vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMh4n b_n b_p s4h vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * delay a for latch 5
 * Latch 5 closes one buffer delay after a rises, 29 ps at ss, which mc needs there. At ff the

@@ -230,11 +230,11 @@ Y_CAP = 1.3  # Cin_p's MIM; 1.4 um between the two plates keeps ck_p off ck_n
 
 # latches 1 to 4
 print("prescaler: placing latches 1 to 4")
-sizes = dict(clock=(12.5, 8), hold_w=6.2, load=(2, 6.3))
+sizes = dict(clock=(12.5, 8), hold_w=8, load=(2, 6.3))
 frames = {1: Frame(X_LATCH), 2: Frame(X_RIGHT), 3: Frame(X_RIGHT, flip=True), 4: Frame(X_LATCH, flip=True)}
-latches = {1: latch(frames[1], left=[(6.3, 2), (6.3, 2)], right=[(10.4, 4), (10.4, 4)], **sizes),
+latches = {1: latch(frames[1], left=[(6.3, 2), (6.3, 2)], right=[(8.4, 4), (8.4, 4)], **sizes),
            2: latch(frames[2], left=[(6.8, 2)], right=[(6.8, 2)], **sizes),
-           3: latch(frames[3], left=[(6.3, 2), (3, 2)], right=[(10.4, 4), (10.4, 4)], **sizes),
+           3: latch(frames[3], left=[(6.3, 2), (3, 2)], right=[(8.4, 4), (8.4, 4)], **sizes),
            4: latch(frames[4], left=[(6.8, 2)], right=[(6.8, 2)], **sizes)}
 x_end = X_RIGHT + latches[3]["width"]
 Y_VDD = latches[1]["vdd"]

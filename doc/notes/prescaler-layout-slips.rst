@@ -16,6 +16,9 @@ drc,lvs,pex` passed. Each was found by the kit's DRC deck or by LVS on a scratch
 - The gate of the converter's mirror device Mln was not joined to that of Mlp. They are joined on Metal1.
 - Isolated Metal2 landing pads broke the minimum area rule (0.144 um2). They are now 0.4 um pads or part of a
   strap.
+- With the series pairs of latches 1 and 3 at 8.5 um, the fingers were 2.125 um tall, and the strap of the series
+  node, which runs halfway up them, fell off the 5 nm grid on Metal1, Via1 and Metal2. The devices are 8.4 um, with
+  2.1 um fingers.
 
 The first clean drawing had 4 to 6 fF between the p and n lines of each latch output, from Metal4 tracks at
 0.6 um pitch. The tracks now run at 1.0 um pitch, the crossings of a_p and b_p are moved off their twin

@@ -337,16 +337,17 @@ right corner beside `out`. The cell is 64.75 x 43.80 um (2836 um2).
 
 The benches simulate Magic's extraction (capacitance only) with the equal fingers of each transistor merged into one
 device with m, which is the same circuit with a third of the devices (design note on extracted fingers). The
-extraction holds 207.2 fF of wiring capacitance in all, against the 55.4 fF of wire loads that the schematic
+extraction holds 209.3 fF of wiring capacitance in all, against the 55.4 fF of wire loads that the schematic
 estimated. About 39 fF of it lies on the resistor bodies, 15 fF on the input capacitors' bottom plates and 16 fF
 between vdd and vss.
 
 | Net | Extracted, p / n | Estimated before |
 |---|---|---|
 | ck | 17.2 / 17.1 fF | 8 fF |
-| a | 11.2 / 11.0 fF | 4 fF |
-| m1 | 10.3 / 10.0 fF | 3 fF |
-| b, m2 | 6.6 / 6.8 fF | 3 and 2 fF |
+| a | 11.5 / 11.3 fF | 4 fF |
+| m1 | 10.5 / 10.0 fF | 3 fF |
+| b | 7.0 / 7.1 fF | 3 fF |
+| m2 | 7.1 / 7.2 fF | 2 fF |
 | mcr | 5.7 / 6.2 fF | 2 fF |
 
 Each figure is the sum of the extracted capacitors on that net in build/pex/prescaler.spice, to ground and to other
