@@ -63,7 +63,7 @@ Running the crossings
 ``make crossings`` runs every bench at its crossings, one ``signoff sim`` at a time on two cores, into
 ``build/crossings/BENCH`` (set ``CROSSINGS_OUT`` to move it). It takes about 200 CPU minutes and 2 hours of wall
 time. It keeps going after a bench whose ``signoff sim`` exits non-zero, as it does for a missed row, and at the end
-names those benches and fails. While the misses below stand, the divider and the model bench at fast_hot_low are
+names those benches and fails. While the miss below stands, the model bench at fast_hot_low is
 named.
 
 The crossings are corners in ``bench/crossings/corners.toml``. ``bench/crossings/ormeld.toml`` adds them to
@@ -89,7 +89,8 @@ The figures below come from the commands that ``make crossings`` runs, on the so
 working changes that add the noise budget to the model bench. They are simulated on the schematic with junction
 areas and estimated wire loads, with the prescaler's extracted layout wherever a bench contains the prescaler. The
 prescaler bench simulates the extracted layout alone, and the model bench's loop figures come from the real-number
-model fitted to the blocks at that crossing.
+model fitted to the blocks at that crossing. The divider's and the prescaler's figures come from later runs, on the prescaler
+with more latch gain, and their sections name the commit. The other benches were not run again on that prescaler.
 
 Oscillator
 ~~~~~~~~~~
@@ -180,9 +181,8 @@ at fast_hot_low 0.395 V. The figures that have no row are given for reference.
      - 58.0 deg
 
 The oscillator's tail current follows the bias, so it falls to 1.89 mA at slow_cold and the tank swings about 60 %
-of its swing at ss. The divider still divided every case at slow_cold with the buffer driven at 0.12 and 0.16 V a
-side instead of the divider bench's 0.35 V (scratch divider decks at slow_cold, six cases from N = 30 at 5.4 GHz to
-N = 33 at 7.2 GHz, schematic with the extracted prescaler). The Kv curvature is over the plan's 6 % at every
+of its swing at ss. Its differential peak of 0.33 V is the lowest of any corner or crossing, so the divider bench
+drives the buffer at 0.165 V a side everywhere. The Kv curvature is over the plan's 6 % at every
 crossing and reaches 42 % at slow_cold. The plan's figure is already missed at the CI corners (vco_kv_curvature in
 the pending list). The model bench takes the local Kv at the lock voltage, and its bandwidth rows hold at every
 crossing.
@@ -267,6 +267,10 @@ Divider
 Command, schematic with the extracted prescaler:
 ``signoff sim bench/crossings/ormeld.toml divider --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
 
+The divider bench drives the buffer at the tank's lowest swing, 0.165 V a side, at every corner and crossing, and
+the prescaler has the latch gain of the note Prescaler latch gain at the tank's lowest swing. These figures come
+from runs of that bench on commit f3ea9bd, one crossing at a time.
+
 .. list-table::
    :header-rows: 1
 
@@ -286,7 +290,7 @@ Command, schematic with the extracted prescaler:
      - 0
      - 0
      - 0
-     - **3, missed**
+     - 0
      - 0
    * - divider_band_top (errors_band_top)
      - 0
@@ -296,25 +300,28 @@ Command, schematic with the extracted prescaler:
      - 0
    * - prescaler_power (prescaler_power_mw), judged at tt only
      - at most 9 mW at tt
-     - 5.35
-     - 7.31
-     - 6.06
+     - 5.38
+     - 7.44
+     - 6.20
      - 8.68
    * - Highest frequency at N = 33 (f_max_ghz), no row
      -
-     - 7.6
+     - 7.2
      - 8.6
      - 7.2
      - 8.6
 
-At ss_fast_rc all three wrong periods are those of N = 30 at 5.4 GHz, where the prescaler never divides. The section
-on misses gives the reason.
+Every row is met. At slow_cold and ss_fast_rc, as at ss, 7.6 GHz at N = 33 counts 2 wrong periods, so the top of
+the band has no margin over 7.2 GHz there.
 
 Prescaler
 ~~~~~~~~~
 
 Command, extracted layout:
 ``signoff sim bench/crossings/prescaler.toml prescaler --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+
+The prescaler bench still drives 0.35 V a side. These figures come from runs on commit f3ea9bd, one crossing at a
+time.
 
 .. list-table::
    :header-rows: 1
@@ -333,16 +340,16 @@ Command, extracted layout:
      - 0
    * - Highest dividing frequency (f_max_ghz), no row
      -
+     - 8.0 GHz
+     - 9.2 GHz
      - 8.4 GHz
-     - 9.6 GHz
      - 8.8 GHz
-     - 10.0 GHz
    * - Power at 7.2 GHz divided by 3 (power_mw), no row
      -
-     - 5.64 mW
-     - 7.65 mW
-     - 6.36 mW
-     - 9.15 mW
+     - 5.65 mW
+     - 7.74 mW
+     - 6.44 mW
+     - 9.18 mW
 
 Pump and calibration path
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,15 +588,6 @@ Misses
      - Crossing
      - Figure
      - Reason
-   * - divider_selftest
-     - ss_fast_rc
-     - 3 wrong periods, all of N = 30 at 5.4 GHz
-     - With ss transistors at 125 C and bcs resistors, the prescaler's balanced point is a stable state below
-       about 6 GHz. At N = 30 mc stays low, nothing moves the prescaler off the point that its operating point gives
-       it, and pre_out never rises. A 20 mV start offset on latch 2 decays at 5.4 to 5.8 GHz and grows from 6.0 GHz,
-       and once dividing the prescaler keeps dividing at 5.4 GHz. The oscillator's lowest frequency at this crossing
-       is 6.05 GHz. The cure needs more latch gain, a change to the drawn block, so the case is listed. The design
-       note on the prescaler's balanced state has the scratch runs.
    * - jitter
      - fast_hot_low
      - 1.811 ps rms at N = 31 against 1.5 ps, an estimate from simulated sensitivities and device noise

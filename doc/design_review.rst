@@ -227,7 +227,9 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The divider is judged at 0.35 V a side while the tank gives 0.12 to 0.17 V at slow_cold, and stops at N = 30 and 5.4 GHz at ss_fast_rc.
      - moderate
      - The amplitude loop's swing, the divider bench at the lowest swing, more latch gain.
-     - Not built yet (pending v2_prescaler_gain, crossing_divider_ss_fast_rc).
+     - The divider bench drives the buffer at the tank's lowest swing, 0.165 V a side, and with wider hold pairs
+       the prescaler divides every case at every corner and crossing (design note on the prescaler's latch gain).
+       The amplitude loop is not built (pending v2_amplitude_loop).
    * - RV-22
      - The make targets lose runs and trust stale or partial files.
      - moderate

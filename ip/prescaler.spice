@@ -17,7 +17,7 @@ XMbias vbias vbias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/12.5 of a clock de
 * The series side needs both a and b low, so every state is decided by a full input swing.
 XRl1p vdd m1_p vss rppd w=2u l=6.3u b=0 ; 850 ohm, 0.7 V swing at tt
 XRl1n vdd m1_n vss rppd w=2u l=6.3u b=0
-XMc1d s1d ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8 ; sized with vbias for 5.4 to 9 GHz at ss
+XMc1d s1d ck_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8 ; sized with vbias for 5.4 to 7.2 GHz at ss after extraction
 XMc1h s1h ck_p vss vss sg13_lv_nmos w=12.5u l=0.13u ng=8
 XMa1 m1_p a_p s1d vss sg13_lv_nmos w=6.3u l=0.13u ng=2
 XMb1 m1_p b_p s1d vss sg13_lv_nmos w=6.3u l=0.13u ng=2

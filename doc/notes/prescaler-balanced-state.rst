@@ -19,4 +19,8 @@ latches' gain where the ss devices at 125 C already have the least gm.
 The oscillator's lowest frequency at this crossing is 6.05 GHz (osc bench), and the band search starts in band 4, at
 6.37 GHz or more, so in the loop the prescaler never runs below 6 GHz at this crossing. The margin is small. The
 case stays in as a listed miss of the crossing. The cure is more latch gain at the slow corner (larger loads or a
-stronger hold pair), which changes the drawn block and every CI figure that it feeds, so the prescaler is unchanged.
+stronger hold pair), which changes the drawn block and every CI figure that it feeds.
+
+With the divider bench at the tank's lowest swing the case spread to most of the band at this crossing and at
+fast_hot_low. The hold pairs are now wider and the series pairs of latches 1 and 3 narrower, as the note Prescaler
+latch gain at the tank's lowest swing describes.
