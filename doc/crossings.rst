@@ -320,8 +320,8 @@ Prescaler
 Command, extracted layout:
 ``signoff sim bench/crossings/prescaler.toml prescaler --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
 
-The prescaler bench still drives 0.35 V a side. These figures come from runs on commit f3ea9bd, one crossing at a
-time.
+The prescaler bench drives the buffer at 0.165 V a side, as the divider bench does. These figures come from runs on
+commit 37ee988, one crossing at a time.
 
 .. list-table::
    :header-rows: 1
@@ -340,16 +340,16 @@ time.
      - 0
    * - Highest dividing frequency (f_max_ghz), no row
      -
-     - 8.0 GHz
-     - 9.2 GHz
+     - 7.6 GHz
      - 8.4 GHz
-     - 8.8 GHz
+     - 8.4 GHz
+     - 8.4 GHz
    * - Power at 7.2 GHz divided by 3 (power_mw), no row
      -
-     - 5.65 mW
-     - 7.74 mW
-     - 6.44 mW
-     - 9.18 mW
+     - 5.64 mW
+     - 7.76 mW
+     - 6.46 mW
+     - 9.17 mW
 
 Pump and calibration path
 ~~~~~~~~~~~~~~~~~~~~~~~~~

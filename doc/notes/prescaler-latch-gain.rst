@@ -140,56 +140,74 @@ At ss, slow_cold and ss_fast_rc, 7.6 GHz at N = 33 counts 2 wrong periods, so th
 over 7.2 GHz there, as the first version did at ss at this drive. The oscillator's highest frequency is 6.69 GHz at
 ss and 6.67 and 6.77 GHz at the two crossings.
 
-Prescaler bench, extracted prescaler alone, still driven at 0.35 V a side (``signoff run signoff/prescaler.toml``
-at tt, ss and ff, which passed with DRC, LVS and the planted fault, and ``signoff sim bench/crossings/prescaler.toml``
-at the crossings, commit f3ea9bd):
+Prescaler bench, extracted prescaler alone, driven at 0.165 V a side like the divider bench since commit 37ee988
+(``signoff run signoff/prescaler.toml`` at tt, ss and ff, which passed with DRC, LVS and the planted fault, and
+``signoff sim bench/crossings/prescaler.toml`` at the crossings). The same bench at 0.35 V a side was run on commit
+f3ea9bd, and the first version's figures at 0.35 V come from the README and Crossings of the ranges.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner or crossing
      - prescaler_divides (errors)
-     - Highest dividing frequency (no row)
-     - Power at 7.2 GHz divided by 3
+     - Highest dividing frequency at 0.165 V
+     - The same at 0.35 V
+     - First version at 0.35 V
+     - Power at 7.2 GHz divided by 3, 0.165 V
    * - tt
      - 0
-     - 8.8 GHz (9.6 GHz before)
-     - 7.96 mW (7.91 mW)
+     - 8.4 GHz
+     - 8.8 GHz
+     - 9.6 GHz
+     - 7.94 mW
    * - ss
      - 0
-     - 7.6 GHz (8.0 GHz)
-     - 5.68 mW (5.66 mW)
+     - 7.2 GHz
+     - 7.6 GHz
+     - 8.0 GHz
+     - 5.70 mW
    * - ff
      - 0
-     - 10.0 GHz (11.2 GHz)
-     - 10.53 mW (10.43 mW)
+     - 9.6 GHz
+     - 10.0 GHz
+     - 11.2 GHz
+     - 10.51 mW
    * - slow_cold
      - 0
-     - 8.0 GHz (8.4 GHz)
-     - 5.65 mW (5.64 mW)
+     - 7.6 GHz
+     - 8.0 GHz
+     - 8.4 GHz
+     - 5.64 mW
    * - fast_hot_low
      - 0
-     - 9.2 GHz (9.6 GHz)
-     - 7.74 mW (7.65 mW)
+     - 8.4 GHz
+     - 9.2 GHz
+     - 9.6 GHz
+     - 7.76 mW
    * - ss_fast_rc
      - 0
-     - 8.4 GHz (8.8 GHz)
-     - 6.44 mW (6.36 mW)
+     - 8.4 GHz
+     - 8.4 GHz
+     - 8.8 GHz
+     - 6.46 mW
    * - ff_slow_rc
      - 0
-     - 8.8 GHz (10.0 GHz)
-     - 9.18 mW (9.15 mW)
+     - 8.4 GHz
+     - 8.8 GHz
+     - 10.0 GHz
+     - 9.17 mW
 
-The figures in parentheses are those of the first version (README and Crossings of the ranges).
+At ss the prescaler alone divides 7.2 GHz and not 7.6 GHz at the lowest swing, so like the whole divider it keeps
+no margin over 7.2 GHz there.
 
 Cost
 ----
 
-The stronger hold pairs cost the prescaler alone 4 to 12 % of its highest dividing frequency, and the sweep of the
-whole divider at N = 33 now stops at 7.2 GHz at slow_cold, where the first version reached 7.6 GHz at this drive.
-The prescaler's power at 6.2 GHz rises by 0.09 mW at tt at the same drive (7.53 against 7.44 mW). The cell keeps its
-outline (64.75 x 43.80 um), and its wiring capacitance grows from 207.2 to 209.3 fF.
+At 0.35 V a side the new latches cost the prescaler alone 4 to 12 % of its highest dividing frequency. At 0.165 V
+a side the whole divider's sweep at N = 33 now stops at 7.2 GHz at slow_cold, where the first version reached
+7.6 GHz. The prescaler's power at 6.2 GHz rises by 0.09 mW at tt at the same drive (7.53 against 7.44 mW). The cell
+keeps its outline (64.75 x 43.80 um), and its wiring capacitance grows from 207.2 to 209.3 fF.
 
-Each divider run took 2.8 to 3.8 minutes from start to end of its single-threaded ngspice run, as
-before. The benches of the whole loop (loop, settle, cycles and the
-model's fit) were not run on this prescaler.
+Each divider run took 2.8 to 3.8 minutes and each prescaler run at most 2.1 minutes, from start to end of its
+single-threaded ngspice run, about as before. The benches of the whole loop (loop, settle, cycles and the model's
+fit) were not run on this prescaler.

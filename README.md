@@ -366,6 +366,10 @@ while both ratios divide. The divider bench runs the whole divider with the coun
 | Highest frequency at N = 33, whole divider, schematic / extracted | 8.6 / 8.6 GHz | 7.2 / 7.2 GHz | 8.6 / 8.6 GHz | divider bench, the last CI run on the schematic and `make signoff` |
 | prescaler_power at 6.2 GHz, schematic / extracted | 7.55 / 7.51 mW | | | divider bench, the same runs |
 
+These figures are those of the first version's latches, driven at 0.35 V a side. The prescaler and divider benches
+now drive 0.165 V a side, the tank's lowest swing, and the design note on the prescaler's latch gain gives the
+extracted figures of the present latches.
+
 The drawing costs 11 % of the prescaler's speed at tt, 10 % at ff, and 9 to 14 % at ss, where 7.2 GHz keeps a
 margin of 0.4 to 0.8 GHz. At 8.0 GHz divided by 3 at ss, one period in eight is wrong on Magic's unmerged netlist and none on the
 merged one, so the ss figure is given as 7.6 to 8.0 GHz where it matters. The whole divider's sweep at N = 33 (7.6,
