@@ -3,12 +3,25 @@
 .subckt cp up upb dn dnb cal_up cal_dn icp vctrl vdd vss
 
 * input, self-cascoded diode fed by the DAC
-XMin_top pin icp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ; triode, 8 to 1 below the lower device
-XMin_bot icp icp pin vdd sg13_lv_pmos w=128u l=0.3u ng=16 ; 0.25 V headroom at 300 uA, ss
+XMin_top pin icp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 ; triode, 0.11 V at 290 uA, ss
+XMin_bot icp icp pin vdd sg13_lv_pmos w=128u l=0.3u ng=16
 
-* up source, same self-cascode
-XMsrc_top psrc icp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-XMsrc_bot pout icp psrc vdd sg13_lv_pmos w=128u l=0.3u ng=16
+* up source, its cascode held so that psrc follows pin
+* The up switch needs pout up to 1.0 V at the top of the range at ss, which leaves the source about 0.1 V.
+* Only a regulated cascode copies the input there, because its gate can fall to a few tens of millivolts.
+XMsrc_top psrc icp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12
+XMsrc_bot pout vcas psrc vdd sg13_lv_pmos w=128u l=0.3u ng=16 ; same size as before, so pout is no larger
+
+* regulate the cascode, common-gate sense of psrc against pin
+* Both gate stages draw the same current, from pin and psrc, so the copy stays one to one.
+XMreg_ref vreg vreg pin vdd sg13_lv_pmos w=4u l=1u
+XMreg_ref_sink vreg nbias vss vss sg13_lv_nmos w=1u l=4u
+XMreg_sense sense vreg psrc vdd sg13_lv_pmos w=4u l=1u
+XMreg_sense_sink sense nbias vss vss sg13_lv_nmos w=1u l=4u
+XMreg_out vcas sense vss vss sg13_lv_nmos w=2u l=0.5u
+XMreg_load_top vcas_top icp vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMreg_load vcas icp vcas_top vdd sg13_lv_pmos w=5.3u l=0.3u
+XCreg vcas sense cap_cmim w=18u l=18u ; 0.5 pF, 1.2 to 21 MHz with at least 42 degrees
 
 * steer the up current into vctrl or into the replica node
 * Both switches sit in triode, so the current splits by drain voltage while both conduct. Keep them
@@ -18,15 +31,19 @@ XMup_dummy replica gate_dummy pout pout sg13_lv_pmos w=4u l=0.13u
 
 * down sink, self-cascode driven by the amplifier
 XMsnk_bot nout vbnc nsnk vss sg13_lv_nmos w=22u l=0.3u ng=4 ; gate 0.45 V at ff code 0 to 0.87 V at ss code 31
-XMsnk_top nsnk vbnc vss vss sg13_lv_nmos w=5.5u l=0.5u
+XMsnk_top nsnk vbnc vss vss sg13_lv_nmos w=11u l=0.5u ; keeps the gate under 0.8 V at 430 uA, fast_hot_low
 
 * steer the down current from vctrl or from the replica node
 XMdn_main vctrl gate_dn_main nout vss sg13_lv_nmos w=4u l=0.13u
 XMdn_dummy replica gate_dn_dummy nout vss sg13_lv_nmos w=4u l=0.13u
 
-* bias both amplifier tails at about Icp / 40
-XMap_tail ptail icp vdd vdd sg13_lv_pmos w=2u l=1u
-XMnb_src nbias icp vdd vdd sg13_lv_pmos w=2u l=1u
+* bias both amplifier tails at Icp / 24, self-cascoded like the input
+* Single 2u/1u devices gave Icp / 19 to / 23 with the narrower input diode. The copies keep those
+* currents now that the wider input lifts icp by 0.15 V.
+XMap_tail_top ptail_top icp vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMap_tail ptail icp ptail_top vdd sg13_lv_pmos w=5.3u l=0.3u
+XMnb_src_top nbias_top icp vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMnb_src nbias icp nbias_top vdd sg13_lv_pmos w=5.3u l=0.3u
 XMnb_diode nbias nbias vss vss sg13_lv_nmos w=1u l=4u
 XMan_tail ntail nbias vss vss sg13_lv_nmos w=1u l=4u
 
@@ -54,14 +71,13 @@ XMap_mo vbnc pm vdd vdd sg13_lv_pmos w=1u l=2u
 
 * compensate the replica loop
 * The amplifier's output and the replica node are both integrators, so the zero of Rz and Cc must sit
-* below the crossover and the pole of Rz with the sink gates above it. The crossover spans 0.3 to 28 MHz
-* over codes, corners and the control range, with at least 49 degrees of margin.
+* below the crossover and the pole of Rz with the sink gates above it. The crossover spans 0.16 to 31 MHz
+* over codes, corners and the control range, with at least 48 degrees of margin.
 XRz1 vbnc rz1 vss rppd w=1u l=6.54u b=0
 XRz2 rz1 rz2 vss rppd w=1u l=6.54u b=0
-XRz3 rz2 rz3 vss rppd w=1u l=6.54u b=0
-XRz4 rz3 zc vss rppd w=1u l=6.54u b=0
-XCc zc vss cap_cmim w=73u l=73u ; 8 pF
-XCr replica vss cap_cmim w=36.5u l=36.5u ; 2 pF, also holds the node through steering steps
+XRz3 rz2 zc vss rppd w=1u l=6.54u b=0
+XCc zc vss cap_cmim w=115.5u l=115.5u ; 20 pF
+XCr replica vss cap_cmim w=31.6u l=31.6u ; 1.5 pF, also holds the node through steering steps
 
 * invert cal_up
 XMcal_n cal_upb cal_up vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -97,7 +113,7 @@ XMgnd_p2 gnd_stack cal_dn vdd vdd sg13_lv_pmos w=10u l=0.13u
 * With the main sink held on vctrl the replica node would only charge, and the amplifier would rail the sink.
 * The copy keeps the loop closed, so the main sink still carries the up current.
 XMcopy_bot ncopy vbnc ncopy_s vss sg13_lv_nmos w=22u l=0.3u ng=4
-XMcopy_top ncopy_s vbnc vss vss sg13_lv_nmos w=5.5u l=0.5u
+XMcopy_top ncopy_s vbnc vss vss sg13_lv_nmos w=11u l=0.5u
 XMcopy_sw replica cal_dn ncopy vss sg13_lv_nmos w=4u l=0.13u ; matches the down main switch
 
 Cw_pout pout vss 6f ; 30 um of M2
@@ -105,4 +121,6 @@ Cw_nout nout vss 6f ; 30 um of M2
 Cw_replica replica vss 8f ; 40 um of M2
 Cw_vbnc vbnc vss 7f ; 35 um of M2 with the copy sink
 Cw_ncopy ncopy vss 4f ; 20 um of M2
+Cw_psrc psrc vss 4f ; 20 um of M2
+Cw_vcas vcas vss 4f ; 20 um of M1
 .ends cp

@@ -3,7 +3,7 @@ Pump current lost at the top of the control range
 
 The model takes the pump current at Vmid, but the loop locks up to about 0.17 V away from it. The pump bench now
 prints the spread of the up current (cal_up on) and the down current (cal_dn on) over Vmid +- 0.2 V against their
-values at Vmid, at codes 0, 14 and 31 (icp_flat_pct, through py/pump_flatness.py). On the pump as it stands the
+values at Vmid, at codes 0, 14 and 31 (icp_flat_pct, through py/pump_flatness.py). On the first pump the
 spread is 9.0, 15.6 and 1.9 % at tt, ss and ff, and 3.5, 17.7, 16.5, 1.3, 7.2 and 10.2 % at slow_cold,
 fast_hot_low, ss_fast_rc, ff_slow_rc, sf and fs, each the down current at code 31 and Vmid + 0.2 V (pump bench,
 nominal runs, schematic). At ss and code 14 it is 8.9 %. The plan asks for 3 %. It stays open (pending
@@ -269,8 +269,8 @@ drain-side device back at 22 um and its device at vss twice as wide, so that nou
 units with 20 pF and Cr of 1.5 pF (worst margin 48.3 degrees) gave 16.46 % at tt against 13.46 %. The extra
 overshoot therefore comes with the switch width, as in attempt 1, and not with the sink.
 
-Attempt 5: attempt 3 with a stronger sink (scratch runs, not committed)
------------------------------------------------------------------------
+Attempt 5: attempt 3 with a stronger sink (the pump now)
+-------------------------------------------------------
 
 The switches stay at 4 um. The sink's device at vss and that of its copy are twice as wide (11 um), so that the
 replica loop keeps its gain at fast_hot_low, code 31 and vctrl = 0.35 V (the sink's gate at 0.80 V there). The
@@ -311,10 +311,14 @@ was 15.33 % at tt and 16.04 % at ff, so the stronger sink adds it, not the small
 Outcome
 -------
 
-No attempt meets 3 % without raising the overshoot. With 4 um switches the regulated source holds codes 0 and 14
-within 1.1 % at every corner and crossing, and attempt 3 does so with less overshoot than before at every CI corner,
-but code 31 at ss, fast_hot_low and ss_fast_rc is beyond what the switches can pass. Switches wide enough for code
-31 carry every code, so they raise the overshoot at the codes 7 to 17 at which the loop locks. Two ways remain open:
-switch segments that join the 4 um switches only at the upper codes (for example with code[4]), which needs the code
-at the pump and a new port, or a smaller code-31 current at the hot corners through the DAC's range. The 30 mismatch
-samples of the static phase error were not run for any attempt.
+Attempt 5 is the pump now. It does not meet 3 % at code 31 on the hot 1.14 V corners, but it holds codes 0 and 14
+within 0.59 % at every corner and crossing, where the first pump lost up to 8.9 % at code 14, and it lowers the
+static phase error: over the 30 mismatch samples the worst is 28.06 ps at ss against 38.3 ps before (pump bench at
+tt, ss and ff with mismatch, schematic, run pump5). Its overshoot is within 0.7 points of the first pump's at each
+corner, and its final errors are lower at tt and ff.
+
+No attempt meets 3 % at every code without raising the overshoot. Code 31 at ss, fast_hot_low and ss_fast_rc is
+beyond what the 4 um switches can pass, and switches wide enough for code 31 carry every code, so they raise the
+overshoot at the codes 7 to 17 at which the loop locks. Two ways remain open: switch segments that join the 4 um
+switches only at the upper codes (for example with code[4]), which needs the code at the pump and a new port, or a
+smaller code-31 current at the hot corners through the DAC's range.
