@@ -9,9 +9,10 @@ vdd_pre vdd_pre 0 {vdd}
 
 * drive the buffer at the tank's lowest swing
 * The osc bench's amp_diff_min_v is 0.326 V differential peak at slow_cold, the lowest over the CI corners and
-* the crossings (Crossings of the ranges, Oscillator), so every corner uses 0.16 V a side, a little under it, as in the divider bench.
-vtank_p src_p 0 sin({vdd} 0.16 {fin} 0 0 0)
-vtank_n src_n 0 sin({vdd} 0.16 {fin} 0 0 180)
+* the crossings (Crossings of the ranges, Oscillator), so every corner uses 0.165 V a side, 2 mV above its
+* half (design note on the prescaler's latch gain), as in the divider bench.
+vtank_p src_p 0 sin({vdd} 0.165 {fin} 0 0 0)
+vtank_n src_n 0 sin({vdd} 0.165 {fin} 0 0 180)
 rsrc_p src_p tank_p 50
 rsrc_n src_n tank_n 50
 Xbufpre tank_p tank_n pre_p pre_n vdd 0 vcobuf

@@ -269,7 +269,7 @@ Command, schematic with the extracted prescaler:
 
 The divider bench drives the buffer at the tank's lowest swing, 0.165 V a side, at every corner and crossing, and
 the prescaler has the latch gain of the note Prescaler latch gain at the tank's lowest swing. These figures come
-from runs of that bench on commit f3ea9bd, one crossing at a time.
+from runs of that bench on commit 1889b25, one crossing at a time.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,7 @@ Command, extracted layout:
 ``signoff sim bench/crossings/prescaler.toml prescaler --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
 
 The prescaler bench drives the buffer at 0.165 V a side, as the divider bench does. These figures come from runs on
-commit 37ee988, one crossing at a time.
+commit a1f7eef, one crossing at a time.
 
 .. list-table::
    :header-rows: 1

@@ -187,12 +187,12 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The tail current follows the bias, so at tt and -40 C the local Kv spans 237 to 476 MHz/V over Vmid +- 0.15 V and the calibrated bandwidth lands between 1.26 and 2.42 MHz.
      - serious
      - An amplitude loop that holds the swing within +-5 %.
-     - Not built yet (pending v2_amplitude_loop).
+     - The amplitude loop is designed as a block of its own and held the swing at 0.221 V a side within +-3.2 % over the corners and crossings in scratch osc bench runs inside a copy of the oscillator (design note on the oscillator amplitude loop); the oscillator does not take it yet, because its varactors, its settling time and the benches are not ready for it (pending v2_amplitude_loop).
    * - RV-14
      - At the fast and hot crossing the pair has 24 mV of drain-source voltage, the bias noise goes straight into frequency, and the budget drops the tail's white floor (about 1.85 ps in all).
      - serious
      - Tail gates behind at least 10 pF, 100 mV of margin on the pair, the whole tail spectrum in the budget.
-     - The budget carries the tail current's whole spectrum and prints its white and flicker parts (design note on the tail current's white floor); the tail gates' RC and the pair's margin are not built (pending v2_amplitude_loop), and the estimate at that crossing stands in crossing_jitter_fast_hot_low.
+     - The budget carries the tail current's whole spectrum and prints its white and flicker parts (design note on the tail current's white floor); the amplitude loop's block puts the tail gates behind 11.5 pF and kept 101 mV on the pair at fast_hot_low in scratch runs, but the oscillator does not take it yet (pending v2_amplitude_loop), and the estimate at that crossing stands in crossing_jitter_fast_hot_low.
    * - RV-15
      - The oscillator's amplitude reaches vtune through the real filter, and no budget item covers it.
      - moderate
@@ -202,12 +202,12 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The supply pushes the frequency by -327 MHz/V at tt and -572 MHz/V at fast_hot_low, and the spur leaves out the supply.
      - serious
      - Varactors coupled through cap_cmim and biased from the amplitude loop's reference; the spur printed with a stated ripple on vdd.
-     - The spur is printed with 10 mV of 200 MHz ripple on vdd beside the pump's (spur_supply_dbc); the varactor coupling is not built (pending v2_varactor_bias, spur_supply_target).
+     - The spur is printed with 10 mV of 200 MHz ripple on vdd beside the pump's (spur_supply_dbc); every varactor group is coupled through cap_cmim and biased from vcoref, referenced to vss, with the channels on followers of vtune, and the pushing falls to -3.6, -21.8 and -65.2 MHz/V at tt, ss and ff (osc bench, design note on supply pushing); ff and the hot crossings, where the tail current follows vdd, stay open (pending v2_varactor_bias, spur_supply_target, v2_budget_varactor_bias).
    * - RV-17
      - The pump's up source loses current at the top of the control range (8.9 % at ss and code 14, 15.0 % at code 31, at Vmid + 0.2 V), and the model takes Icp at Vmid.
      - serious
      - A pump whose current holds within 3 % over Vmid +- 0.2 V; the fit's Icp against vctrl and the model's Icp at the lock voltage.
-     - Not built yet. The pump bench prints the spread, icp_flat_pct: 9.0, 15.6 and 1.9 % at tt, ss and ff, up to 17.7 % at the crossings (pump bench, schematic). A first pump that met it raised the transistor loop's overshoot and was withdrawn (design note on the pump current at the top of the control range; pending v2_pump_flatness, v2_model_icp_at_lock).
+     - The up source has a regulated cascode: the current holds within 0.59 % at codes 0 and 14 over Vmid +- 0.2 V at every corner and crossing, and icp_flat_pct is 0.06, 12.0 and 0.05 % at tt, ss and ff, set by code 31, which the 4 um switches cannot pass at the hot 1.14 V corners (pump bench, design note on the pump current at the top of the control range); 3 % at code 31 and the model's Icp at the lock voltage stay open (pending v2_pump_flatness, v2_model_icp_at_lock).
    * - RV-18
      - The self-test's N +- 1 pair lasts one logic cycle, and its timing is in no constraint.
      - serious

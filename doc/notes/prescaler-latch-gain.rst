@@ -1,9 +1,13 @@
 Prescaler latch gain at the tank's lowest swing
 ===============================================
 
-The divider bench drives the buffer with 0.165 V a side, 0.33 V differential peak, which is the lowest tank swing
-over the CI corners and the crossings (the osc bench's amp_diff_min_v at slow_cold, Crossings of the ranges). It
-drove 0.35 V a side before. At this drive the first version's latches stayed at their balanced state over much of
+The divider bench drives the buffer with 0.165 V a side, 0.33 V differential peak, the lowest tank swing over the
+CI corners and the crossings (the osc bench's amp_diff_min_v at slow_cold, Crossings of the ranges). It drove
+0.35 V a side before. With the varactors biased from vcoref the lowest swing is 0.326 V at slow_cold (osc bench),
+2 mV a side under the drive. At 0.16 V a side every divider case still divides at the four crossings, slow_cold
+among them, and at tt and ff, but at ss N = 33 at 7.2 GHz gives 3 wrong periods (divider bench, runs div_x and
+div_ci). The tank swings 0.28 V a side at ss, so that case pairs the slow corner's speed with the cold crossing's
+swing, and the drive stays at 0.165 V. At this drive the first version's latches stayed at their balanced state over much of
 the band at the two crossings with bcs resistors at 125 C, so the hold pairs of latches 1 to 4 are now 8 um wide
 instead of 6.2 um. The series pairs of latches 1 and 3 (a_n with b_n, and a_p with mcr_p) are 8.4 um instead of
 10.4 um, which gives back the divide-by-3 speed at ss that the stronger hold pairs cost. The loads, the clock
@@ -17,7 +21,7 @@ The first version divided every case at tt, ss, ff, slow_cold and ff_slow_rc at 
 wrong periods and divider_selftest with 6, and at ss_fast_rc divider_ratio with 12, divider_selftest with 9 and
 divider_band_top with 4. The failing cases were 5.4 GHz for every N and 6.2 and 6.4 GHz for N = 31 and 32 at both
 crossings, and also 6.5 GHz for N = 31 and 32 and 7.2 GHz for N = 30 at ss_fast_rc (``signoff sim`` runs of the
-divider bench on commit 70353bf, schematic with the extracted prescaler). At 0.35 V a side only N = 30 at 5.4 GHz
+divider bench on commit 2170198, schematic with the extracted prescaler). At 0.35 V a side only N = 30 at 5.4 GHz
 had failed, at ss_fast_rc (note on the prescaler's balanced state).
 
 The lower drive shrinks the clock at the latches. At ss_fast_rc and 5.4 GHz the clock between ck_p and ck_n swung 0.37 V
@@ -96,7 +100,7 @@ grid, as the note on layout slips describes.
 Results
 -------
 
-Divider bench at 0.165 V a side, schematic with the extracted prescaler (``signoff sim`` runs on commit f3ea9bd,
+Divider bench at 0.165 V a side, schematic with the extracted prescaler (``signoff sim`` runs on commit 1889b25,
 one corner at a time, ``signoff/ormeld.toml`` at tt, ss and ff and ``bench/crossings/ormeld.toml`` at the
 crossings). Every row is met at every corner and crossing. The power row is judged at tt only.
 
@@ -140,10 +144,10 @@ At ss, slow_cold and ss_fast_rc, 7.6 GHz at N = 33 counts 2 wrong periods, so th
 over 7.2 GHz there, as the first version did at ss at this drive. The oscillator's highest frequency is 6.69 GHz at
 ss and 6.67 and 6.77 GHz at the two crossings.
 
-Prescaler bench, extracted prescaler alone, driven at 0.165 V a side like the divider bench since commit 37ee988
+Prescaler bench, extracted prescaler alone, driven at 0.165 V a side like the divider bench since commit a1f7eef
 (``signoff run signoff/prescaler.toml`` at tt, ss and ff, which passed with DRC, LVS and the planted fault, and
 ``signoff sim bench/crossings/prescaler.toml`` at the crossings). The same bench at 0.35 V a side was run on commit
-f3ea9bd, and the first version's figures at 0.35 V come from the README and Crossings of the ranges.
+1889b25, and the first version's figures at 0.35 V come from the README and Crossings of the ranges.
 
 .. list-table::
    :header-rows: 1
