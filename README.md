@@ -30,7 +30,7 @@ through the kit's stock OpenROAD flow (`flow/`).
 | refbuf | Reference input buffer, and the divide-by-2 that clocks the logic |
 | clkdrv | The final stage that drives ref or fb into the detector, one cell each with the same load; the monitor takes each behind its own input buffer |
 | pfd | Dynamic flip-flop phase-frequency detector with weak keepers and a single-stage reset |
-| cp | Cascoded current-steering pump with a replica amplifier; cal_dn and cal_up hold the sink or the source on for the gain step |
+| cp | Cascoded current-steering pump with a regulated cascode on the up source and a replica amplifier; cal_dn and cal_up hold the sink or the source on for the gain step |
 | cpdac, bias | Pump current Iu x (10 + code) from a weak-inversion beta multiplier set by the filter's resistor unit |
 | lpf | Passive filter: R1 = 7 kohm, C1 = 60 pF, C2 = 1.5 pF, R3 = 8 kohm; C3 = 0.25 pF sits in the oscillator |
 | vforce | One select, force, ties vctrl to Vmid = vdd/2 through Rcal; T-switches split by polarity in the divider's supply legs |
