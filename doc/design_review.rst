@@ -202,7 +202,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The supply pushes the frequency by -327 MHz/V at tt and -572 MHz/V at fast_hot_low, and the spur leaves out the supply.
      - serious
      - Varactors coupled through cap_cmim and biased from the amplitude loop's reference; the spur printed with a stated ripple on vdd.
-     - The spur is printed with 10 mV of 200 MHz ripple on vdd beside the pump's (spur_supply_dbc); every varactor group is coupled through cap_cmim and biased from vcoref, referenced to vss, with the channels on followers of vtune, and the pushing falls to -3.6, -21.8 and -65.2 MHz/V at tt, ss and ff (osc bench, design note on supply pushing); ff and the hot crossings, where the tail current follows vdd, stay open (pending v2_varactor_bias, spur_supply_target, v2_budget_varactor_bias).
+     - The spur is printed with 10 mV of 200 MHz ripple on vdd beside the pump's (spur_supply_dbc); the varactor coupling is not in the oscillator: a design biased from vcoref with its channels on followers of vtune cut the pushing to -3.6, -21.8 and -65.2 MHz/V at tt, ss and ff in the osc bench, but failed the loop and cycles benches and was taken out (design notes on supply pushing and on the varactor followers in the transistor loop; pending v2_varactor_bias, spur_supply_target).
    * - RV-17
      - The pump's up source loses current at the top of the control range (8.9 % at ss and code 14, 15.0 % at code 31, at Vmid + 0.2 V), and the model takes Icp at Vmid.
      - serious

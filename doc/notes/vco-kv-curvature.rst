@@ -52,12 +52,13 @@ local Kv at the lock voltage, so the remaining share of the bandwidth error is c
 Note that the slope also depends on the swing, so any change of the tail current or the bank must be followed by a
 new osc bench run.
 
-Varactors biased from vcoref
-----------------------------
+Varactors biased from vcoref, withdrawn
+---------------------------------------
 
-With every group coupled through cap_cmim and biased from vcoref, and the upper and lower groups on the followers of
-vtune (design note on supply pushing), the lower group has 17 fingers a side, the upper group 10 and each slice 3.
-The osc bench gives the curvature below (schematic).
+In the design that was withdrawn (design note on the varactor followers in the transistor loop), with every group
+coupled through cap_cmim and biased from vcoref, and the upper and lower groups on the followers of vtune (design
+note on supply pushing), the lower group has 17 fingers a side, the upper group 10 and each slice 3. The osc bench
+gives the curvature below (schematic).
 
 =============  ====================  =======================================
 Corner         kv_curvature_pct      Secant, bands nearest 6.2 and 6.4 GHz

@@ -1,9 +1,11 @@
 Varactor bias referenced to vss
 ===============================
 
-The varactors are now biased from vcoref, a reference referenced to vss, and the upper groups and the lower group
-have their channels on source followers of vtune (design note on supply pushing). The first design kept every
-channel on vtune and moved only the gate bias to vss. It failed, because such a bias cannot rise high enough.
+Two designs biased the varactors from a reference referenced to vss. The first kept every channel on vtune and
+moved only the gate bias to vss. It failed, because such a bias cannot rise high enough. The second put the upper
+groups' and the lower group's channels on source followers of vtune. It met the osc bench's rows and cut the pushing
+(design note on supply pushing), but it failed in the transistor loop (design note on the varactor followers in the
+transistor loop), so the oscillator keeps its varactors on vdd.
 
 Cause
 -----
@@ -33,8 +35,8 @@ region at 6 GHz, which the start-up gain cannot afford. A PMOS varactor with its
 A group whose channel side is coupled to the opposite tank node sees the differential swing and has a bell twice as
 wide, but its centre does not move.
 
-Fix
----
+Second design
+-------------
 
 The channels move down instead of the gates moving up. A source follower of vtune with a 34 uA sink puts the
 channels of the upper group and the upper slice about 0.45 V below vtune, and a wide follower in weak inversion with

@@ -31,4 +31,5 @@ The first reference stacked two NMOS diodes and a rppd drop on the multiplier's 
 to temperature and the diodes follow the process, so the top output rose from 0.88 V at tt to 1.02 V at ss_fast_rc,
 into its source's headroom, and followed vdd there by 0.61 V/V. Degenerating the multiplier with rsil, whose
 resistance rises with temperature about as fast as the Vgs difference does, makes every ladder drop nearly flat over
-temperature. The followers in the oscillator now do the threshold tracking, so the ladder needs no diode.
+temperature. The followers in the oscillator did the threshold tracking, so the ladder needs no diode. The oscillator
+does not take vcoref at present (design note on the varactor followers in the transistor loop).
