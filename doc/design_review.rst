@@ -120,7 +120,7 @@ Review of the first transistor loop
      - The transistor loop started last in CI, which took 80 to 90 minutes.
      - serious
      - The locked limits list the longest benches first; the loop, settle and model benches measure only what their own model run needs; the loop bench stops 86 reference cycles after its first comparison.
-     - The last CI run (``.ci/run`` on a clean clone) took 33.4 minutes of wall time, with the loop bench at 26.2 CPU minutes at tt, on a machine about 2.3 times as fast as that of the runs before, where the loop bench took 55.3 to 59.9 and CI 79.3 minutes; scaled by that factor, the last run would take about 77 minutes there (README, CPU section). The README's CPU table gives every bench's CPU minutes in that run.
+     - The last CI run (``.ci/run`` on a clean clone) took 28.7 minutes of wall time, with the loop bench at 22.6 CPU minutes at tt, on a machine about 2.3 times as fast as that of the runs before, where the loop bench took 55.3 to 59.9 and CI 79.3 minutes; scaled by that factor, the last run would take about 66 minutes there (README, CPU section). The README's CPU table gives every bench's CPU minutes in that run.
    * - RV-4
      - The calibration measures a secant of Kv, while the loop runs at the local Kv.
      - serious
@@ -155,7 +155,7 @@ Review of the first transistor loop
      - A settle run with the buffers on transistors would take about 59 CPU minutes a corner, and CI would reach about 105 minutes.
      - serious
      - The settle run puts one behavioural block from vtune to fb in place of the oscillator, its buffers, the prescaler and the counters, fitted to that corner's oscillator; each pump sample is shorter.
-     - The settle bench took 6.5 to 7.3 CPU minutes a corner in the last CI run (16.2 to 17.5 on the slower machine of the runs before, against about 15); the pump bench about 20 to 30 CPU seconds a sample with all 30 kept. CI took 33.4 minutes of wall time.
+     - The settle bench took 6.4 to 7.6 CPU minutes a corner in the last CI run (16.2 to 17.5 on the slower machine of the runs before, against about 15); the pump bench about 30 to 40 CPU seconds a sample with all 30 kept. CI took 28.7 minutes of wall time.
    * - RV-11
      - The calibration picked code 6 of 31 at tt, six codes from the lower clamp.
      - moderate
@@ -275,12 +275,12 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      - ff
      - Bench
    * - Phase error at the first comparison
-     - 213.17 ps
+     - 215.29 ps
      - run at tt only
      - run at tt only
      - loop
    * - Largest phase error over the last 20 cycles
-     - 20.15 ps
+     - 24.3 ps
      -
      -
      - loop
@@ -290,24 +290,24 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      -
      - loop
    * - Overshoot and settling against the model
-     - 1.20 and 1.31 %
+     - 0.41 and 5.50 %
      -
      -
      - loop
    * - Power
-     - 22.63 mW
+     - 22.73 mW
      -
      -
      - loop
    * - Phase error at the first comparison
-     - 197.51 ps
-     - 202.78 ps
-     - 187.25 ps
+     - 198.08 ps
+     - 199.40 ps
+     - 188.99 ps
      - settle
    * - Largest phase error over the last 20 cycles
-     - 7.59 ps
-     - 8.70 ps
-     - 5.37 ps
+     - 5.30 ps
+     - 9.45 ps
+     - 3.88 ps
      - settle
    * - Lock output of the logic
      - 1
@@ -315,9 +315,9 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      - 1
      - settle
    * - Overshoot and settling against the model
-     - 1.25 and 4.81 %
-     - 4.17 and 2.50 %
-     - 0.81 and 3.71 %
+     - 1.63 and 2.97 %
+     - 3.68 and 1.95 %
+     - 1.82 and 1.23 %
      - settle
    * - Count errors and wrong-way corrections, N = 31 and 32, 60 ps of each sign
      - 0 and 0

@@ -120,9 +120,9 @@ The logic's choices when the model runs it from reset (model bench, schematic):
 
 | Corner | N = 31: band, code, CAL_FAIL | N = 32: band, code, CAL_FAIL | Lock time, worse N |
 |---|---|---|---|
-| tt | 3, 11, 0 | 5, 15, 0 | 74.72 us |
-| ss | 3, 10, 0 | 5, 13, 0 | 74.72 us |
-| ff | 3, 12, 0 | 5, 16, 0 | 74.38 us |
+| tt | 3, 10, 0 | 5, 14, 0 | 74.77 us |
+| ss | 3, 8, 0 | 5, 10, 0 | 74.77 us |
+| ff | 3, 11, 0 | 5, 14, 0 | 74.47 us |
 
 At ff with N = 32 the fitted curves put band 6 nearer the target by less than half a count, and the logic keeps band
 5; the design note on the expected band explains why the model's check accepts either.
@@ -139,17 +139,17 @@ PASS for both configurations.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 20.15 | run at tt only | run at tt only | loop |
-| lock_typical_start: phase error at the first comparison | at least 150 ps | 213.17 | | | loop |
+| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 24.3 | run at tt only | run at tt only | loop |
+| lock_typical_start: phase error at the first comparison | at least 150 ps | 215.29 | | | loop |
 | lock_typical_flag: the logic's lock output | 1 | 1 | | | loop |
-| model_typical_overshoot | at most 20 % | 1.20 | | | loop |
-| model_typical_settling | at most 20 % | 1.31 | | | loop |
-| power: 1.2 V supply, locked, output buffer included | at most 36 mW | 22.63 mW | | | loop |
-| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 7.59 | 8.70 | 5.37 | settle |
-| lock_corners_start | at least 150 ps | 197.51 | 202.78 | 187.25 | settle |
+| model_typical_overshoot | at most 20 % | 0.41 | | | loop |
+| model_typical_settling | at most 20 % | 5.50 | | | loop |
+| power: 1.2 V supply, locked, output buffer included | at most 36 mW | 22.73 mW | | | loop |
+| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 5.30 | 9.45 | 3.88 | settle |
+| lock_corners_start | at least 150 ps | 198.08 | 199.40 | 188.99 | settle |
 | lock_detect | 1 | 1 | 1 | 1 | settle |
-| model_overshoot | at most 20 % | 1.25 | 4.17 | 0.81 | settle |
-| model_settling | at most 20 % | 4.81 | 2.50 | 3.71 | settle |
+| model_overshoot | at most 20 % | 1.63 | 3.68 | 1.82 | settle |
+| model_settling | at most 20 % | 2.97 | 1.95 | 1.23 | settle |
 | lock_count: cycles whose count differs from N | 0 | 0 | 0 | 0 | cycles |
 | lock_correction: cycles that correct the wrong way | 0 | 0 | 0 | 0 | cycles |
 | logic_bench: failed checks | 0 | 0 | | | logic (no corner) |
@@ -158,14 +158,14 @@ PASS for both configurations.
 | slack_setup_slow, slack_hold_slow | at least 0 ns | 1.628 / 0.288 | | | flow (no corner) |
 | slack_setup_fast, slack_hold_fast | at least 0 ns | 3.191 / 0.122 | | | flow (no corner) |
 | route_violations | 0 | 0 | | | flow (no corner) |
-| bandwidth_n31 | 1.6 to 2.4 MHz | 2.033 | 2.100 | 2.032 | model |
-| bandwidth_n32 | 1.6 to 2.4 MHz | 1.981 | 2.007 | 1.975 | model |
-| phase_margin_n31 | at least 55 deg | 62.86 | 62.08 | 62.80 | model |
-| phase_margin_n32 | at least 55 deg | 63.35 | 62.62 | 63.28 | model |
-| reference_spur | at most -40 dBc | -107.0 | -102.0 | -110.9 | model |
-| jitter, an estimate from the noise budget (stretch 1.1) | at most 1.5 ps rms | 0.353 | 0.442 | 0.515 | model |
-| lock_time | at most 100 us | 74.72 | 74.72 | 74.38 | model |
-| static_phase_error, worst of 30 mismatch samples | at most 50 ps | 33.0 | 38.3 | 29.5 | pump |
+| bandwidth_n31 | 1.6 to 2.4 MHz | 2.072 | 2.085 | 2.103 | model |
+| bandwidth_n32 | 1.6 to 2.4 MHz | 2.038 | 1.960 | 1.983 | model |
+| phase_margin_n31 | at least 55 deg | 62.74 | 62.15 | 62.73 | model |
+| phase_margin_n32 | at least 55 deg | 63.20 | 62.84 | 63.27 | model |
+| reference_spur | at most -40 dBc | -108.8 | -103.1 | -110.2 | model |
+| jitter, an estimate from the noise budget (stretch 1.1) | at most 1.5 ps rms | 0.349 | 0.467 | 0.559 | model |
+| lock_time | at most 100 us | 74.77 | 74.77 | 74.47 | model |
+| static_phase_error, worst of 30 mismatch samples | at most 50 ps | 25.6 | 28.1 | 27.9 | pump |
 | range_low: lowest frequency over all bands | 5.4 to 6.2 GHz | 5.886 | 5.861 | 5.869 | osc |
 | range_high: highest frequency over all bands | 6.4 to 7.2 GHz | 6.685 | 6.689 | 6.637 | osc |
 | band_overlap: least overlap of adjacent bands | at least 20 % | 45.7 | 27.7 | 59.9 | osc |
@@ -180,12 +180,12 @@ Rows of the project's own, beside the specification's:
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | tank_peak: tank above vdd | at most 0.4 V | 0.310 | 0.315 | 0.333 | osc |
-| cal_step: V+ - V- against 2 Icp Rcal | at most 5 % | 0.20 | 1.43 | 0.42 | pump |
+| cal_step: V+ - V- against 2 Icp Rcal | at most 5 % | 0.02 | 0.40 | 0.29 | pump |
 | vforce_leakage: off leakage into vctrl | at most 100 nA | 0.021 | 5.59 | 0.051 | pump |
 | monitor_stopped_fb: stopped fb missed | 0 | 0 | 0 | 0 | monitor |
 | divider_selftest: wrong periods at N = 30 and 33 | 0 | 0 | 0 | 0 | divider |
 | divider_band_top: wrong periods in the corner's highest band | 0 | 0 | 0 | 0 | divider |
-| prescaler_power | at most 9 mW at tt | 7.51 mW | | | divider |
+| prescaler_power | at most 9 mW at tt | 7.53 mW | | | divider |
 
 The row of the drawn prescaler's own configuration, `signoff/prescaler.toml`, on its extracted netlist:
 
@@ -196,8 +196,8 @@ The row of the drawn prescaler's own configuration, `signoff/prescaler.toml`, on
 Other figures the benches print: the supply pushing is -327, -317 and -406 MHz/V at tt, ss and ff (osc), the
 second-harmonic ripple on vtune 17.3, 15.6 and 21.1 mV (osc), the detector's reset pulse 151 to 157, 211 to 222 and
 112 to 117 ps (pump; the plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), the pump current's
-spread over Vmid +- 0.2 V at codes 0, 14 and 31, 9.0, 15.6 and 1.9 % (pump, nominal runs; the second version's plan
-asks for 3 %, pending v2_pump_flatness), and the divider's
+spread over Vmid +- 0.2 V at codes 0, 14 and 31, 0.06, 12.0 and 0.05 % (pump, nominal runs, set by code 31 at ss;
+the second version's plan asks for 3 %, pending v2_pump_flatness), and the divider's
 highest divided frequency 8.6, 7.2 and 8.6 GHz (divider).
 
 ### Model against transistors
@@ -263,9 +263,9 @@ oscillator phase noise give the method and each source.
 
 | Corner | Jitter, N = 31 / 32 | Three largest sources at the worse N | Spur, N = 31 / 32 | Spur with 10 mV on vdd, N = 31 / 32 |
 |---|---|---|---|---|
-| tt | 0.351 / 0.310 ps | supply pushing 263 fs, R3 121 fs, R1 106 fs | -107.5 / -107.0 dBc | -41.6 / -43.2 dBc |
-| ss | 0.435 / 0.460 ps | oscillator bias 316 fs, supply pushing 224 fs, R3 118 fs | -102.0 / -102.1 dBc | -41.6 / -42.9 dBc |
-| ff | 0.531 / 0.561 ps | oscillator bias 447 fs, supply pushing 285 fs, R3 88 fs | -111.5 / -110.9 dBc | -39.6 / -40.6 dBc |
+| tt | 0.349 / 0.306 ps | supply pushing 261 fs, R3 120 fs, R1 105 fs | -109.3 / -108.8 dBc | -41.6 / -43.2 dBc |
+| ss | 0.439 / 0.467 ps | oscillator bias 319 fs, supply pushing 227 fs, pump 121 fs | -103.1 / -103.3 dBc | -41.6 / -42.9 dBc |
+| ff | 0.518 / 0.559 ps | oscillator bias 445 fs, supply pushing 284 fs, R3 88 fs | -110.5 / -110.2 dBc | -39.6 / -40.6 dBc |
 
 The free-running oscillator gives about -112, -103 and -98 dBc/Hz at 1 MHz offset at tt, ss and ff (N = 31). At ss
 and ff the noise of the bias network that feeds the tail sets that figure, because the frequency moves 18 and 34
@@ -274,7 +274,7 @@ design target and well inside 1.5 ps.
 
 The spur comes from the pump's current over one reference period at the zero-charge offset (the model bench's
 detector run, real refbuf, PFD, pump, DAC, bias and vforce), through the fitted filter's transimpedance to vtune
-and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 3.9 to 9.0 uV. The
+and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 2.7 to 7.8 uV. The
 second figure (spur_supply_dbc) adds your ripple on vdd through the measured pushing, at the ripple's phase where
 the two add, and the supply sets it. It misses the plan's -60 dBc at every corner until the second version's
 varactor bias cuts the pushing (pending spur_supply_target). If your supply carries a different ripple at 200 MHz,
@@ -302,8 +302,8 @@ flow's own reports. The page on the logic flow gives the constraints and port bu
 | Standard-cell area | 32703 um2 (about 2100 cells, 277 registers) |
 | Power, slow corner, the flow's default switching activity | 2.65 mW |
 
-The analog blocks draw 22.63 mW in the locked transistor loop at tt (power row), so with the logic's 2.65 mW, a
-figure from the slow corner, the IP draws about 25.3 mW against the 36 mW limit. The logic's share is over the
+The analog blocks draw 22.73 mW in the locked transistor loop at tt (power row), so with the logic's 2.65 mW, a
+figure from the slow corner, the IP draws about 25.4 mW against the 36 mW limit. The logic's share is over the
 plan's 1.2 mW (pending logic_power).
 
 ### Crossings and sweeps
@@ -378,35 +378,34 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 33.4 minutes of wall time in
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 28.7 minutes of wall time in
 all), where the IP's sign-off ran on seven cores and the prescaler's on the eighth. Command benches print their own
 figure; the decks' figures are the time from the start to the end of each single-threaded ngspice run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 26.2 | | |
-| settle | 6.9 | 6.5 | 7.3 |
-| cycles | 6.3 | 6.1 | 6.7 |
-| model, with the jitter budget | 6.9 | 7.2 | 7.9 |
-| pump, 31 runs a corner | 15.4 | 10.2 | 15.3 |
-| divider | 4.0 | 3.0 | 4.3 |
-| monitor | 2.8 | 2.8 | 2.7 |
-| osc | 1.4 | 1.4 | 1.4 |
+| loop (tt only) | 22.6 | | |
+| settle | 7.2 | 6.4 | 7.6 |
+| cycles | 6.0 | 5.6 | 6.0 |
+| model, with the jitter budget | 7.0 | 6.7 | 7.4 |
+| pump, 31 runs a corner | 20.7 | 15.6 | 18.3 |
+| divider | 3.7 | 3.0 | 3.8 |
+| monitor | 2.8 | 2.9 | 2.8 |
+| osc | 1.6 | 1.3 | 1.4 |
 | outbuf | 0.6 | 0.6 | 0.6 |
-| prescaler (signoff/prescaler.toml) | 1.9 | 2.7 | 2.7 |
-| flow (no corner) | 5.7 | | |
+| prescaler (signoff/prescaler.toml) | 1.4 | 0.5 | 2.3 |
+| flow (no corner) | 5.2 | | |
 
-The logic bench took about half a minute. The IP's spec check took 1610 s and its faults 339 s; the prescaler's
-sign-off took about 450 s beside them. The pump bench measures the pump current at Vmid and Vmid +- 0.2 V at three
-codes in every run, 18 more operating points, and took 40.9 CPU minutes over its three corners against 30.0 to 36.5
-in the two CI runs before it.
+The logic bench took about half a minute. The IP's spec check took 1413 s and its faults 258 s. The pump bench grew
+from 40.9 to 54.6 CPU minutes over its three corners, with the regulated cascode's amplifier and its bias in every one of its
+93 runs, against the plan's 10 % for any bench (pending pump_bench_cpu).
 
 The machine of this run was about 2.3 times as fast as that of the CI runs before it: the same loop, pump, osc and
 cycles simulations took 55.3 to 59.9, 28.8, 4.3 and 14.8 CPU minutes at tt there. On that machine the last CI run
 took 79.3 minutes, with the fault runs of the model bench taking 1040 s. The design note on CI's fault time gives
 the cause and the change, which cut the model bench from 8.2 to about 5 minutes of wall time a corner there (model
-bench, tt, scratch runs). Scaled by the same factor, this run would take about 77 minutes there, so on a machine of
-that speed CI would be at or just over the 75 minutes that the plan allows.
+bench, tt, scratch runs). Scaled by the same factor, this run would take about 66 minutes there, inside the 75
+minutes that the plan allows.
 
 ## Planted faults
 
