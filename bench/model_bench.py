@@ -602,16 +602,21 @@ def locked_loop(point, blocks):
                 loopfilter=blocks["filter"], c_varactor=point["load"])
 
 
-def report_spur(points, blocks):
-    """Sideband at 200 MHz from the pump's current at the zero-charge offset through the filter."""
+def pump_lines(point, blocks):
+    """The pump's current lines at the zero-charge offset, at the lock point's code."""
+    # the pulses' current follows the code, so the lines measured at the calibration code are scaled
     pump = blocks["pump"]
     code = calibration.CAL_CODE
     measured_at = (pump["up"][code] + pump["down"][code]) / 2
+    return blocks["detector"]["ripple"] * point["icp"] / measured_at
+
+
+def report_spur(points, blocks):
+    """Sideband at 200 MHz from the pump's current at the zero-charge offset through the filter."""
     f_ref = calibration.REFERENCE_HZ
     levels = {}
     for n, point in sorted(points.items()):
-        # the pulses' current follows the code, so the lines measured at the calibration code are scaled
-        lines = blocks["detector"]["ripple"] * point["icp"] / measured_at
+        lines = pump_lines(point, blocks)
         harmonics = f_ref * np.arange(1, len(lines) + 1)
         ripple = np.abs(lines * filter_response(locked_loop(point, blocks), harmonics))
         levels[n] = spur.spur_dbc(point["kv"], float(ripple[0]), f_ref)
@@ -696,13 +701,10 @@ def report_tail(points, blocks, noise):
 
 def report_supply_spur(points, blocks, noise):
     """Sideband at 200 MHz from the pump's ripple and the user's ripple on vdd through the measured pushing."""
-    pump = blocks["pump"]
-    code = calibration.CAL_CODE
-    measured_at = (pump["up"][code] + pump["down"][code]) / 2
     f_ref = calibration.REFERENCE_HZ
     levels = {}
     for n, point in sorted(points.items()):
-        line = blocks["detector"]["ripple"][0] * point["icp"] / measured_at
+        line = pump_lines(point, blocks)[0]
         ripple = float(np.abs(line * filter_response(locked_loop(point, blocks), f_ref)))
         pushing = noise[("oscillator", n)].pushing_hz_per_v
         levels[n] = spur.supply_spur_dbc(point["kv"], ripple, pushing, SUPPLY_RIPPLE, f_ref)
