@@ -75,6 +75,10 @@ Ccnt_q1 cnt_q1 0 5f
 * start the detector idle
 .ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 
+* guide the operating point as the pump bench does
+* Without these the operating point at slow_cold finds no solution by gmin or source stepping.
+.nodeset v(xpfd.upb_core)={vdd} v(xpfd.dnb_core)={vdd} v(xcp.replica)={vdd/2} v(xcp.vbnc)={vdd/2}
+
 .options method=trap
 .tran {step_s} {stop_s} 0 {step_s}
 .control
