@@ -86,7 +86,9 @@ Results
 -------
 
 The figures below come from the commands that ``make crossings`` runs, on the sources of commit 7d8a784 and the
-working changes that add the noise budget to the model bench. They are simulated on the schematic with junction
+working changes that add the noise budget to the model bench, except where a section names later runs. The pump's
+and the model bench's figures come from runs on the pump with the regulated cascode and the prescaler with more
+latch gain (commit c4f1c71 for the model bench, the pump's run just before it on the same pump). They are simulated on the schematic with junction
 areas and estimated wire loads, with the prescaler's extracted layout wherever a bench contains the prescaler. The
 prescaler bench simulates the extracted layout alone, and the model bench's loop figures come from the real-number
 model fitted to the blocks at that crossing. The divider's and the prescaler's figures come from later runs, on the prescaler
@@ -370,12 +372,12 @@ Command, schematic:
      - fs
    * - cal_step (cal_ratio_error_pct)
      - at most 5 %
-     - 0.01
-     - 2.82
-     - 0.97
-     - 0.73
-     - 0.27
-     - 0.15
+     - 0.04
+     - 0.36
+     - 0.85
+     - 0.60
+     - 0.09
+     - 0.11
    * - vforce_leakage (vforce_leak_na)
      - at most 100 nA
      - 0.003
@@ -386,43 +388,44 @@ Command, schematic:
      - 0.016
    * - static_phase_error, nominal run only (static_error_ps), without the row's 30 mismatch samples
      - at most 50 ps
-     - 16.5
-     - 11.2
-     - 17.1
-     - 23.2
-     - 13.0
-     - 15.3
+     - 12.8
+     - 8.9
+     - 15.1
+     - 21.3
+     - 12.0
+     - 15.1
    * - Detector reset pulse (pfd_reset_min_ps to pfd_reset_ps), no row
      -
      - 203 to 205
-     - 149 to 150
+     - 148 to 150
      - 215 to 220
      - 114 to 115
      - 153 to 155
      - 155 to 157
    * - Pump current at code 14 (icp_ua), no row
      -
-     - 97.7 uA
-     - 227.9 uA
-     - 183.4 uA
-     - 133.1 uA
-     - 154.2 uA
-     - 156.9 uA
-   * - Spread of the pump current over Vmid +- 0.2 V, codes 0, 14 and 31, both polarities (icp_flat_pct), no row; run on commit 05b8966, the same pump
+     - 102.5 uA
+     - 282.1 uA
+     - 211.0 uA
+     - 144.7 uA
+     - 163.2 uA
+     - 170.5 uA
+   * - Spread of the pump current over Vmid +- 0.2 V, codes 0, 14 and 31, both polarities (icp_flat_pct), no row
      - 3 % in the second version's plan
-     - 3.49
-     - 17.74
-     - 16.45
-     - 1.32
-     - 7.15
-     - 10.19
+     - 0.04
+     - 16.89
+     - 16.55
+     - 0.05
+     - 0.06
+     - 0.18
 
 vforce's leakage into vctrl is 6.67 nA at fast_hot_low, against the 100 nA that the design review asks for at
 that crossing. The reset pulse stays outside the plan's 120 to 180 ps at slow_cold, ss_fast_rc and ff_slow_rc, as
-it does at ss and ff (pfd_reset_pulse in the pending list). The pump current at code 14 spreads 2.3 to 1 over the
-crossings, against 1.03 to 1 over the CI corners, which is what the calibration takes up. The spread of the pump current is worst at
-code 31 and Vmid + 0.2 V at every crossing; the design note on the pump current at the top of the control range
-gives the cause and an attempt that was withdrawn (pending v2_pump_flatness).
+it does at ss and ff (pfd_reset_pulse in the pending list). The pump current at code 14 spreads 2.8 to 1 over the
+crossings, which is what the calibration takes up. With the regulated cascode on the up source the pump current
+holds within 0.2 % over Vmid +- 0.2 V at four crossings. At fast_hot_low and ss_fast_rc code 31 asks for more than
+the up switch passes at Vmid + 0.2 V; the design note on the pump current at the top of the control range gives
+the cause and the attempts (pending v2_pump_flatness).
 
 Calibration and loop
 ~~~~~~~~~~~~~~~~~~~~
@@ -444,100 +447,100 @@ and the same with ``--corner sf,fs``.
      - fs
    * - bandwidth_n31 (bw_n31_mhz)
      - 1.6 to 2.4 MHz
-     - 1.959
-     - 1.966
-     - 2.040
-     - 1.911
-     - 2.024
-     - 2.212
+     - 1.970
+     - 1.998
+     - 2.033
+     - 1.922
+     - 1.960
+     - 2.192
    * - bandwidth_n32 (bw_n32_mhz)
      - 1.6 to 2.4 MHz
-     - 2.205
-     - 2.257
-     - 1.701
-     - 2.005
-     - 1.970
-     - 2.189
+     - 2.231
+     - 2.264
+     - 1.666
+     - 2.011
+     - 2.007
+     - 2.208
    * - phase_margin_n31 (pm_n31_deg)
      - at least 55 deg
-     - 63.92
-     - 63.28
+     - 63.88
+     - 63.27
      - 63.02
-     - 62.98
-     - 63.51
-     - 62.78
+     - 62.93
+     - 63.67
+     - 62.85
    * - phase_margin_n32 (pm_n32_deg)
      - at least 55 deg
-     - 62.88
-     - 62.64
-     - 63.70
-     - 62.64
-     - 64.03
-     - 63.18
+     - 62.76
+     - 62.62
+     - 63.63
+     - 62.61
+     - 63.94
+     - 63.12
    * - lock_time (lock_time_us)
      - at most 100 us
-     - 74.19
-     - 74.36
+     - 74.67
+     - 74.61
      - 76.39
+     - 74.97
+     - 74.67
      - 74.47
-     - 74.19
-     - 74.02
    * - reference_spur (spur_dbc), estimate
      - at most -40 dBc
-     - -118.6
-     - -101.5
-     - -97.3
-     - -118.8
-     - -105.6
-     - -105.1
+     - -124.3
+     - -102.8
+     - -98.3
+     - -117.4
+     - -107.9
+     - -106.7
    * - Spur with 10 mV of 200 MHz ripple on vdd (spur_supply_dbc), estimate, no row
      - the plan's -60 dBc
      - -41.0
-     - -36.7
+     - -36.6
      - -37.8
      - -45.3
      - -41.4
      - -40.3
    * - jitter (jitter_ps), estimate
      - at most 1.5 ps rms
-     - 0.454
-     - **1.811, missed**
-     - 1.492
-     - 0.430
-     - 0.366
-     - 0.442
+     - 0.479
+     - **1.748, missed**
+     - **1.514, missed**
+     - 0.394
+     - 0.370
+     - 0.440
    * - jitter_stretch (jitter_ps), gates nothing
      - at most 1.1 ps rms
-     - 0.454
-     - 1.811, missed
-     - 1.492, missed
-     - 0.430
-     - 0.366
-     - 0.442
+     - 0.479
+     - 1.748, missed
+     - 1.514, missed
+     - 0.394
+     - 0.370
+     - 0.440
    * - Band and code, N = 31 (band_n31, code_n31)
      -
-     - 3, 13
-     - 4, 8
-     - 1, 15
-     - 5, 16
-     - 2, 12
      - 3, 12
+     - 4, 5
+     - 1, 11
+     - 5, 14
+     - 2, 10
+     - 3, 10
    * - Band and code, N = 32 (band_n32, code_n32)
      -
-     - 5, 17
-     - 7, 7
-     - 3, 14
-     - 7, 15
-     - 4, 16
      - 5, 16
+     - 7, 4
+     - 3, 10
+     - 7, 13
+     - 4, 15
+     - 5, 14
    * - Codes off the nearer clamp, N = 31 and 32 (code_clearance_n31, _n32)
      - more than 0
-     - 13, 14
-     - 8, 7
-     - 15, 14
-     - 15, 15
      - 12, 15
-     - 12, 15
+     - 5, 4
+     - 11, 10
+     - 14, 13
+     - 10, 15
+     - 10, 14
    * - CAL_FAIL, N = 31 and 32 (cal_fail_n31, _n32)
      - 0
      - 0, 0
@@ -548,35 +551,38 @@ and the same with ``--corner sf,fs``.
      - 0, 0
    * - Pump current at the code, N = 31 and 32 (icp_n31_ua, icp_n32_ua)
      -
-     - 93.8, 109.3 uA
-     - 175.7, 166.5 uA
-     - 188.1, 183.2 uA
-     - 143.7, 138.4 uA
-     - 141.8, 166.5 uA
-     - 144.7, 169.0 uA
+     - 94.3, 110.6 uA
+     - 178.8, 167.0 uA
+     - 187.3, 179.0 uA
+     - 144.7, 138.9 uA
+     - 137.0, 169.7 uA
+     - 143.2, 170.5 uA
    * - Local Kv at lock, N = 31 and 32 (kv_local_n31_mhz_per_v, _n32)
      -
-     - 559, 563 MHz/V
-     - 348, 440 MHz/V
+     - 560, 563 MHz/V
+     - 348, 441 MHz/V
      - 339, 294 MHz/V
      - 357, 403 MHz/V
-     - 413, 353 MHz/V
+     - 414, 353 MHz/V
      - 446, 389 MHz/V
 
-The calibrated code stays between 7 and 17, at least 7 codes off either clamp, and CAL_FAIL stays low at every
-crossing, so the calibration takes up the 2.3 to 1 spread of the pump current and the 1.9 to 1 spread of the local
-Kv. The logic keeps a band that the fit expects or its neighbour in the near ties (design note on the expected band)
-at every crossing. The bandwidth is lowest at ss_fast_rc for N = 32 (1.70 MHz), where the local Kv is lowest.
+The calibrated code stays between 4 and 16 and CAL_FAIL stays low at every crossing, so the calibration takes up the
+2.8 to 1 spread of the pump current and the 1.9 to 1 spread of the local Kv. The code comes closest to the lower
+clamp at fast_hot_low (4 and 5 codes off it), where the regulated cascode gives the most current; with the first
+pump it was 7 and 8. The logic keeps a band that the fit expects or its neighbour in the near ties (design note on
+the expected band) at every crossing. The bandwidth is lowest at ss_fast_rc for N = 32 (1.67 MHz), where the local
+Kv is lowest.
 
-The spur and jitter figures come from later runs of the model bench, whose noise budget carries the tail current's
-whole spectrum and keeps the second harmonic on vtune (run folders ``cross_slow_cold`` to ``cross_fs``), and, like
-every figure of that budget, they are estimates from simulated sensitivities and device noise. Those runs gave the
-same band, code, bandwidth, phase margin, lock time and pump spur as the table's. The oscillator's bias network
-gives 92 % of the jitter at fast_hot_low and 90 % at ss_fast_rc, where the frequency moves by 120 and 80 MHz for
-each mA of tail current (N = 31), against 9 to 39 MHz at the other crossings. ss_fast_rc now lies 8 fs under the
-1.5 ps limit. The supply spur takes the user's 10 mV of 200 MHz ripple on vdd through the measured pushing (design
-note on the jitter budget) and misses the plan's -60 dBc at every crossing. The design note on the oscillator's
-bias noise at the hot crossings gives the runs.
+The spur and jitter figures, like every figure of the noise budget, are estimates from simulated sensitivities and
+device noise. The oscillator's bias network gives 92 % of the jitter at fast_hot_low and 90 % at ss_fast_rc, where
+the frequency moves by 120 and 80 MHz for each mA of tail current (N = 31), against 9 to 39 MHz at the other
+crossings. The supply spur takes the user's 10 mV of 200 MHz ripple on vdd through the measured pushing (design note
+on the jitter budget) and misses the plan's -60 dBc at every crossing. The design note on the oscillator's bias
+noise at the hot crossings gives the earlier runs.
+
+The model bench at slow_cold first stopped in the detector's fit, whose operating point found no solution with the
+regulated cascode. The pump bench's node sets, now in that deck too, fixed it, and the table's slow_cold column
+comes from the run after the fix.
 
 Misses
 ------
@@ -590,16 +596,23 @@ Misses
      - Reason
    * - jitter
      - fast_hot_low
-     - 1.811 ps rms at N = 31 against 1.5 ps, an estimate from simulated sensitivities and device noise
+     - 1.748 ps rms at N = 31 against 1.5 ps, an estimate from simulated sensitivities and device noise
      - The oscillator's bias network gives 92 % of it, and the white floor of the tail current about a quarter of
        that. The beta multiplier's current is highest at 125 C with bcs resistors, the tank swings 0.67 to 0.73 V,
        and the frequency moves by 120 MHz for each mA of tail current, so the network's noise becomes phase noise.
        A cure changes the oscillator's bias or its varactors, and with them every CI figure of the oscillator, so the
        case is listed. The design note on the oscillator's bias noise at the hot crossings has the runs.
+   * - jitter
+     - ss_fast_rc
+     - 1.514 ps rms at N = 32 against 1.5 ps, an estimate from simulated sensitivities and device noise
+     - The same bias network gives 90 % of it. With the regulated cascode the calibration chooses code 10 instead
+       of 14 there, and the bandwidth at N = 32 is 1.67 MHz instead of 1.70 MHz, which lets through more of the
+       oscillator's noise. With the first pump the estimate was 1.492 ps.
+       The cure is the same as at fast_hot_low, the amplitude loop that sets the tail behind 11.5 pF (design note
+       on the oscillator amplitude loop).
 
-The stretch row jitter_stretch (1.1 ps), which gates nothing, is also missed at fast_hot_low and ss_fast_rc
-(1.492 ps at N = 32). Neither crossing is a CI corner, so neither miss can become a CI row at the existing corners,
-and both stay listed here.
+The stretch row jitter_stretch (1.1 ps), which gates nothing, is also missed at both crossings. Neither crossing is
+a CI corner, so neither miss can become a CI row at the existing corners, and both stay listed here.
 
 CPU
 ---
@@ -652,22 +665,21 @@ ngspice run, and the model bench prints its own.
      - 4.3
      -
      -
-   * - pump, nominal run only
-     - 1.0
+   * - pump, nominal run only, regulated cascode
+     - 0.8
+     - 0.5
+     - 0.5
+     - 0.8
+     - 0.8
      - 0.7
-     - 0.8
-     - 0.9
-     - 0.8
-     - 0.9
-   * - model, with its noise budget
-     - 18.9
-     - 16.1
-     - 12.5
-     - 12.0
-     - 20.6
-     - 14.4
+   * - model, with its noise budget, regulated cascode
+     - 8.2
+     - 6.4
+     - 6.1
+     - 6.0
+     - 6.9
+     - 6.8
 
-The runs took 197 CPU minutes in all. An earlier run of the model bench at the first four crossings, before the
-noise budget was in it, took 6.3 to 9.3 CPU minutes a crossing and gave the same band, code, bandwidth, phase margin
-and lock time. The later model runs that give the spur and jitter figures took 6.0 to 6.9 CPU minutes a crossing on
-a faster machine.
+The osc, outbuf, monitor and divider runs come from the slower machine of the earlier CI runs, and the pump and
+model runs of the regulated cascode from a machine about 2.3 times as fast. The slow_cold model figure is that of
+the run after the node-set fix.

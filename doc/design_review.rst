@@ -160,7 +160,7 @@ Review of the first transistor loop
      - The calibration picked code 6 of 31 at tt, six codes from the lower clamp.
      - moderate
      - A DAC of Iu x (10 + code) calibrated at code 14, and a varactor brought nearer the plan's Kv.
-     - The model bench prints the code and its distance from the nearer clamp: 11 and 15 at tt, 10 and 13 at ss, 12 and 14 at ff, all at least 4. At the crossings the model bench's codes are 13 and 17 (slow and cold), 8 and 7 (fast and hot at 1.14 V), 15 and 14 (ss with fast passives) and 16 and 15 (ff with slow passives), at least 7 codes from a clamp, CAL_FAIL low (``make crossings``).
+     - The model bench prints the code and its distance from the nearer clamp: 10 and 14 at tt, 8 and 10 at ss, 11 and 14 at ff, all at least 4. At the crossings the model bench's codes are 12 and 16 (slow and cold), 5 and 4 (fast and hot at 1.14 V), 11 and 10 (ss with fast passives) and 14 and 13 (ff with slow passives), at least 4 codes from a clamp, CAL_FAIL low (model bench at the crossings on the pump with the regulated cascode).
    * - RV-12
      - vtune carried 34 mV of the second harmonic, with only C3 as RF ground.
      - moderate

@@ -319,6 +319,6 @@ corner, and its final errors are lower at tt and ff.
 
 No attempt meets 3 % at every code without raising the overshoot. Code 31 at ss, fast_hot_low and ss_fast_rc is
 beyond what the 4 um switches can pass, and switches wide enough for code 31 carry every code, so they raise the
-overshoot at the codes 7 to 17 at which the loop locks. Two ways remain open: switch segments that join the 4 um
+overshoot at the codes 4 to 17 at which the loop locks. Two ways remain open: switch segments that join the 4 um
 switches only at the upper codes (for example with code[4]), which needs the code at the pump and a new port, or a
 smaller code-31 current at the hot corners through the DAC's range.
