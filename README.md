@@ -311,10 +311,11 @@ plan's 1.2 mW (pending logic_power).
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: slow and
 cold, fast and hot at 1.14 V, slow transistors with fast resistors and capacitors and the reverse, and sf and fs
 for the pump and the model (`make crossings`, about 200 CPU minutes). Every block works at every crossing. The
-calibrated code stays 7 or more codes from a clamp with CAL_FAIL low, and vforce leaks 6.67 nA at the fast and hot
-crossing. Two cases miss there and are listed in `signoff/pending`. At ss with fast passives the divider does not
-start at N = 30 and 5.4 GHz, below the oscillator's lowest frequency at that crossing. At the fast and hot crossing
-the jitter estimate is 1.61 ps, set by the oscillator bias's flicker. The page on the crossings gives every figure.
+calibrated code stays 4 or more codes from a clamp with CAL_FAIL low, and vforce leaks 6.67 nA at the fast and hot
+crossing. With more latch gain the divider divides every case at every crossing. Two cases miss and are listed in
+`signoff/pending`: the jitter estimate is 1.75 ps at the fast and hot crossing and 1.51 ps at ss with fast
+passives, set by the noise of the oscillator's bias. The page on the crossings gives every figure. The sweeps below
+come from the model of the first pump and were not run again on the regulated cascode.
 
 `make sweep` runs the model over what CI holds fixed and records every result, failures too, in the page of the
 model sweeps. The gate phase at ff moves the bandwidth by +-2.0 % (N = 31) and +-2.9 % (N = 32). Over Vmid +- 0.15 V
