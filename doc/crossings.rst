@@ -88,7 +88,9 @@ Results
 The figures below come from the commands that ``make crossings`` runs, on the sources of commit 7d8a784 and the
 working changes that add the noise budget to the model bench, except where a section names later runs. The pump's
 and the model bench's figures come from runs on the pump with the regulated cascode and the prescaler with more
-latch gain (commit c4f1c71 for the model bench, the pump's run just before it on the same pump). They are simulated on the schematic with junction
+latch gain: the pump bench and the model bench at five crossings on the sources of commits 94778ca to cd6b60f, which
+differ only in a refactor of the model bench's spur code, and the model bench at slow_cold again on commit c4f1c71,
+after the node-set fix (design note on the detector fit's operating point at slow_cold). They are simulated on the schematic with junction
 areas and estimated wire loads, with the prescaler's extracted layout wherever a bench contains the prescaler. The
 prescaler bench simulates the extracted layout alone, and the model bench's loop figures come from the real-number
 model fitted to the blocks at that crossing. The divider's and the prescaler's figures come from later runs, on the prescaler
@@ -581,8 +583,8 @@ on the jitter budget) and misses the plan's -60 dBc at every crossing. The desig
 noise at the hot crossings gives the earlier runs.
 
 The model bench at slow_cold first stopped in the detector's fit, whose operating point found no solution with the
-regulated cascode. The pump bench's node sets, now in that deck too, fixed it, and the table's slow_cold column
-comes from the run after the fix.
+regulated cascode. The pump bench's node sets, now in that deck too, fixed it (design note on the detector fit's
+operating point at slow_cold), and the table's slow_cold column comes from the run after the fix.
 
 Misses
 ------
