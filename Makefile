@@ -7,6 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/ormeld.toml
 BENCHES := osc pump divider monitor outbuf model settle cycles logic
 bench_of_vco := osc
+bench_of_vcoref := osc
 bench_of_coil := osc
 bench_of_vcobuf := osc
 bench_of_pfd := pump

@@ -7,7 +7,7 @@ XMinv0p band0_inv band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMinv0n band0_inv band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMinv1p band1_inv band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMinv1n band1_inv band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMinv2p band2_inv band2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; also drives the slice dividers, 40 uA
+XMinv2p band2_inv band2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMinv2n band2_inv band2 vss vss sg13_lv_nmos w=2u l=0.13u
 
 * cross-coupled pair and tail
@@ -37,50 +37,67 @@ XRdegen degen vss vss rppd w=2u l=4.6u b=0 ; sets 0.22 mA reference
 XRstart mirror vss vss rppd w=0.5u l=200u b=0 ; start-up leak, 6 uA
 XCbias bias_n vss cap_cmim w=10u l=10u
 
+* varactor bias, referenced to vss
+* Every group is coupled to the tank through cap_cmim and biased from this reference, so a step of vdd moves no
+* varactor gate.
+Xvaractor_ref ref low_ref slice_ref sink_bias vdd vss vcoref
+
+* shift vtune down for the upper groups and the lower group
+* A gate bias referenced to vss cannot come within 0.1 V of vdd at ss, so the channels of these groups sit a
+* follower's Vgs below vtune instead, 0.45 V for the upper groups and 0.25 V for the lower group. The followers'
+* Vgs track the varactors' own threshold. Below about 0.5 V of vtune the upper groups' sink leaves saturation,
+* where those groups are fully on and tune little anyway.
+XMfollow vdd vtune shift vss sg13_lv_nmos w=4u l=0.5u
+XMsink shift sink_bias vss vss sg13_lv_nmos w=64u l=8u m=4 ; 34 uA
+XCshift shift vss cap_cmim w=12.9u l=12.9u ; RF ground, as C3 is for vtune
+XMfollow_low vdd vtune shift_low vss sg13_lv_nmos w=20u l=1u ; weak inversion for the small Vgs
+XMsink_low shift_low sink_bias vss vss sg13_lv_nmos w=64u l=8u m=1 ; 9 uA
+XCshift_low shift_low vss cap_cmim w=12.9u l=12.9u
+Cw_shift shift vss 12f ; 60 um along the upper groups
+Cw_shift_low shift_low vss 8f ; 40 um along the lower group
+Cw_sink_bias sink_bias vss 20f ; 100 um from the reference
+
 * tuning varactors, upper group
-* The gates sit on the tank at vdd, the highest bias there is, which puts the steepest part of this group's C-V
-* curve just above Vmid.
-XMvar_p vtune tank_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=12 rfmode=1
-XMvar_n vtune tank_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=12 rfmode=1
+XCvar_p tank_p var_p cap_cmim w=18.3u l=18.3u ; 0.5 pF, six times the group
+XCvar_n tank_n var_n cap_cmim w=18.3u l=18.3u
+XMvar_p shift var_p shift vss sg13_lv_nmos w=2u l=0.25u ng=1 m=10 rfmode=1
+XMvar_n shift var_n shift vss sg13_lv_nmos w=2u l=0.25u ng=1 m=10 rfmode=1
+XRvar_p var_p ref vss rppd w=0.5u l=8u b=0 ; 4.2 kOhm, settles within a reference cycle
+XRvar_n var_n ref vss rppd w=0.5u l=8u b=0
 
 * tuning varactors, lower group
-* The gates are held one PMOS Vsg below vdd, so this group is mostly depleted over the lock region. Its falling
-* tail fills the rising lower flank of the upper group, which keeps Kv flat over Vmid +- 0.15 V. The bias is a
-* diode drop rather than a divider because the wanted bias falls at ss and rises at ff by more than vdd does.
-XCcouple_p tank_p low_p cap_cmim w=24.5u l=24.5u ; 0.9 pF, ten times the group
-XCcouple_n tank_n low_n cap_cmim w=24.5u l=24.5u
-XMlow_p vtune low_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=18 rfmode=1
-XMlow_n vtune low_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=18 rfmode=1
-XRlow_p low_p low_bias vss rppd w=0.5u l=8u b=0
-XRlow_n low_n low_bias vss rppd w=0.5u l=8u b=0
-XMdrop drop drop vdd vdd sg13_lv_pmos w=20u l=1u ; 0.53 V below vdd at tt
-XRdrop drop vss vss rppd w=0.5u l=60u b=0 ; 21 uA
-XRlow_bias drop low_bias vss rppd w=1u l=8u b=0
-XClow_bias low_bias vss cap_cmim w=10u l=10u
+* Its falling tail fills the rising lower flank of the upper group.
+XCcouple_p tank_p low_p cap_cmim w=23.8u l=23.8u ; 0.85 pF, six times the group
+XCcouple_n tank_n low_n cap_cmim w=23.8u l=23.8u
+XMlow_p shift_low low_p shift_low vss sg13_lv_nmos w=2u l=0.25u ng=1 m=17 rfmode=1
+XMlow_n shift_low low_n shift_low vss sg13_lv_nmos w=2u l=0.25u ng=1 m=17 rfmode=1
+XRlow_p low_p low_ref vss rppd w=0.5u l=8u b=0
+XRlow_n low_n low_ref vss rppd w=0.5u l=8u b=0
 
 * varactor slice, on in bands 0 to 3 to hold Kv against the f cubed law
-* A high band2 pulls both slice gates to 0 V, where the slice is depleted and hardly tunes.
-XCslice_p tank_p slice_p cap_cmim w=12u l=12u
-XCslice_n tank_n slice_n cap_cmim w=12u l=12u
-XMslice_p vtune slice_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
-XMslice_n vtune slice_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
+* A high band2 opens the pass devices and pulls both slice gates to 0 V, where the slice is depleted and hardly
+* tunes.
+XMslice_pass slice_bias band2 slice_ref vdd sg13_lv_pmos w=0.5u l=0.13u
+XMslice_off slice_bias band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCslice_bias slice_bias vss cap_cmim w=10u l=10u
+XCslice_p tank_p slice_p cap_cmim w=10.4u l=10.4u
+XCslice_n tank_n slice_n cap_cmim w=10.4u l=10.4u
+XMslice_p shift slice_p shift vss sg13_lv_nmos w=2u l=0.25u ng=1 m=3 rfmode=1
+XMslice_n shift slice_n shift vss sg13_lv_nmos w=2u l=0.25u ng=1 m=3 rfmode=1
 XRslice_p slice_p slice_bias vss rppd w=0.5u l=8u b=0
 XRslice_n slice_n slice_bias vss rppd w=0.5u l=8u b=0
-XRslice_top band2_inv slice_bias vss rppd w=0.5u l=11u b=0 ; 0.9 of band2_inv
-XRslice_bottom slice_bias vss vss rppd w=0.5u l=100u b=0
-XCslice_bias slice_bias vss cap_cmim w=10u l=10u
-XCslice_low_p tank_p slice_low_p cap_cmim w=12u l=12u
-XCslice_low_n tank_n slice_low_n cap_cmim w=12u l=12u
-XMslice_low_p vtune slice_low_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
-XMslice_low_n vtune slice_low_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=4 rfmode=1
+XMslice_low_pass slice_low_bias band2 slice_ref vdd sg13_lv_pmos w=0.5u l=0.13u
+XMslice_low_off slice_low_bias band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCslice_low_bias slice_low_bias vss cap_cmim w=10u l=10u
+XCslice_low_p tank_p slice_low_p cap_cmim w=10.4u l=10.4u
+XCslice_low_n tank_n slice_low_n cap_cmim w=10.4u l=10.4u
+XMslice_low_p vtune slice_low_p vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=3 rfmode=1
+XMslice_low_n vtune slice_low_n vtune vss sg13_lv_nmos w=2u l=0.25u ng=1 m=3 rfmode=1
 XRslice_low_p slice_low_p slice_low_bias vss rppd w=0.5u l=8u b=0
 XRslice_low_n slice_low_n slice_low_bias vss rppd w=0.5u l=8u b=0
-XRslice_low_top band2_inv slice_low_bias vss rppd w=0.5u l=60u b=0 ; 0.4 of band2_inv
-XRslice_low_bottom slice_low_bias vss vss rppd w=0.5u l=40u b=0
-XCslice_low_bias slice_low_bias vss cap_cmim w=10u l=10u
 
 * filter C3 at the varactors
-* The varactor channels drive second-harmonic current into vtune, so the filter's C3 is placed here as their
+* The lower slice's channels drive second-harmonic current into vtune, so the filter's C3 is placed here as their
 * RF ground. The loop filter cell holds R3 alone.
 XC3 vtune vss cap_cmim w=12.9u l=12.9u ; 0.25 pF
 

@@ -26,10 +26,15 @@ XMpbias pbias pbias vdd vdd sg13_lv_pmos w=80u l=4u
 XRpbias pbias pcascode_gate vss rppd w=0.5u l=42u b=0 ; 0.2 V
 XMpbias_sink pcascode_gate core vss vss sg13_lv_nmos w=64u l=8u
 
-* start-up leaks
-* Leak into the loop rather than pull the mirror node down, because such a leak follows vdd.
-XMstart core vss vdd vdd sg13_lv_pmos w=0.15u l=200u
-XMstart_cascode cascode_gate vss vdd vdd sg13_lv_pmos w=0.15u l=100u
+* start-up
+* Sense the mirror rather than the core, whose Vgs is under 0.25 V in weak inversion and too close to a device's
+* leakage. The kick feeds the core directly and is off once the mirror conducts, and the sense current returns to
+* vss outside the multiplier. The cascode's gate stack takes its current from the mirror too, so it gets a kick of
+* its own.
+XMstart_detect sense mirror vdd vdd sg13_lv_pmos w=4u l=1u ; on at the mirror's Vsg of 0.52 V and more
+XMstart_pull sense vdd vss vss sg13_lv_nmos w=0.15u l=80u
+XMstart_kick core sense vdd vdd sg13_lv_pmos w=0.3u l=1u
+XMstart_kick_cascode cascode_gate sense vdd vdd sg13_lv_pmos w=0.3u l=1u ; the cascode's gate stack feeds from the mirror too
 
 * output ladder, 0.78, 0.67 and 0.61 V at tt
 * vref also serves as the reference of an amplitude loop.

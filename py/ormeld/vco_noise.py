@@ -65,8 +65,8 @@ SOURCES = (
     ("pair", ("xmpair_",)),
     ("tail", ("xmtail", "xmstep")),
     ("bias", ("xmref", "xmdeg", "xmmirror_", "xrdegen", "xrstart", "xcbias")),
-    ("varactor", ("xmvar_", "xmlow_", "xmslice", "xrlow", "xrslice", "xmdrop", "xrdrop", "xccouple_",
-                  "xclow_bias", "xcslice", "xc3")),
+    ("varactor", ("xmvar_", "xmlow_", "xmslice", "xrvar_", "xrlow", "xrslice", "xcvar_", "xccouple_",
+                  "xcslice", "xc3", "xmfollow", "xmsink", "xcshift", "xvaractor_ref")),
     ("bank", ("xmswitch", "xrbank", "xcbank", "xminv", "xcfixed")),
 )
 
