@@ -32,11 +32,15 @@ CONTROL_MARGIN = 0.35
 SEARCH_TIME = 2e-9
 SEARCH_FROM = 0.8e-9
 REFERENCE_START = 1e-9
-APPROACH_TIME = 7e-9
-SETTLE_TIME = 9.5e-9
+APPROACH_TIME = 10e-9
+SETTLE_TIME = 15e-9
 SETTLE_FROM = 2.5e-9
-MEASURE_FROM = 3e-9
+MEASURE_FROM = 6e-9
 MEASURE_SPAN = 3e-9
+
+# Wait this long after a step of vtune before a frequency or a state is taken. The varactors' followers and
+# their gate feeds settle the frequency to 2 % of a step in about 8 ns.
+TUNE_SETTLE = 8e-9
 
 # cycles with the detector on
 # The offset exceeds the 50 ps limit on static phase error, so a pump that meets that limit must pull either
@@ -371,7 +375,7 @@ def lock_state(bench, start_state, n, band, f_vmid, vdd):
         # settle and keep the state ahead of a feedback edge
         data = bench.run(f"{name}_n{n}", SETTLE_TIME, band, n, state.lines(control), start=SETTLE_FROM)
         fb = crossings(data["time"], voltage(data, "xdut.fb"), vdd / 2)
-        fb = fb[fb > SETTLE_FROM + LEAD + 0.3e-9]
+        fb = fb[fb > TUNE_SETTLE + LEAD + 0.3e-9]
         if len(fb) == 0:
             raise MeasureError(f"no feedback edge in run {name} for N = {n}")
         state = bench.state(data, fb[0] - LEAD - 0.2e-9, fb[0] - LEAD)

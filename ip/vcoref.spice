@@ -36,6 +36,12 @@ XMstart_pull sense vdd vss vss sg13_lv_nmos w=0.15u l=80u
 XMstart_kick core sense vdd vdd sg13_lv_pmos w=0.3u l=1u
 XMstart_kick_cascode cascode_gate sense vdd vdd sg13_lv_pmos w=0.3u l=1u ; the cascode's gate stack feeds from the mirror too
 
+* start-up leaks
+* Keep these beside the kicks. They hardly follow vdd, and without them the operating point's source stepping of
+* the whole top level fails at ff.
+XMstart_leak core vss vdd vdd sg13_lv_pmos w=0.15u l=200u
+XMstart_leak_cascode cascode_gate vss vdd vdd sg13_lv_pmos w=0.15u l=100u
+
 * output ladder, 0.78, 0.67 and 0.61 V at tt
 * vref also serves as the reference of an amplitude loop.
 XMsource ladder mirror vdd vdd sg13_lv_pmos w=160u l=8u ; long against drain-induced barrier lowering

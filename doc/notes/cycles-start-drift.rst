@@ -26,3 +26,8 @@ second, whose frequency is taken around the instant that the cycles start from. 
 result lies more than 15 mV from the second, because a large step of vtune restarts the settling of the varactor
 gates. With these changes both offsets at N = 31 shrank by 7 to 8 ps over five cycles (cycles bench, tt,
 schematic).
+
+With the varactors on followers of vtune the frequency settles to 2 % of a step of vtune in about 8 ns (design note
+on the varactor followers in the transistor loop). The approach run is therefore 10 ns long with its frequency taken
+from 6 ns, and the later runs are 15 ns long with their state taken ahead of the first feedback edge that comes at
+least 8 ns after the start.

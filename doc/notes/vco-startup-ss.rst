@@ -27,9 +27,8 @@ Band     0.35 V     0.57 V      0.79 V
 
 The lowest gain is 2.31, in band 0 at the low end of the control range.
 
-With the varactors coupled through cap_cmim and biased from vcoref, in the design that was withdrawn (design note on
-the varactor followers in the transistor loop), the same two AC runs, taken at the frequency at which the osc bench
-finds each point oscillating, give gains within -1.3 to +0.5 % of the design before the change in bands 0, 3, 4 and
-7 at 0.35 V, Vmid and vdd - 0.35 V. Band 0 at 0.35 V stays the lowest point, 0.5 % under its earlier value (scratch
-decks, schematic; design note on loss in the varactor bias feeds).
-
+With the varactors coupled through cap_cmim and biased from vcoref, and the upper group's feeds at 42 kOhm, the same
+two AC runs, taken at the frequency at which the osc bench finds each point oscillating, gave gains within -1.3 to
++0.5 % of the design before the change in bands 0, 3, 4 and 7 at 0.35 V, Vmid and vdd - 0.35 V. The oscillator now
+has 4.2 kOhm feeds on that group too, which cost 0.9 to 3.1 % of gain at ss in the same runs, so the lowest gain is
+about 2.24 (scratch decks, schematic; design note on loss in the varactor bias feeds).

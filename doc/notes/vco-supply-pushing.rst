@@ -20,35 +20,33 @@ ff      -407                441 MHz/V (band 3)
 The jitter budget takes this figure times the supply noise as an item of its own. Inside the loop bandwidth the loop
 removes it, so only supply noise above about 2 MHz counts.
 
-Varactors biased from vss, tried
---------------------------------
+Varactors biased from vcoref
+----------------------------
 
 A gate bias referenced to vss cannot reach the level that the varactors' steep region needs (design note on the
-varactor bias referenced to vss). A second design coupled every group through cap_cmim, biased the gates from vcoref
-(ip/vcoref.spice, a beta multiplier in weak inversion degenerated with rsil, feeding a rppd ladder at 0.78, 0.67 and
-0.61 V at tt), and put the channels of the upper group and the upper slice on a source follower about 0.45 V below
-vtune and those of the lower group on a second follower about 0.25 V below it. The osc bench gave the pushing below,
-with the design as it is in parentheses (osc bench, schematic, runs at the CI corners and the crossings).
+varactor bias referenced to vss). The oscillator therefore couples every group through cap_cmim, biases the gates
+from vcoref (a beta multiplier in weak inversion degenerated with rsil, feeding a rppd ladder at 0.78, 0.67 and
+0.61 V at tt), and puts the channels of the upper group and the upper slice on a source follower about 0.45 V below
+vtune and those of the lower group on a second follower about 0.25 V below it. The osc bench gives the pushing
+below, with the varactors on vdd in the last column (osc bench, schematic, runs of the CI corners and the crossings).
 
 =============  ==================  ====================
 Corner         pushing_mhz_per_v   Varactors on vdd
 =============  ==================  ====================
-tt             -3.6                -326.5
-ss             -21.8               -316.1
-ff             -65.2               -405.6
-slow_cold      +46.0               -404
-fast_hot_low   -257.2              -572
-ss_fast_rc     -273.9              -512
-ff_slow_rc     +46.7               -153
+tt             +14.0               -326.5
+ss             -5.2                -316.1
+ff             -43.1               -405.6
+slow_cold      +56.4               -404
+fast_hot_low   -247.8              -572
+ss_fast_rc     -256.8              -512
+ff_slow_rc     +58.4               -153
+sf             +21.2               not run
+fs             -6.3                not run
 =============  ==================  ====================
 
 At ff and the hot crossings the rest comes mostly from the tail, whose beta multiplier's current rises by 4.7 %
-between 1.17 and 1.23 V at tt. With ideal sources in place of vcoref's outputs band 3 at ff still moved by -41 MHz/V
-and band 4 at fast_hot_low by -235 MHz/V (scratch oscillator decks, schematic). The amplitude loop of the second
-version, which sets the tail from a reference, is to remove that part. At tt the model bench gave 0.263 and 0.276 ps
-at N = 31 and 32 against 0.353 and 0.311 ps, and the supply pushing item fell from 263 fs to 2 fs (model bench,
-estimate from the noise budget), though the followers' own noise, about 9 nV/sqrt(Hz) on their outputs from 3 to
-10 MHz in a scratch .noise run, was not an item of the budget.
-
-The design passed the osc bench's rows at every corner and crossing but failed the clean CI run, so the oscillator
-stays as it was (design note on the varactor followers in the transistor loop, pending v2_varactor_bias).
+between 1.17 and 1.23 V at tt. With ideal sources in place of vcoref's outputs, in the first design with 42 kOhm
+feeds on the upper group, band 3 at ff still moved by -41 MHz/V and band 4 at fast_hot_low by -235 MHz/V (scratch
+oscillator decks, schematic). The amplitude loop of the second version, which sets the tail from a reference, is to
+remove that part (pending pushing_hot_crossings). The first design failed the clean CI run, and its fixes are in the
+design note on the varactor followers in the transistor loop.

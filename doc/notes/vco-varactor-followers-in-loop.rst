@@ -1,11 +1,11 @@
 Varactor followers in the transistor loop
 =========================================
 
-The oscillator with its varactors biased from vcoref and its channels on followers of vtune (design note on supply
-pushing) met every osc bench row at the CI corners and the crossings, and the model bench at tt locked with 2.12 and
-2.15 MHz. Together with the pump of the regulated cascode and the prescaler with more latch gain it then failed the
-clean CI run of ``.ci/run`` in two benches, while the other 39 rows of the specification and the project passed. It was
-taken out of the oscillator again, and the pump and the prescaler stayed.
+The first oscillator with its varactors biased from vcoref and its channels on followers of vtune (design note on
+supply pushing) met every osc bench row at the CI corners and the crossings, and the model bench at tt locked with
+2.12 and 2.15 MHz. Together with the pump of the regulated cascode and the prescaler with more latch gain it then
+failed the clean CI run of ``.ci/run`` in two benches, while the other 39 rows of the specification and the project
+passed. It was taken out of the oscillator, and came back with the fixes at the end of this note.
 
 Loop bench at tt
 ----------------
@@ -18,10 +18,9 @@ carried almost nothing, so shift was held by capacitors alone. The osc bench and
 points have fewer initial conditions, found vcoref at 0.785 V.
 
 Cause: the beta multiplier's start-up leaks of a few tens of nA, chosen because they do not follow vdd, are too
-weak to pull the multiplier out of its low state in an operating point that is already hard to find. Fix before the
-design comes back: a start-up device that is switched off once the multiplier runs, as the accumulation varactor's
-reference had (design note on the supply sensitivity of the accumulation varactor's reference), and node sets for
-vcoref's outputs in the benches that start from initial conditions.
+weak to pull the multiplier out of its low state in an operating point that is already hard to find. Fix: kicks
+that a detector switches off once the multiplier runs (design note on the start-up of the varactor reference), so
+that the low state is no solution of the operating point.
 
 Cycles bench at ss
 ------------------
@@ -34,9 +33,28 @@ the design before it had the group on the tank with no feed at all. A step of vt
 those gates, which then settles over several runs, so the frequency drifted during the measurement and the gain
 and the predicted lock voltage came out wrong.
 
-Fix before the design comes back: feeds short enough that the gates settle within a run (the 4.2 kOhm of the other
-groups cost up to 3 % of start-up gain on the upper group, design note on loss in the varactor bias feeds), or a
-cycles bench that waits that long after each step of vtune.
+Fix: 4.2 kOhm feeds on the upper group, as on the other groups (design note on loss in the varactor bias feeds).
 
 Figures of the failed run: every other row met, the jitter estimate 0.287 to 0.550 ps over the corners (model
 bench, estimate from the noise budget). The run's folder was not kept.
+
+The oscillator with the fixes
+-----------------------------
+
+With the kicks and the 4.2 kOhm feeds the loop bench at tt passed: the preview ran 4.03 MHz under the fitted curve,
+the loop locked with a final error of 31.4 ps against 24.3 ps with the varactors on vdd, and the model followed the
+transistors within 1.73 % on the overshoot and 0.13 % on the settling (loop bench, tt, schematic). The cycles bench
+passed at ss but failed at tt, with lock_correction = 4 and gains of -231 and -114 MHz/V between its runs near lock.
+
+Step runs of the whole top level from the lead state at N = 32, with vtune moved by -20 mV and by +20 mV and the
+detector off, showed why (scratch runs of the cycles deck, tt, schematic). The frequency now settles to 2 % of a step
+of vtune in about 8 ns, against 1 to 2 ns with the varactors on vtune, because the followers' outputs follow vtune
+with a time constant of about 2 ns and the varactor gates relax through their feeds. In the steady state the
+frequency held within 0.02 MHz over 60 ns. The bench took its first frequency from 3 ns after a step of 57 mV and
+its gain from a window that can open 1.5 ns after a step of 10 mV, so it read a frequency still in motion.
+
+Followers with four times the current and width settled no faster, because their larger gates pulled vtune itself,
+which then settled through R3 over about 10 ns, and they raised the curvature of Kv at tt from 6.3 to 15.8 %
+(osc bench, tt, schematic). They were not kept. The cycles bench now waits 8 ns after every step of vtune before it
+takes a frequency or the state that its cycles start from (design note on oscillator drift after the start of the
+cycles bench).

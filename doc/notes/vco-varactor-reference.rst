@@ -4,8 +4,8 @@ Varactor bias referenced to vss
 Two designs biased the varactors from a reference referenced to vss. The first kept every channel on vtune and
 moved only the gate bias to vss. It failed, because such a bias cannot rise high enough. The second put the upper
 groups' and the lower group's channels on source followers of vtune. It met the osc bench's rows and cut the pushing
-(design note on supply pushing), but it failed in the transistor loop (design note on the varactor followers in the
-transistor loop), so the oscillator keeps its varactors on vdd.
+(design note on supply pushing), and with the fixes in the design note on the varactor followers in the transistor
+loop it is the oscillator's design.
 
 Cause
 -----

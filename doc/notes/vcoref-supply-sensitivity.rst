@@ -6,13 +6,15 @@ Every volt by which vcoref's outputs follow vdd comes back as Kv times that frac
 below were found on scratch DC decks of vcoref alone at every corner and crossing, with the supply stepped by
 +-30 mV (schematic).
 
-Start-up leak
--------------
+Start-up
+--------
 
 A start-up resistor from the mirror node to vss, as in the tail's multiplier, carries a current that follows vdd,
 because the mirror node sits one Vsg below vdd. It doubled the output's sensitivity, 0.22 against 0.11 V/V at tt.
-Small PMOS leaks from vdd into the core node and into the cascode's gate stack start the loop instead, and their tens
-of nA change little with vdd.
+Small PMOS leaks from vdd into the core node and into the cascode's gate stack started the loop instead, and their
+tens of nA change little with vdd, but they could not lift the multiplier out of its zero state in the loop bench's
+operating point. Kicks that a detector on the mirror switches off replaced them (design note on the start-up of the
+varactor reference); once the multiplier runs they carry nothing.
 
 Drain voltages in weak inversion
 --------------------------------
@@ -31,5 +33,8 @@ The first reference stacked two NMOS diodes and a rppd drop on the multiplier's 
 to temperature and the diodes follow the process, so the top output rose from 0.88 V at tt to 1.02 V at ss_fast_rc,
 into its source's headroom, and followed vdd there by 0.61 V/V. Degenerating the multiplier with rsil, whose
 resistance rises with temperature about as fast as the Vgs difference does, makes every ladder drop nearly flat over
-temperature. The followers in the oscillator did the threshold tracking, so the ladder needs no diode. The oscillator
-does not take vcoref at present (design note on the varactor followers in the transistor loop).
+temperature. The followers in the oscillator do the threshold tracking, so the ladder needs no diode.
+
+With the kicks the ladder moves by 0.054, 0.087 and 0.049 V/V at tt, ss and ff, and by 0.141, 0.096, 0.243 and
+0.037 V/V at slow_cold, fast_hot_low, ss_fast_rc and ff_slow_rc (scratch operating points at vdd +- 30 mV,
+schematic). The 0.24 V/V at ss_fast_rc is the cascode near the edge of saturation at 1.14 V.

@@ -34,7 +34,8 @@ through the kit's stock OpenROAD flow (`flow/`).
 | cpdac, bias | Pump current Iu x (10 + code) from a weak-inversion beta multiplier set by the filter's resistor unit |
 | lpf | Passive filter: R1 = 7 kohm, C1 = 60 pF, C2 = 1.5 pF, R3 = 8 kohm; C3 = 0.25 pF sits in the oscillator |
 | vforce | One select, force, ties vctrl to Vmid = vdd/2 through Rcal; T-switches split by polarity in the divider's supply legs |
-| vco, coil | NMOS LC oscillator, 3-bit bank with switched varactor slices and a tail current stepped with the bank, C3 as the varactors' RF ground, coil as a pi model with Q = 10 |
+| vco, coil | NMOS LC oscillator, 3-bit bank with switched varactor slices and a tail current stepped with the bank, C3 as the varactors' RF ground, coil as a pi model with Q = 10; every varactor group is coupled through cap_cmim with its gates biased from vcoref and its channels on source followers of vtune, so that no varactor sees vdd |
+| vcoref | Varactor bias reference: a weak-inversion beta multiplier degenerated with rsil, a rppd ladder and 100 kHz filters, started by kicks that a detector switches off |
 | vcobuf, outbuf | CML buffers to the prescaler and to the 100 fF output load |
 | prescaler, counters | CML 2/3 prescaler, drawn and simulated from its extracted layout, and TSPC counters, N = 30 + 2 s1 + s0 |
 | monitor | Phase monitor with sticky flags, and the gated divide-by-4 of fb for the counter |
@@ -85,6 +86,9 @@ The logic (`rtl/ormeld_logic.sv`) drives the analog blocks and reads them throug
 | 5 | COUNT_HI | [15:8] of the last count |
 
 ## Start-up
+
+The varactor reference settles within about 17 us of the supply reaching its level (design note on the start-up of
+the varactor reference), so hold rst_n low, or leave enable clear, for 20 us after power-up.
 
 Writing CTRL with enable set and override clear starts the sequence: vctrl is forced to Vmid with the detector off,
 a binary search from band 4 keeps the band whose fb count over a 2 us gate is nearest the target, the gain step
