@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "py"))
 
-from ormeld import budget, calibration, fit, model_run, spice_noise, spur, vco_noise  # noqa: E402
+from ormeld import budget, calibration, fit, model_run, spice_noise, spur, varactor_bias, vco_noise  # noqa: E402
 from ormeld.loop import Loop, filter_response, unity_gain, vtune_impedance  # noqa: E402
 from ormeld.measure import MeasureError, read_wrdata  # noqa: E402
 
@@ -64,6 +64,7 @@ CODE_GUARD = 4
 REFERENCE_FLOOR = -150.0
 # white supply noise on vdd from 10 kHz to 100 MHz, the level that the review of the varactor bias takes
 SUPPLY_NOISE = 30e-9
+VARACTOR_BIAS = "varactor bias"
 # The ripple on vdd at the reference frequency is the user's; the second spur figure takes this peak.
 SUPPLY_RIPPLE = 10e-3
 # The pump's gate is a rectangle up to its 100th harmonic, 20 GHz, beyond which its switching edges of
@@ -660,7 +661,25 @@ def noise_budget(point, blocks, pump_noise, filter_noise, oscillator):
                 for name, values in vco_noise.psd(oscillator, freq, transfer).items()]
     sources.append(budget.Source("supply pushing", budget.OSCILLATOR,
                                  budget.pushing(freq, oscillator.pushing_hz_per_v, SUPPLY_NOISE)))
+    sources.append(budget.Source(VARACTOR_BIAS, budget.OSCILLATOR, varactor_bias.phase_psd(oscillator.bias, freq)))
     return budget.evaluate(locked_loop(point, blocks), sources, n * f_ref, freq)
+
+
+def report_varactor_bias(budgets, oscillators=None):
+    """The varactor bias's item at each N, the jitter that the budget gives without it and, with the oscillators'
+    measurements, the devices with the largest share of the item."""
+    for n, result in sorted(budgets.items()):
+        rows = [row for row in result.rows if row.name == VARACTOR_BIAS]
+        if len(rows) != 1:
+            raise SimulationError(f"the budget at N = {n} has no row {VARACTOR_BIAS!r}")
+        without = result.jitter_s * math.sqrt(max(1 - rows[0].share, 0.0))
+        log(f"{VARACTOR_BIAS} at N = {n}: {rows[0].jitter_s * 1e15:.1f} fs ({rows[0].share * 100:.1f} %), jitter "
+            f"{result.jitter_s * 1e12:.4f} ps with it and {without * 1e12:.4f} ps without (estimate)")
+        print(f"varactor_bias_n{n}_fs = {rows[0].jitter_s * 1e15:.2f}")
+        if oscillators is not None:
+            shares = varactor_bias.device_shares(oscillators[n].bias, result.freq, rows[0].output_psd)
+            log(f"{VARACTOR_BIAS} at N = {n}, largest devices: " + ", ".join(
+                f"{device} {share * 100:.0f} %" for device, share in shares))
 
 
 def tail_transfer(point, blocks, oscillator, freq):
@@ -793,6 +812,7 @@ def main():
                        for n, point in points.items()}
             write_budget(folder, corner, budgets)
             report_jitter(budgets)
+            report_varactor_bias(budgets, {n: noise[("oscillator", n)] for n in points})
             report_tail(points, blocks, noise)
             report_supply_spur(points, blocks, noise)
             added = [name for name in sim.cpu if name.startswith(("noise_", "vco_noise"))]

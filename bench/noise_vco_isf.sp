@@ -48,6 +48,9 @@ Cout_n out_n 0 100f
 * same breakpoints and time steps as the kicked one and serves as its phase reference.
 Gkick 0 tank_p kick_wave 0 {kick_gain}
 
+* bench DC currents into the varactors' bias nodes, in the runs that measure the frequency's sensitivity to them
+.include inject.spice
+
 * start the tank near its final swing
 .ic v(tank_p)={supply+start} v(tank_n)={supply-start}
 
@@ -67,6 +70,7 @@ alter @n.xvco.xmtail.nsg13_lv_nmos[mult] = $&tail_here
 tran $&step_s $&stop_s 0 $&step_s
 let tank = v(tank_p) - v(tank_n)
 wrdata run.dat tank v(tank_p) v(tank_n) v(vtune) i(vdd) i(vtune)
+wrdata bias.dat v(xvco.shift) v(xvco.shift_low) v(xvco.ref) v(xvco.low_ref) v(xvco.slice_bias) v(xvco.slice_low_bias)
 echo run_done = 1
 .endc
 .end

@@ -7,8 +7,14 @@ import pytest
 
 from ormeld import budget, calibration, spur
 from ormeld.loop import Filter, vtune_impedance
+from ormeld.varactor_bias import BiasError, BiasNoise
 
 import model_bench as bench
+
+
+BIAS_FREQ = np.logspace(4, 8, 41)
+# 2 Hz/sqrt(Hz) of frequency noise from the varactor bias, with a flicker corner at 100 kHz
+BIAS = BiasNoise(BIAS_FREQ, 4.0 * (1 + 1e5 / BIAS_FREQ), {"shift": 1.8e8}, {})
 
 
 @dataclass(frozen=True)
@@ -23,6 +29,7 @@ class StubOscillator:
     tail_spectra: dict = None
     hertz_per_amp: float = 0.0
     charge_per_amp: float = 0.0
+    bias: BiasNoise = BIAS
 
 
 def test_edge_runs_hold_each_node_only_during_its_own_runs():
@@ -57,7 +64,8 @@ def test_budget_weights_the_pump_by_its_duty_and_takes_the_oscillator_as_measure
     blocks, point, pump, loop_filter, oscillator = budget_inputs(bench)
     result = bench.noise_budget(point, blocks, pump, loop_filter, oscillator)
     rows = {row.name: row for row in result.rows}
-    assert set(rows) == {"reference -150 dBc/Hz assumed", "pump", "R1", "oscillator pair", "supply pushing"}
+    assert set(rows) == {"reference -150 dBc/Hz assumed", "pump", "R1", "oscillator pair", "supply pushing",
+                         "varactor bias"}
     loop = bench.locked_loop(point, blocks)
     freq = result.freq
     duty = 150e-12 * 200e6
@@ -71,6 +79,32 @@ def test_budget_weights_the_pump_by_its_duty_and_takes_the_oscillator_as_measure
     assert rows["supply pushing"].variance == pytest.approx(
         budget.integrate(freq, behind * (330e6 * 30e-9 / freq) ** 2))
     assert result.carrier_hz == pytest.approx(31 * 200e6)
+
+
+def test_budget_takes_the_varactor_bias_as_frequency_noise(capsys):
+    print("the bias's frequency noise S_f enters behind 1/(1+G) as S_f / f^2, and the item fails without it")
+    blocks, point, pump, loop_filter, oscillator = budget_inputs(bench)
+    result = bench.noise_budget(point, blocks, pump, loop_filter, oscillator)
+    rows = {row.name: row for row in result.rows}
+    freq = result.freq
+    behind = budget.shaping(bench.locked_loop(point, blocks), freq, budget.OSCILLATOR)
+    expected = budget.integrate(freq, behind * 4.0 * (1 + 1e5 / freq) / freq ** 2)
+    assert rows["varactor bias"].variance == pytest.approx(expected, rel=1e-3)
+    assert rows["varactor bias"].kind == budget.OSCILLATOR
+
+    # the item and the jitter without it, from a budget whose other rows are known
+    bench.report_varactor_bias({31: result})
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["varactor_bias_n31_fs"]) == pytest.approx(rows["varactor bias"].jitter_s * 1e15, abs=0.006)
+    others = sum(row.variance for row in result.rows if row.name != "varactor bias")
+    assert math.sqrt(others) / (2 * math.pi * result.carrier_hz) == pytest.approx(
+        result.jitter_s * math.sqrt(1 - rows["varactor bias"].share), rel=1e-9)
+
+    with pytest.raises(BiasError):
+        bench.noise_budget(point, blocks, pump, loop_filter, replace(oscillator, bias=None))
+    stripped = replace(result, rows=[row for row in result.rows if row.name != "varactor bias"])
+    with pytest.raises(bench.SimulationError):
+        bench.report_varactor_bias({31: stripped})
 
 
 def test_check_nodes_refuses_a_node_that_the_cell_lacks(tmp_path):

@@ -22,7 +22,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ormeld import fit
+from ormeld import fit, varactor_bias
 from ormeld.measure import crossings, read_wrdata
 
 ISF_DECK = "noise_vco_isf.sp"
@@ -85,7 +85,8 @@ class VcoNoise:
     sources holds each source's (white, flicker) coefficients of S_phi. tail_spectra holds, for the sources
     that move the tail current, that current's PSD (A^2/Hz) at tail_freq, which reaches the phase through
     hertz_per_amp with vtune held and through charge_per_amp, the charge that the varactors take from vtune
-    per ampere of tail current, on the real filter.
+    per ampere of tail current, on the real filter. bias holds the frequency noise from the varactors' bias
+    nodes (varactor_bias.BiasNoise).
     """
     carrier_hz: float
     sources: dict
@@ -97,6 +98,7 @@ class VcoNoise:
     tail_spectra: dict = None
     hertz_per_amp: float = 0.0
     charge_per_amp: float = 0.0
+    bias: varactor_bias.BiasNoise = None
 
 
 def log(message):
@@ -485,19 +487,26 @@ def control_vector(name, values):
 
 
 def run_oscillator(sim, name, band, vctrl, runs, kicks=""):
-    """Columns of each oscillator run of (kick gain, supply, stop time, tail width factor), run side by side."""
+    """Columns of each oscillator run of (kick gain, supply, stop time, tail width factor, currents into the bias
+    nodes), run side by side."""
     def one(item):
-        k, (gain, supply, stop, tail) = item
+        k, (gain, supply, stop, tail, currents) = item
         run = f"{name}_r{k}"
         params = (f".param {_bits(band)} vc={vctrl:.6f} supply={supply:.6f} start={START_KICK} kick_gain={gain:g}\n"
                   f".csparam step_s={STEP} stop_s={stop:.9g} tail_factor={tail:g}\n")
-        work = sim.run(run, ISF_DECK, params, {"kicks.spice": kicks or kick_wave([], [])})
+        extra = {"kicks.spice": kicks or kick_wave([], []),
+                 "inject.spice": varactor_bias.injection_lines(currents) or "* no currents into the bias nodes\n"}
+        work = sim.run(run, ISF_DECK, params, extra)
         log(f"{run}: {sim.cpu[run]:.1f} CPU s")
         try:
             fit.read_figures(work / "run.log", ["run_done"])
         except fit.FitError as error:
             raise NoiseError(str(error)) from error
-        return read_wrdata(work / "run.dat")
+        columns = read_wrdata(work / "run.dat")
+        bias = read_wrdata(work / "bias.dat")
+        if not np.array_equal(bias["time"], columns["time"]):
+            raise NoiseError(f"{run}: the bias nodes and the tank were written at different times")
+        return {**bias, **columns}
 
     return sim.each(one, enumerate(runs))
 
@@ -544,7 +553,7 @@ def measure_isf(sim, name, band, vctrl, vdd, period_guess, q_guess):
     times, shares = kick_schedule(period_guess)
     charges = shares * q_guess
     stop = times[-1] + SLOT_PERIODS * period_guess
-    reference, kicked = run_oscillator(sim, name, band, vctrl, [(0, vdd, stop, 1), (1, vdd, stop, 1)],
+    reference, kicked = run_oscillator(sim, name, band, vctrl, [(0, vdd, stop, 1, {}), (1, vdd, stop, 1, {})],
                                        kick_wave(times, charges))
     _, carrier = _frequency(reference)
     q_max = tank_charge(carrier, _amplitude(reference))
@@ -634,10 +643,15 @@ def decade_points(freq, wanted):
 def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -> VcoNoise:
     """Open-loop phase noise by source, supply pushing and carrier of the oscillator at one band and vctrl."""
 
-    # step the supply and the tail, which also gives the period for the kicks
-    low, high, middle, wide = run_oscillator(sim, f"{name}_push", band, vctrl,
-                                             [(0, vdd - PUSH_STEP, PUSH_STOP, 1), (0, vdd + PUSH_STEP, PUSH_STOP, 1),
-                                              (0, vdd, PUSH_STOP, 1), (0, vdd, PUSH_STOP, 1 + TAIL_STEP)])
+    # find the bias nodes' impedances and noise with vtune held, which size the currents into them
+    impedance, bias_freq, densities = varactor_bias.measure_network(sim, f"{name}_bias", band, vctrl, vdd)
+    currents = varactor_bias.injections(impedance)
+
+    # step the supply, the tail and each bias node, which also gives the period for the kicks
+    runs = [(0, vdd - PUSH_STEP, PUSH_STOP, 1, {}), (0, vdd + PUSH_STEP, PUSH_STOP, 1, {}),
+            (0, vdd, PUSH_STOP, 1, {}), (0, vdd, PUSH_STOP, 1 + TAIL_STEP, {})]
+    runs += [(0, vdd, PUSH_STOP, 1, step) for step in currents]
+    low, high, middle, wide, *stepped = run_oscillator(sim, f"{name}_push", band, vctrl, runs)
     f_low, f_high, f_middle, f_wide = (_frequency(run)[1] for run in (low, high, middle, wide))
     pushing = (f_high - f_low) / (2 * PUSH_STEP)
     tail_current = _supply_current(wide) - _supply_current(middle)
@@ -650,6 +664,15 @@ def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -
         f"{vdd + PUSH_STEP:.3f} V, pushing {pushing / 1e6:.1f} MHz/V; tail {tail_current * 1e6:+.1f} uA moves "
         f"{(f_wide - f_middle) / 1e6:+.3f} MHz and puts {charge_per_amp * tail_current * 1e15:+.4f} fC "
         "into the varactors from vtune")
+
+    # weigh the bias nodes by the frequency's sensitivity to each and take the noise of their sum
+    base = varactor_bias.node_means(middle, SETTLE)
+    sensitivity = varactor_bias.sensitivities([varactor_bias.node_means(run, SETTLE) - base for run in stepped],
+                                              [_frequency(run)[1] - f_middle for run in stepped])
+    sum_freq, frequency_psd, parts = varactor_bias.measure_sum(sim, f"{name}_bias_sum", band, vctrl, vdd,
+                                                               sensitivity)
+    bias = varactor_bias.BiasNoise(sum_freq, frequency_psd, sensitivity, densities, parts)
+    log_bias(name, bias, bias_freq)
 
     # find the impulse sensitivity from kicks into tank_p
     q_guess = tank_charge(f_middle, _amplitude(middle))
@@ -675,7 +698,7 @@ def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -
         sources[source] = (white, flicker_sum)
     noise = VcoNoise(carrier_hz=carrier, sources=sources, pushing_hz_per_v=pushing, isf_rms=isf_rms(coefficients),
                      isf_dc=isf_dc(coefficients), q_max_c=q_max, tail_freq=tail_freq, tail_spectra=tail_spectra,
-                     hertz_per_amp=hertz_per_amp, charge_per_amp=charge_per_amp)
+                     hertz_per_amp=hertz_per_amp, charge_per_amp=charge_per_amp, bias=bias)
     for source, values in sorted(psd(noise, [1e6, 1e7]).items()):
         log(f"{name}: {source} {ssb_dbc(values[0]):.1f} dBc/Hz at 1 MHz and {ssb_dbc(values[1]):.1f} at 10 MHz "
             "with vtune held (estimate)")
@@ -683,3 +706,18 @@ def measure(sim, band: int, vctrl: float, vdd: float, name: str = "vco_noise") -
         log(f"{name}: {source} current into the tank " + ", ".join(
             f"{math.sqrt(v) * 1e12:.1f}" for v in values) + " pA/sqrt(Hz) at 100 kHz, 10 MHz and 100 MHz")
     return noise
+
+
+def log_bias(name, bias, node_freq):
+    log(f"{name}: frequency per volt on the varactor bias, " + ", ".join(
+        f"{node} {value / 1e6:+.1f}" for node, value in bias.sensitivity.items()) + " MHz/V")
+    for node, values in bias.densities.items():
+        log(f"{name}: {node} " + ", ".join(f"{math.sqrt(v) * 1e9:.2f}" for v in varactor_bias.at(node_freq, values))
+            + " nV/sqrt(Hz) at 100 kHz, 1 MHz and 10 MHz with vtune held")
+    log(f"{name}: varactor bias moves the frequency by " + ", ".join(
+        f"{math.sqrt(v):.1f}" for v in varactor_bias.at(bias.freq, bias.frequency_psd))
+        + " Hz/sqrt(Hz) at 100 kHz, 1 MHz and 10 MHz (estimate)")
+    for wanted in varactor_bias.REPORT_AT:
+        log(f"{name}: largest parts of the bias noise at {wanted / 1e6:g} MHz: " + ", ".join(
+            f"{device} {share * 100:.0f} %" for device, share in varactor_bias.largest_devices(bias.parts, bias.freq,
+                                                                                              wanted)))
