@@ -57,6 +57,10 @@ Sources
    * - supply pushing
      - oscillator
      - Measured pushing times the assumed supply noise
+   * - varactor bias
+     - oscillator
+     - Frequency noise of the varactors' bias nodes, weighted by the measured sensitivities (``vco_noise_n31_bias``,
+       ``vco_noise_n31_push_r4`` to ``_r9``, ``vco_noise_n31_bias_sum``, and the same for N = 32)
 
 Pump, DAC and bias
    In lock the pump drives vctrl only during the reset pulse, with up and dn both on, so its noise is the source
@@ -127,6 +131,41 @@ Tail current
    held under the spectrum and the white part the rest; ``tail_vtune``, the path through vtune alone; and
    ``tail_total``, both paths together. The rows ``oscillator tail`` and ``oscillator bias`` hold both paths as well
    as the white noise at the carrier through the impulse sensitivity.
+
+Varactor bias
+   The varactors take their DC levels from six nodes, listed below. A slow voltage on any of them moves the
+   varactors' mean capacitance and so the frequency. This is frequency modulation, which kicks into the held tank
+   do not show, so the budget takes it as a row of its own, in three steps at each N's band and lock voltage.
+
+   ==================  ==============================================================
+   Node                Carries
+   ==================  ==============================================================
+   ``shift``           Channels of the upper group and the upper slice (follower)
+   ``shift_low``       Channels of the lower group (follower)
+   ``ref``             Gates of the upper group, each through its own 4.2 kOhm feed
+   ``low_ref``         Gates of the lower group, each through its own feed
+   ``slice_bias``      Gates of the upper slice, from ``slice_ref`` or 0 V by band2
+   ``slice_low_bias``  Gates of the lower slice, whose channels sit on vtune
+   ==================  ==============================================================
+
+   1. The bias deck (``noise_vco_bias.sp``) holds vtune at the lock voltage and both tank nodes at vdd. It takes the
+      six nodes' DC impedance matrix from AC runs at 1 Hz, and the noise of every node from .noise.
+   2. Six oscillator runs beside the supply and tail steps each drive bench DC currents into the six nodes, chosen
+      from that matrix so that one node moves by 10 mV and the others stay. The node means and the frequency after
+      2.5 ns, against the run without currents, give a 6 by 6 system whose solution is the sensitivity (Hz/V) to
+      each node. Whatever one run still moves on the other nodes is taken as measured.
+   3. A second call of the bias deck forms the sum of the gates and channels, each weighted by its node's
+      sensitivity, in a bench behavioural source (1 V for 1 GHz), and takes that sum's .noise by device from 10 kHz
+      to 100 MHz, ten points a decade. A group's two gates each take half of their node's sensitivity, so that the
+      feed resistors' own noise, which the two gates do not share, counts as well.
+
+   The one .noise run of the sum keeps the correlation between the nodes, since vcoref's core sets both followers'
+   sinks through ``sink_bias`` and its ladder feeds every gate. ``sink_bias`` and ``slice_ref`` move the frequency
+   only through the six nodes, so their noise reaches the sum that way. The row is S_f / f^2, with S_f the sum's
+   one-sided PSD in Hz^2/Hz, behind the oscillator's transfer. The bench prints it as ``varactor_bias_n31_fs`` and
+   ``varactor_bias_n32_fs`` and logs the jitter without it. The oscillator's noise log lists the sensitivities,
+   every node's density at 100 kHz, 1 MHz and 10 MHz, and the devices with the largest share of the sum at 1 and
+   10 MHz.
 
 Assumptions
 -----------
@@ -209,6 +248,15 @@ The noise runs took 2.4 to 2.8 CPU minutes a corner, 2.2 to 2.7 of them the osci
 whole bench 5.5 to 6.8, on a faster machine than that of the earlier figures of 13.5 to 15.0 minutes. The device
 deck's sum over 10 kHz to 100 MHz at five points a decade takes it from 2.6 to 2.8 and 3.2 CPU seconds at tt, and
 the bench at tt took 5.5 CPU minutes before and after the change (run folders ``base_tt`` and ``final_tt``).
+
+The row ``varactor bias`` came with the oscillator whose varactors are biased from vcoref and whose channels sit on
+followers of vtune. On that oscillator it gives 166.8 / 149.7 fs at tt, 175.7 / 162.7 fs at ss and 142.9 / 134.5 fs
+at ff (N = 31 / 32), and takes the jitter from 0.2477 to 0.2986 ps at tt, from 0.3784 to 0.4118 ps at ss and from
+0.4110 to 0.4324 ps at ff at the worse N (model bench runs ``bias_tt``, ``bias_ss`` and ``bias_ff``, estimates). Its
+sensitivities, node densities and devices are in the design note on the noise of the varactor bias. The bias deck's
+two calls and the six extra oscillator runs of each N take 1.1 to 1.3 CPU minutes a corner, and the bench at tt
+took 10.5 CPU minutes before the row and 10.1 and 11.2 in two runs after it on the same, shared machine (run
+folders ``base_tt``, ``bias_tt`` and ``model_tt``).
 
 .. image:: ../plots/phase_noise.png
    :alt: Output phase noise by source at ff, N = 32
