@@ -55,6 +55,15 @@ The gates see more than vcoref's filtered outputs above 1 MHz, because each sits
 (8.3 nV/sqrt(Hz) of thermal noise). In band 3 the slices' gates also carry the channel noise of the pass devices,
 which carry no DC current and present about 38 kOhm each at a Vsg of 0.6 V (impedance runs of the bias deck).
 
+The sum gives each of a group's two gates half its feed node's sensitivity, which symmetry demands once the gates
+have settled. In the oscillator runs they have not quite: the tank starts with a kick of 0.15 V a side, so over the
+window of 2.5 to 5 ns the upper group's gates still sit 26 to 32 mV below and above their feed and the lower group's
+48 to 59 mV (tt, N = 31). Scratch runs that moved one upper gate by 10 mV through its feed gave -0.50 MHz for var_p
+and -0.33 MHz for var_n, -0.84 MHz for both, against -0.42 MHz each from half of ``ref``'s sensitivity. The two
+offsets are equal and opposite, so the sum is what the frequency follows, and the six sensitivities moved by at most
+2 % between the windows of 2.5 to 4.2 ns and 3.3 to 5 ns of the same runs (``bias_tt``), as did the carrier, by
+0.4 MHz.
+
 Devices that set it
 -------------------
 
