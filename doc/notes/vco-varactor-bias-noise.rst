@@ -60,9 +60,9 @@ have settled. In the oscillator runs they have not quite: the tank starts with a
 window of 2.5 to 5 ns the upper group's gates still sit 26 to 32 mV below and above their feed and the lower group's
 48 to 59 mV (tt, N = 31). Scratch runs that moved one upper gate by 10 mV through its feed gave -0.50 MHz for var_p
 and -0.33 MHz for var_n, -0.84 MHz for both, against -0.42 MHz each from half of ``ref``'s sensitivity. The two
-offsets are equal and opposite, so the sum is what the frequency follows, and the six sensitivities moved by at most
-2 % between the windows of 2.5 to 4.2 ns and 3.3 to 5 ns of the same runs (``bias_tt``), as did the carrier, by
-0.4 MHz.
+offsets are equal and opposite, so the sum is what the frequency follows. The six sensitivities moved by at most
+2 % between the windows of 2.5 to 4.2 ns and 3.3 to 5 ns of the same runs, and the carrier of the kicks' reference
+run drifts by only 0.4 MHz from 2.5 to 30 ns as the gates settle (``bias_tt``).
 
 Devices that set it
 -------------------
