@@ -81,10 +81,10 @@ ff       62 / 66 %  18 / 18 %            8 / 9 %      6 / 6 %           5 / 0 % 
 
 Shares at N = 31 / 32, and where the item's variance lies at N = 31. The largest single device is vcoref's
 ``XMmirror_a`` (19 % at tt). vcoref's mirror sets the current of the ladder and the core, so its flicker moves
-``ref``, ``low_ref`` and ``slice_ref`` together, where their sensitivities add to -460 to -490 MHz/V at tt, and the 100 kHz
-filters on vcoref's outputs still pass it between 100 kHz and 1 MHz. Above the loop's 2.1 MHz the lower follower and
-its sink lead: ``XMfollow_low`` runs in weak inversion at 9 uA, so ``shift_low`` carries 8.8 nV/sqrt(Hz) at 10 MHz,
-close to R3's 11.5 nV/sqrt(Hz) on vtune, at a sensitivity near Kv.
+``ref``, ``low_ref`` and ``slice_ref`` together, where their sensitivities add to -460 to -490 MHz/V at tt, and the
+100 kHz filters on vcoref's outputs still pass it between 100 kHz and 1 MHz. Above the loop's 2.1 MHz the lower
+follower and its sink lead. ``XMfollow_low`` runs in weak inversion at 9 uA, so ``shift_low`` carries
+8.8 nV/sqrt(Hz) at 10 MHz, close to R3's 11.5 nV/sqrt(Hz) on vtune, at a sensitivity near Kv.
 
 What would lower it
 -------------------
