@@ -33,19 +33,25 @@ The detector is a 4 um by 1 um PMOS with its gate on the mirror, its pull-down a
 kicks 0.3 um by 1 um PMOS devices from vdd. In operation the detector holds the kicks' gates within 4 mV of vdd, so
 they carry nothing, and the pull-down's current returns to vss outside the multiplier.
 
+With the kicks alone the operating point of the whole top level in the cycles bench's first run at ff failed gmin
+and source stepping and went on to ngspice's transient operating point, which had not finished after 17 minutes.
+Node sets on every node of vcoref did not help. With the leaks of the first reference kept beside the kicks, source
+stepping completes in the same deck (scratch operating points of the cycles bench's deck at ff, schematic), so both
+are in the design. The leaks add a few mV to the ladder.
+
 =============  ==============  =====================  ============================
 Corner         Ladder (V)      Sensitivity (V/V)      95 % after the supply ramp
 =============  ==============  =====================  ============================
-tt             0.776           0.054                  15.7 us
-ss             0.783           0.087                  17.3 us
-ff             0.827           0.049                  13.4 us
-slow_cold      0.696           0.141                  16.4 us
-fast_hot_low   0.904           0.096                  11.1 us
-ss_fast_rc     0.918           0.243                  15.1 us
-ff_slow_rc     0.693           0.037                  15.8 us
+tt             0.780           0.061                  15.5 us
+ss             0.785           0.091                  17.2 us
+ff             0.831           0.057                  13.3 us
+slow_cold      0.699           0.151                  16.2 us
+fast_hot_low   0.906           0.100                  11.0 us
+ss_fast_rc     0.919           0.251                  14.9 us
+ff_slow_rc     0.698           0.046                  15.7 us
 =============  ==============  =====================  ============================
 
 The sensitivity is the ladder's change between vdd - 30 mV and vdd + 30 mV. The approach after the kick is slow,
 because the multiplier's currents are small against the gate area on the core and the mirror, and a detector that
 held the kick on longer (a 1 um by 2 um PMOS against a 0.15 um by 40 um pull-down) saved only 1 us. The reference
-therefore needs about 20 us after the supply reaches its level, and rst_n must be held that long (datasheet).
+therefore needs about 20 us after the supply reaches its level, and rst_n must be held that long (README, Start-up).

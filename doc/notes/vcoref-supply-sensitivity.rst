@@ -13,8 +13,8 @@ A start-up resistor from the mirror node to vss, as in the tail's multiplier, ca
 because the mirror node sits one Vsg below vdd. It doubled the output's sensitivity, 0.22 against 0.11 V/V at tt.
 Small PMOS leaks from vdd into the core node and into the cascode's gate stack started the loop instead, and their
 tens of nA change little with vdd, but they could not lift the multiplier out of its zero state in the loop bench's
-operating point. Kicks that a detector on the mirror switches off replaced them (design note on the start-up of the
-varactor reference); once the multiplier runs they carry nothing.
+operating point. Kicks that a detector on the mirror switches off now stand beside them (design note on the start-up
+of the varactor reference); once the multiplier runs the kicks carry nothing.
 
 Drain voltages in weak inversion
 --------------------------------
@@ -35,6 +35,6 @@ into its source's headroom, and followed vdd there by 0.61 V/V. Degenerating the
 resistance rises with temperature about as fast as the Vgs difference does, makes every ladder drop nearly flat over
 temperature. The followers in the oscillator do the threshold tracking, so the ladder needs no diode.
 
-With the kicks the ladder moves by 0.054, 0.087 and 0.049 V/V at tt, ss and ff, and by 0.141, 0.096, 0.243 and
-0.037 V/V at slow_cold, fast_hot_low, ss_fast_rc and ff_slow_rc (scratch operating points at vdd +- 30 mV,
+With the kicks and the leaks the ladder moves by 0.061, 0.091 and 0.057 V/V at tt, ss and ff, and by 0.151, 0.100,
+0.251 and 0.046 V/V at slow_cold, fast_hot_low, ss_fast_rc and ff_slow_rc (scratch operating points at vdd +- 30 mV,
 schematic). The 0.24 V/V at ss_fast_rc is the cascode near the edge of saturation at 1.14 V.
