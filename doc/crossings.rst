@@ -100,7 +100,8 @@ Oscillator
 ~~~~~~~~~~
 
 Command, schematic with the extracted prescaler:
-``signoff sim bench/crossings/ormeld.toml osc --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+``signoff sim bench/crossings/ormeld.toml osc --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc,sf,fs -j 2``
+(run osc5_x of the oscillator with its varactors biased from vcoref)
 
 .. list-table::
    :header-rows: 1
@@ -111,34 +112,54 @@ Command, schematic with the extracted prescaler:
      - fast_hot_low
      - ss_fast_rc
      - ff_slow_rc
+     - sf
+     - fs
    * - range_low (f_low_ghz)
      - 5.4 to 6.2 GHz
-     - 5.825
-     - 5.781
-     - 6.049
-     - 5.652
+     - 5.802
+     - 5.807
+     - 6.021
+     - 5.713
+     - 5.925
+     - 5.864
    * - range_high (f_high_ghz)
      - 6.4 to 7.2 GHz
-     - 6.665
-     - 6.492
-     - 6.769
-     - 6.523
+     - 6.673
+     - 6.497
+     - 6.738
+     - 6.589
+     - 6.747
+     - 6.678
    * - band_overlap (overlap_min_pct)
      - at least 20 %
-     - 32.8
-     - 45.9
-     - 36.2
-     - 55.3
+     - 48.1
+     - 29.8
+     - 27.3
+     - 54.8
+     - 49.8
+     - 51.6
    * - tank_peak (tank_peak_above_vdd_v)
      - at most 0.4 V
-     - 0.187
-     - 0.395
-     - 0.397
-     - 0.251
+     - 0.180
+     - 0.381
+     - 0.382
+     - 0.246
+     - 0.309
+     - 0.298
+   * - supply_pushing (pushing_mhz_per_v)
+     - -60 to 60 MHz/V
+     - +49.6
+     - -248.7
+     - -258.9
+     - +54.5
+     - +18.5
+     - -8.8
 
-Every row is met. The margins are small in three places. At fast_hot_low the highest frequency is 92 MHz above
-6.4 GHz and 6.4 GHz needs band 7, as it does at ff_slow_rc. At ss_fast_rc the tank reaches 0.397 V above vdd, and
-at fast_hot_low 0.395 V. The figures that have no row are given for reference.
+Every row is met except the supply pushing at the two hot crossings. There the tail current, whose beta
+multiplier follows vdd, moves the frequency by itself, and the amplitude loop is to remove it (pending
+pushing_hot_crossings). At fast_hot_low the highest frequency is 97 MHz above 6.4 GHz and 6.4 GHz needs band 7.
+At ss_fast_rc and fast_hot_low the tank reaches 0.38 V above vdd. The figures that have no row are given for
+reference.
 
 .. list-table::
    :header-rows: 1
@@ -148,48 +169,56 @@ at fast_hot_low 0.395 V. The figures that have no row are given for reference.
      - fast_hot_low
      - ss_fast_rc
      - ff_slow_rc
+     - sf
+     - fs
    * - Bands for 6.2 and 6.4 GHz (lock_band_6g2, lock_band_6g4)
      - 3, 5
      - 4, 7
-     - 1, 4
-     - 5, 7
+     - 2, 4
+     - 4, 6
+     - 2, 4
+     - 3, 5
    * - Differential tank peak (amp_diff_min_v to amp_diff_max_v)
-     - 0.33 to 0.37 V
-     - 0.67 to 0.73 V
-     - 0.70 to 0.75 V
-     - 0.43 to 0.49 V
+     - 0.316 to 0.354 V
+     - 0.662 to 0.719 V
+     - 0.684 to 0.727 V
+     - 0.429 to 0.484 V
+     - 0.540 to 0.598 V
+     - 0.519 to 0.575 V
    * - Oscillator current in band 0 (vco_current_ma)
-     - 1.89 mA
-     - 4.66 mA
-     - 4.09 mA
-     - 2.58 mA
+     - 1.90 mA
+     - 4.71 mA
+     - 4.10 mA
+     - 2.59 mA
+     - 3.09 mA
+     - 3.05 mA
    * - Kv curvature (kv_curvature_pct)
-     - 42.4 %
-     - 13.8 %
-     - 16.1 %
-     - 25.9 %
-   * - Supply pushing (pushing_mhz_per_v)
-     - -404 MHz/V
-     - -572 MHz/V
-     - -512 MHz/V
-     - -153 MHz/V
+     - 24.9 %
+     - 3.2 %
+     - 4.0 %
+     - 30.8 %
+     - 3.8 %
+     - 8.4 %
    * - Second-harmonic ripple on vtune (vtune_ripple_mv)
-     - 8.0 mV
-     - 25.8 mV
-     - 22.9 mV
-     - 12.1 mV
+     - 1.1 mV
+     - 6.6 mV
+     - 6.4 mV
+     - 1.9 mV
+     - 3.5 mV
+     - 3.9 mV
    * - Margin of the built filter, worst crossover (filter_pm_min_deg)
-     - 59.9 deg
-     - 60.2 deg
-     - 61.7 deg
-     - 58.0 deg
+     - 65.1 deg
+     - 65.2 deg
+     - 65.3 deg
+     - 65.1 deg
+     - 66.0 deg
+     - 66.0 deg
 
-The oscillator's tail current follows the bias, so it falls to 1.89 mA at slow_cold and the tank swings about 60 %
-of its swing at ss. Its differential peak of 0.33 V is the lowest of any corner or crossing, so the divider bench
-drives the buffer at 0.165 V a side everywhere. The Kv curvature is over the plan's 6 % at every
-crossing and reaches 42 % at slow_cold. The plan's figure is already missed at the CI corners (vco_kv_curvature in
-the pending list). The model bench takes the local Kv at the lock voltage, and its bandwidth rows hold at every
-crossing.
+The oscillator's tail current follows the bias, so it falls to 1.90 mA at slow_cold and the tank swings about 58 %
+of its swing at ss. Its differential peak of 0.316 V is the lowest of any corner or crossing, 3 % under the design
+with the varactors on vdd because of the upper group's 4.2 kOhm feeds. The divider bench still drives the buffer at
+0.165 V a side, 7 mV above half that swing (pending divider_drive_margin). The Kv curvature misses the plan's 6 %
+at slow_cold, ff_slow_rc and fs (pending vco_kv_curvature). The model bench takes the local Kv at the lock voltage.
 
 Output buffer
 ~~~~~~~~~~~~~

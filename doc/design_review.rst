@@ -202,7 +202,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The supply pushes the frequency by -327 MHz/V at tt and -572 MHz/V at fast_hot_low, and the spur leaves out the supply.
      - serious
      - Varactors coupled through cap_cmim and biased from the amplitude loop's reference; the spur printed with a stated ripple on vdd.
-     - The spur is printed with 10 mV of 200 MHz ripple on vdd beside the pump's (spur_supply_dbc); the varactor coupling is not in the oscillator: a design biased from vcoref with its channels on followers of vtune cut the pushing to -3.6, -21.8 and -65.2 MHz/V at tt, ss and ff in the osc bench, but failed the loop and cycles benches and was taken out (design notes on supply pushing and on the varactor followers in the transistor loop; pending v2_varactor_bias, spur_supply_target).
+     - Every varactor group is coupled through cap_cmim with its gates biased from vcoref and its channels on followers of vtune (design notes on supply pushing and on the varactor followers in the transistor loop); the osc bench's row supply_pushing holds it within +-60 MHz/V at tt, ss and ff, and the crossings meet it except fast_hot_low and ss_fast_rc, where the tail sets it (pending pushing_hot_crossings). The spur is printed with 10 mV of 200 MHz ripple on vdd beside the pump's (spur_supply_dbc), and the budget carries the varactor bias's own noise (design note on the noise of the varactor bias).
    * - RV-17
      - The pump's up source loses current at the top of the control range (8.9 % at ss and code 14, 15.0 % at code 31, at Vmid + 0.2 V), and the model takes Icp at Vmid.
      - serious
@@ -254,7 +254,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - Splitting the filter's capacitors cannot hold the pushing at the fast and hot crossing.
      - serious
      - The varactors' bias from the amplitude loop's reference; the filter stays on vss.
-     - Not built yet (pending v2_varactor_bias).
+     - The varactors are biased from vcoref, which is also to be the amplitude loop's reference, and the filter keeps its capacitors on vss; osc bench row supply_pushing, and the oscillator runs in Crossings of the ranges (pending pushing_hot_crossings for the tail's share at the hot crossings).
    * - SV-5
      - A reference-loss flag on the second fb edge fires at an ordinary start.
      - serious
