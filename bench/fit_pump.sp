@@ -38,7 +38,7 @@ Xcp up upb dn dnb cal_up cal_dn icp vctrl vdd 0 cp
 Xvforce force vctrl vdd 0 vforce
 Xlpf vctrl vtune 0 lpf
 
-* hold vctrl at Vmid for the current runs
+* hold vctrl for the current runs
 Vhold hold 0 {vdd/2}
 Rhold vctrl hold 1
 
@@ -47,7 +47,12 @@ set num_threads=1
 option noinit
 let vdd_v = vsupply
 
-* pump currents at every code, up with cal_up and down with cal_dn
+* held vctrl of the current runs, in even steps about Vmid
+let held_low = vdd_v / 2 + held_from
+let held_high = held_low + (held_points - 1) * held_step
+let held_step_v = held_step
+
+* pump currents at every code against held vctrl, up with cal_up and down with cal_dn
 let code = 0
 while code < 32
   alter vcode0 dc = (code % 2) * vdd_v
@@ -56,18 +61,38 @@ while code < 32
   alter vcode3 dc = (floor(code / 8) % 2) * vdd_v
   alter vcode4 dc = floor(code / 16) * vdd_v
   alter vcal_up dc = vdd_v
-  op
-  set up_s = $&i(vhold)
+  dc vhold $&held_low $&held_high $&held_step_v
+  let amps = i(vhold)
+  let held = v(hold)
+  let point = 0
+  while point < length(amps)
+    let one = amps[point]
+    set tag = _i$&point
+    echo icp_up_c$&code$tag = $&one
+    if code = 0
+      let one = held[point]
+      echo icp_v$&point = $&one
+    end
+    let point = point + 1
+  end
+  if code = 0
+    echo icp_n = $&point
+  end
   destroy all
   alter vcal_up dc = 0
+
   alter vcal_dn dc = vdd_v
-  op
-  set dn_s = $&i(vhold)
+  dc vhold $&held_low $&held_high $&held_step_v
+  let amps = -1 * i(vhold)
+  let point = 0
+  while point < length(amps)
+    let one = amps[point]
+    set tag = _i$&point
+    echo icp_dn_c$&code$tag = $&one
+    let point = point + 1
+  end
   destroy all
   alter vcal_dn dc = 0
-  let dn_a = -1 * ($dn_s)
-  echo icp_up_c$&code = $up_s
-  echo icp_dn_c$&code = $&dn_a
   let code = code + 1
 end
 

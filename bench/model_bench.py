@@ -28,6 +28,9 @@ WORKERS = 4
 THREADS = 16
 RANGE_MARGIN = 0.35
 CURVE_POINTS = 7
+# The pump's table spans vdd/2 +- 0.3 V, which holds the control range of every curve up to vdd = 1.3 V.
+ICP_HALF_SPAN = 0.3
+ICP_POINTS = 7
 
 # The step is close to the loop bench's 3.2 ps, so the trapezoidal rule lowers the
 # oscillator frequency by about the same 0.1 % in both.
@@ -157,16 +160,40 @@ class Simulator:
 # Pump, forcing and filter
 
 def measure_pump(sim):
-    work = sim.run("pump", "fit_pump.sp", f".csparam cal_code={calibration.CAL_CODE}\n")
-    names = [f"icp_{side}_c{c}" for c in range(fit.CODES) for side in ("up", "dn")]
-    figures = fit.read_figures(work / "run.log", names + ["v_mid_v", "v_minus_v", "v_plus_v", "pump_done"])
-    up, down = fit.pump_currents(figures)
+    params = (f".csparam cal_code={calibration.CAL_CODE}\n"
+              f".csparam held_from={-ICP_HALF_SPAN:.6g} held_step={2 * ICP_HALF_SPAN / (ICP_POINTS - 1):.6g} "
+              f"held_points={ICP_POINTS}\n")
+    work = sim.run("pump", "fit_pump.sp", params)
+    figures = fit.read_figures(work / "run.log", ["icp_n", "v_mid_v", "v_minus_v", "v_plus_v", "pump_done"])
+    if figures["icp_n"] != ICP_POINTS:
+        raise fit.FitError(f"the pump ran {figures['icp_n']:g} held voltages, not {ICP_POINTS}")
+    table = fit.pump_table(figures)
+
+    # keep the currents at the held Vmid, the middle point, for the calibration and the detector runs
+    v_held = float(table.volts[ICP_POINTS // 2])
+    up = [table.current("up", c, v_held) for c in range(fit.CODES)]
+    down = [table.current("dn", c, v_held) for c in range(fit.CODES)]
+
+    # take each side's current where the forcing holds it
     code = calibration.CAL_CODE
-    r_force = fit.force_resistance(figures["v_minus_v"], figures["v_plus_v"], up[code], down[code])
-    log(f"pump: {up[code] * 1e6:.1f} uA up and {down[code] * 1e6:.1f} uA down at code {code}, "
-        f"vctrl {figures['v_minus_v']:.4f}, {figures['v_mid_v']:.4f}, {figures['v_plus_v']:.4f} V")
-    return {"up": up, "down": down, "v_mid": figures["v_mid_v"], "v_minus": figures["v_minus_v"],
-            "v_plus": figures["v_plus_v"], "r_force": r_force}
+    v_minus, v_plus = figures["v_minus_v"], figures["v_plus_v"]
+    r_force = fit.force_resistance(v_minus, v_plus, table.current("up", code, v_plus),
+                                   table.current("dn", code, v_minus))
+    log(f"pump: {up[code] * 1e6:.1f} uA up and {down[code] * 1e6:.1f} uA down at code {code} and "
+        f"{v_held:.4f} V, vctrl {v_minus:.4f}, {figures['v_mid_v']:.4f}, {v_plus:.4f} V")
+    for c in (0, code, fit.CODES - 1):
+        log(f"pump: code {c} from {table.volts[0]:.3f} to {table.volts[-1]:.3f} V, up "
+            + ", ".join(f"{a * 1e6:.2f}" for a in table.up[c]) + " uA, down "
+            + ", ".join(f"{a * 1e6:.2f}" for a in table.down[c]) + " uA")
+    return {"up": up, "down": down, "table": table, "v_mid": figures["v_mid_v"], "v_minus": v_minus,
+            "v_plus": v_plus, "r_force": r_force}
+
+
+def pump_values(pump):
+    """The pump's entries of the model's parameter file: the Vmid currents and the table against vctrl."""
+    return {**{f"icp_up_c{c}": pump["up"][c] for c in range(fit.CODES)},
+            **{f"icp_dn_c{c}": pump["down"][c] for c in range(fit.CODES)},
+            **fit.pump_params(pump["table"])}
 
 
 def measure_filter(sim):
@@ -467,10 +494,10 @@ def lock_point(curves, blocks, n, band, code):
     pump = blocks["pump"]
     curve = curves[band]
     v_lock = fit.lock_voltage(curve, n * calibration.REFERENCE_HZ)
-    icp = (pump["up"][code] + pump["down"][code]) / 2
+    icp = pump["table"].mean(code, v_lock)
     load = varactor_load(blocks["points"][band], v_lock)
     return {"n": n, "band": band, "code": code, "v_lock": v_lock, "kv": curve.kv(v_lock), "icp": icp,
-            "load": load, "shape_of": curve.shape_of}
+            "icp_mid": (pump["up"][code] + pump["down"][code]) / 2, "load": load, "shape_of": curve.shape_of}
 
 
 def measure_noise(sim, pool, points, vdd):
@@ -547,8 +574,7 @@ def fit_model(blocks, corner, vdd):
         loads[n] = varactor_load(blocks["points"][band], fit.lock_voltage(curves[band], n * calibration.REFERENCE_HZ))
     values = {
         "corner": corner, "vdd": vdd, "f_ref_hz": calibration.REFERENCE_HZ,
-        **{f"icp_up_c{c}": pump["up"][c] for c in range(fit.CODES)},
-        **{f"icp_dn_c{c}": pump["down"][c] for c in range(fit.CODES)},
+        **pump_values(pump),
         "pfd_reset_s": detector["reset"], "pfd_delay_s": detector["delay"], "static_offset_s": detector["static"],
         "r1_ohm": loop_filter.r1, "c1_f": loop_filter.c1, "c2_f": loop_filter.c2,
         "r3_ohm": loop_filter.r3, "c3_f": loop_filter.c3, "c_varactor_f": (loads[31] + loads[32]) / 2,
@@ -587,8 +613,13 @@ def report(models, curves, blocks):
         print(f"code_clearance_n{n} = {clearance}")
         print(f"kv_local_n{n}_mhz_per_v = {point['kv'] / 1e6:.2f}")
         print(f"v_lock_n{n}_v = {point['v_lock']:.4f}")
+        print(f"v_lock_from_mid_n{n}_mv = {(point['v_lock'] - blocks['pump']['v_mid']) * 1e3:+.1f}")
         print(f"icp_n{n}_ua = {point['icp'] * 1e6:.2f}")
+        print(f"icp_mid_n{n}_ua = {point['icp_mid'] * 1e6:.2f}")
         print(f"c_varactor_n{n}_ff = {point['load'] * 1e15:.0f}")
+        log(f"N = {n}: lock {(point['v_lock'] - blocks['pump']['v_mid']) * 1e3:+.1f} mV from Vmid, where the pump "
+            f"gives {point['icp'] * 1e6:.2f} uA at code {code} against {point['icp_mid'] * 1e6:.2f} uA at Vmid "
+            f"({(point['icp'] / point['icp_mid'] - 1) * 100:+.2f} %)")
         if point["shape_of"] != band:
             log(f"N = {n}: band {band} has one measured point, so its local Kv comes from band {point['shape_of']}")
         if clearance < CODE_GUARD:
@@ -604,7 +635,8 @@ def locked_loop(point, blocks):
 
 def pump_lines(point, blocks):
     """The pump's current lines at the zero-charge offset, at the lock point's code."""
-    # the pulses' current follows the code, so the lines measured at the calibration code are scaled
+    # the pulses' current follows the code and vctrl, so the lines measured at the calibration code and the
+    # held Vmid are scaled to the current at the lock point
     pump = blocks["pump"]
     code = calibration.CAL_CODE
     measured_at = (pump["up"][code] + pump["down"][code]) / 2

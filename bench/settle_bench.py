@@ -165,8 +165,7 @@ def measure_preset(folder, vdd, n, corner, pool, workers=WORKERS):
         print(f"static_offset_ps = {detector['static'] * 1e12:.2f}")
         return {
             "corner": corner, "vdd": vdd, "f_ref_hz": calibration.REFERENCE_HZ,
-            **{f"icp_up_c{c}": pump["up"][c] for c in range(fit.CODES)},
-            **{f"icp_dn_c{c}": pump["down"][c] for c in range(fit.CODES)},
+            **blocks.pump_values(pump),
             "pfd_reset_s": detector["reset"], "pfd_delay_s": detector["delay"],
             "static_offset_s": detector["static"],
             "r1_ohm": loop_filter.r1, "c1_f": loop_filter.c1, "c2_f": loop_filter.c2,

@@ -207,7 +207,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The pump's up source loses current at the top of the control range (8.9 % at ss and code 14, 15.0 % at code 31, at Vmid + 0.2 V), and the model takes Icp at Vmid.
      - serious
      - A pump whose current holds within 3 % over Vmid +- 0.2 V; the fit's Icp against vctrl and the model's Icp at the lock voltage.
-     - The up source has a regulated cascode: the current holds within 0.59 % at codes 0 and 14 over Vmid +- 0.2 V at every corner and crossing, and icp_flat_pct is 0.06, 12.0 and 0.05 % at tt, ss and ff, set by code 31, which the 4 um switches cannot pass at the hot 1.14 V corners (pump bench, design note on the pump current at the top of the control range); 3 % at code 31 and the model's Icp at the lock voltage stay open (pending v2_pump_flatness, v2_model_icp_at_lock).
+     - The up source has a regulated cascode: the current holds within 0.59 % at codes 0 and 14 over Vmid +- 0.2 V at every corner and crossing, and icp_flat_pct is 0.06, 12.0 and 0.05 % at tt, ss and ff, set by code 31, which the 4 um switches cannot pass at the hot 1.14 V corners (pump bench, design note on the pump current at the top of the control range); 3 % at code 31 stays open (pending v2_pump_flatness). The fit measures both currents at every code over vdd/2 +- 0.3 V, and the model and its loop analysis take them at the lock voltage; at the codes that the calibration chose at tt, ss and ff they differ from the Vmid currents by at most 0.01 %, so no bandwidth moved (model bench, design note on the pump current at the lock voltage).
    * - RV-18
      - The self-test's N +- 1 pair lasts one logic cycle, and its timing is in no constraint.
      - serious

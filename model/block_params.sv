@@ -4,6 +4,9 @@ package block_params;
     timeunit 1ns;
     timeprecision 1fs;
 
+    // Points of the pump's current against vctrl that the model keeps
+    localparam int PUMP_POINTS = 16;
+
     real value[string];
     string text[string];
     string source = "";
@@ -74,7 +77,7 @@ package block_params;
             "expect_band_n31", "expect_band_n32", "expect_code_n31", "expect_code_n32",
             "expect_band_alt_n31", "expect_band_alt_n32", "expect_code_alt_n31", "expect_code_alt_n32",
             "preset", "preset_n", "preset_band", "preset_code", "preset_v_zero", "preset_v_ctrl",
-            "preset_v_tune", "preset_phase_s", "stop_s", "ref_start_s":
+            "preset_v_tune", "preset_phase_s", "stop_s", "ref_start_s", "icp_n":
                 return 1;
             default: ;
         endcase
@@ -84,8 +87,12 @@ package block_params;
             if (take_index(rest, "_f", index, tail) && tail == "") return 1;
             return 0;
         end
-        if (take_index(name, "icp_up_c", index, rest) && rest == "") return index < 32;
-        if (take_index(name, "icp_dn_c", index, rest) && rest == "") return index < 32;
+        if (take_index(name, "icp_v", index, rest) && rest == "") return index < PUMP_POINTS;
+        if (take_index(name, "icp_up_c", index, rest) || take_index(name, "icp_dn_c", index, rest)) begin
+            if (index >= 32) return 0;
+            if (rest == "") return 1;
+            return take_index(rest, "_i", index, tail) && tail == "" && index < PUMP_POINTS;
+        end
         return 0;
     endfunction
 
@@ -169,6 +176,50 @@ package block_params;
         if (number != $rtoi(number))
             $fatal(1, "parameter %s must be a whole number, not %g", name, number);
         return $rtoi(number);
+    endfunction
+
+    // Read one code's current of one polarity ("up" or "dn") against vctrl. Without icp_n the file gives
+    // the current at Vmid alone, which then holds at every vctrl.
+    function automatic int pump_line(string polarity, int code, output real volts[PUMP_POINTS],
+                                     output real amps[PUMP_POINTS]);
+        int count;
+        volts = '{default: 0.0};
+        amps = '{default: 0.0};
+        amps[0] = get_positive($sformatf("icp_%s_c%0d", polarity, code));
+        if (!has("icp_n")) begin
+            if (has("icp_v0")) $fatal(1, "the pump table has points but no icp_n");
+            return 1;
+        end
+        count = get_int("icp_n");
+        if (count < 2 || count > PUMP_POINTS)
+            $fatal(1, "icp_n must be 2 to %0d, not %0d", PUMP_POINTS, count);
+        if (has($sformatf("icp_v%0d", count)) || has($sformatf("icp_%s_c%0d_i%0d", polarity, code, count)))
+            $fatal(1, "the pump table has more points than icp_n = %0d", count);
+        for (int k = 0; k < count; k++) begin
+            volts[k] = get($sformatf("icp_v%0d", k));
+            amps[k] = get_positive($sformatf("icp_%s_c%0d_i%0d", polarity, code, k));
+            if (k > 0 && volts[k] <= volts[k - 1])
+                $fatal(1, "icp_v%0d must lie above icp_v%0d", k, k - 1);
+        end
+        return count;
+    endfunction
+
+    // Interpolate a pump line at vctrl, holding the end currents beyond its first and last points
+    function automatic real line_current(real volts[PUMP_POINTS], real amps[PUMP_POINTS], int count,
+                                         real at_v);
+        if (count == 1 || at_v <= volts[0]) return amps[0];
+        if (at_v >= volts[count - 1]) return amps[count - 1];
+        for (int k = 1; k < count; k++)
+            if (at_v <= volts[k])
+                return amps[k - 1] + (amps[k] - amps[k - 1]) * (at_v - volts[k - 1]) / (volts[k] - volts[k - 1]);
+        return amps[count - 1];
+    endfunction
+
+    function automatic real pump_current(string polarity, int code, real at_v);
+        real volts[PUMP_POINTS];
+        real amps[PUMP_POINTS];
+        int count = pump_line(polarity, code, volts, amps);
+        return line_current(volts, amps, count, at_v);
     endfunction
 
     function automatic void set(string name, real number);

@@ -125,12 +125,12 @@ module block_step;
         // force with each calibration select held on, and report where vtune settles
         force_mid = 1'b1;
         cal_dn = 1'b1;
-        i_pump_a = -block_params::get("icp_dn_c14");
+        i_pump_a = -block_params::pump_current("dn", 14, block_params::get("v_minus_v"));
         wait_until(now_s() + FORCE_TIME_S);
         $display("forced_minus = %.9f", vtune_at(now_s()));
         cal_dn = 1'b0;
         cal_up = 1'b1;
-        i_pump_a = block_params::get("icp_up_c14");
+        i_pump_a = block_params::pump_current("up", 14, block_params::get("v_plus_v"));
         wait_until(now_s() + FORCE_TIME_S);
         $display("forced_plus = %.9f", vtune_at(now_s()));
         $finish;

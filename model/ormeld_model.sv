@@ -161,6 +161,7 @@ module ormeld_model (
         .cal_up(cal_up),
         .cal_dn(cal_dn),
         .code(code),
+        .v_ctrl_v(v_ctrl_v),
         .up(up),
         .dn(dn),
         .i_pump_a(i_pump_a),

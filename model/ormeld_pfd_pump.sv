@@ -88,6 +88,7 @@ module ormeld_pfd_pump (
     input  bit       cal_up,
     input  bit       cal_dn,
     input  bit [4:0] code,
+    input  real      v_ctrl_v,
     output bit       up,
     output bit       dn,
     output real      i_pump_a,
@@ -98,8 +99,12 @@ module ormeld_pfd_pump (
     timeunit 1ns;
     timeprecision 1fs;
 
-    real icp_up_a[32];
-    real icp_dn_a[32];
+    real up_volts[32][block_params::PUMP_POINTS];
+    real up_amps[32][block_params::PUMP_POINTS];
+    real dn_volts[32][block_params::PUMP_POINTS];
+    real dn_amps[32][block_params::PUMP_POINTS];
+    int up_count[32];
+    int dn_count[32];
     real delay_s;
     real reset_s;
     real offset_s;
@@ -120,8 +125,8 @@ module ormeld_pfd_pump (
     always @(params_serial) begin
         if (params_serial > 0) begin
             for (int c = 0; c < 32; c++) begin
-                icp_up_a[c] = block_params::get_positive($sformatf("icp_up_c%0d", c));
-                icp_dn_a[c] = block_params::get_positive($sformatf("icp_dn_c%0d", c));
+                up_count[c] = block_params::pump_line("up", c, up_volts[c], up_amps[c]);
+                dn_count[c] = block_params::pump_line("dn", c, dn_volts[c], dn_amps[c]);
             end
             delay_s = block_params::get("pfd_delay_s");
             reset_s = block_params::get_positive("pfd_reset_s");
@@ -131,13 +136,14 @@ module ormeld_pfd_pump (
         end
     end
 
+    // Take both currents at vctrl as the filter last published it, at least once a reference cycle
     // Shift the detector's view of fb so that the net charge is zero at the measured offset
     // With unequal currents the zero of a reset-limited detector sits at skew_zero, so the
     // shift moves it to offset_s. The later input is delayed, never the earlier one advanced.
     always_comb begin
         real skew_zero_s;
-        i_up_a = loaded ? icp_up_a[code] : 0.0;
-        i_dn_a = loaded ? icp_dn_a[code] : 0.0;
+        i_up_a = loaded ? block_params::line_current(up_volts[code], up_amps[code], up_count[code], v_ctrl_v) : 0.0;
+        i_dn_a = loaded ? block_params::line_current(dn_volts[code], dn_amps[code], dn_count[code], v_ctrl_v) : 0.0;
         if (!loaded)
             skew_zero_s = 0.0;
         else if (i_dn_a >= i_up_a)

@@ -19,8 +19,9 @@ module ormeld_vforce (
     real r_plus_ohm;
     bit loaded;
 
-    // Take the source resistance seen by each pump direction from the measured steps, so that
-    // vctrl settles exactly at v_minus_v and v_plus_v with the pump at the calibration code
+    // Take the source resistance seen by each pump direction from the measured steps and the pump's
+    // current at each forced voltage, so that vctrl settles exactly at v_minus_v and v_plus_v with the
+    // pump at the calibration code
     always @(params_serial) begin
         if (params_serial > 0) begin
             real v_minus_v;
@@ -32,10 +33,8 @@ module ormeld_vforce (
             if (!(v_minus_v < v_mid_v && v_mid_v < v_plus_v))
                 $fatal(1, "v_minus_v %g, v_mid_v %g and v_plus_v %g must rise in that order",
                        v_minus_v, v_mid_v, v_plus_v);
-            r_minus_ohm = (v_mid_v - v_minus_v)
-                          / block_params::get_positive($sformatf("icp_dn_c%0d", CAL_CODE));
-            r_plus_ohm = (v_plus_v - v_mid_v)
-                         / block_params::get_positive($sformatf("icp_up_c%0d", CAL_CODE));
+            r_minus_ohm = (v_mid_v - v_minus_v) / block_params::pump_current("dn", CAL_CODE, v_minus_v);
+            r_plus_ohm = (v_plus_v - v_mid_v) / block_params::pump_current("up", CAL_CODE, v_plus_v);
             loaded = 1'b1;
         end
     end

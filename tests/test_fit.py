@@ -7,10 +7,10 @@ import pytest
 from numpy.polynomial import Polynomial
 
 from ormeld import calibration
-from ormeld.fit import (Curve, FitError, borrowed_curve, cycle_charge, cycle_edges, expected_code,
+from ormeld.fit import (Curve, FitError, PumpTable, borrowed_curve, cycle_charge, cycle_edges, expected_code,
                         filter_model, fit_curve, fit_filter, force_resistance, format_params,
-                        lock_voltage, close_band, nearest_band, nearest_measured, predicted_band, pump_currents,
-                        read_figures, read_params, tank_frequency, threshold, zero_charge_offset)
+                        line_current, lock_voltage, close_band, nearest_band, nearest_measured, predicted_band,
+                        pump_params, pump_table, read_figures, read_params, tank_frequency, threshold, zero_charge_offset)
 from ormeld.loop import Filter
 
 import model_bench as bench
@@ -189,29 +189,105 @@ def test_expected_code_at_the_target_and_at_twice_the_gain():
 
 # pump and forcing
 
-def pump_figures():
-    figures = {}
-    for code in range(32):
-        figures[f"icp_up_c{code}"] = 6.2e-6 * (10 + code)
-        figures[f"icp_dn_c{code}"] = 6.1e-6 * (10 + code)
+HELD = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+
+
+def pump_up(code, volts):
+    # the source falls by 10 % a volt above 0.6 V
+    return 6.2e-6 * (10 + code) * (1 - 0.1 * max(0.0, volts - 0.6))
+
+
+def pump_down(code, volts):
+    # the sink rises by 20 % a volt above 0.6 V and falls by 20 % a volt below it
+    return 6.1e-6 * (10 + code) * (1 + 0.2 * (volts - 0.6))
+
+
+def pump_figures(order=range(7)):
+    figures = {"icp_n": 7}
+    for point, k in enumerate(order):
+        figures[f"icp_v{point}"] = HELD[k]
+        for code in range(32):
+            figures[f"icp_up_c{code}_i{point}"] = pump_up(code, HELD[k])
+            figures[f"icp_dn_c{code}_i{point}"] = pump_down(code, HELD[k])
     return figures
 
 
-def test_pump_currents_by_code():
-    up, down = pump_currents(pump_figures())
-    assert len(up) == len(down) == 32
-    assert up[14] == pytest.approx(148.8e-6) and down[14] == pytest.approx(146.4e-6)
+def test_line_current_known_answer_in_both_orders():
+    # 100 uA at 0.5 V and 120 uA at 0.7 V: 105 uA at 0.55 V, and a point's own current on it
+    for volts, amps in (([0.5, 0.7], [100e-6, 120e-6]), ([0.7, 0.5], [120e-6, 100e-6])):
+        assert line_current(volts, amps, 0.55) == pytest.approx(105e-6, rel=1e-9)
+        assert line_current(volts, amps, 0.7) == pytest.approx(120e-6, rel=1e-9)
+    assert line_current([0.5, 0.7], [120e-6, 100e-6], 0.55) == pytest.approx(115e-6, rel=1e-9)
 
 
-def test_pump_currents_missing_or_dead_code_fails():
+def test_line_current_outside_short_or_garbled_fails():
+    with pytest.raises(FitError, match="outside"):
+        line_current([0.5, 0.7], [100e-6, 120e-6], 0.71)
+    with pytest.raises(FitError, match="two or more"):
+        line_current([0.5], [100e-6], 0.5)
+    with pytest.raises(FitError, match="share"):
+        line_current([0.5, 0.5, 0.7], [100e-6, 101e-6, 120e-6], 0.6)
+    with pytest.raises(FitError, match="finite"):
+        line_current([0.5, 0.7], [100e-6, math.nan], 0.6)
+
+
+def test_pump_table_by_code_polarity_and_voltage():
+    table = pump_table(pump_figures())
+    assert list(table.volts) == HELD
+    # code 14 at 0.85 V: the source 148.8 uA less 2.5 %, the sink 146.4 uA and 5 %
+    assert table.current("up", 14, 0.85) == pytest.approx(145.08e-6, rel=1e-9)
+    assert table.current("dn", 14, 0.85) == pytest.approx(153.72e-6, rel=1e-9)
+    assert table.current("dn", 14, 0.35) == pytest.approx(139.08e-6, rel=1e-9)
+    assert table.mean(14, 0.85) == pytest.approx(149.40e-6, rel=1e-9)
+    assert table.current("up", 0, 0.6) == pytest.approx(62e-6, rel=1e-9)
+
+
+def test_pump_table_points_in_any_order():
+    ordered = pump_table(pump_figures())
+    shuffled = pump_table(pump_figures([6, 2, 4, 0, 3, 1, 5]))
+    assert list(shuffled.volts) == HELD
+    for code in (0, 14, 31):
+        for volts in (0.3, 0.45, 0.62, 0.9):
+            assert shuffled.current("up", code, volts) == pytest.approx(ordered.current("up", code, volts), rel=1e-12)
+            assert shuffled.current("dn", code, volts) == pytest.approx(ordered.current("dn", code, volts), rel=1e-12)
+
+
+def test_pump_table_missing_garbled_or_dead_fails():
     figures = pump_figures()
-    del figures["icp_dn_c7"]
-    with pytest.raises(FitError, match="icp_dn_c7"):
-        pump_currents(figures)
+    del figures["icp_dn_c7_i4"]
+    with pytest.raises(FitError, match="icp_dn_c7_i4"):
+        pump_table(figures)
     figures = pump_figures()
-    figures["icp_up_c3"] = -1e-9
+    del figures["icp_v2"]
+    with pytest.raises(FitError, match="icp_v2"):
+        pump_table(figures)
+    figures = pump_figures()
+    del figures["icp_n"]
+    with pytest.raises(FitError, match="icp_n"):
+        pump_table(figures)
+    figures = pump_figures()
+    figures["icp_n"] = 2.5
+    with pytest.raises(FitError, match="icp_n"):
+        pump_table(figures)
+    figures = pump_figures()
+    figures["icp_v3"] = 0.5
+    with pytest.raises(FitError, match="share"):
+        pump_table(figures)
+    figures = pump_figures()
+    figures["icp_up_c3_i0"] = -1e-9
     with pytest.raises(FitError, match="code 3"):
-        pump_currents(figures)
+        pump_table(figures)
+
+
+def test_pump_params_round_trip(tmp_path):
+    table = pump_table(pump_figures([6, 2, 4, 0, 3, 1, 5]))
+    path = tmp_path / "model.params"
+    path.write_text(format_params(pump_params(table), {}))
+    values = read_params(path)
+    assert values["icp_n"] == "7"
+    assert [float(values[f"icp_v{k}"]) for k in range(7)] == pytest.approx(HELD)
+    assert float(values["icp_up_c14_i6"]) == pytest.approx(pump_up(14, 0.9), rel=1e-8)
+    assert float(values["icp_dn_c14_i0"]) == pytest.approx(pump_down(14, 0.3), rel=1e-8)
 
 
 def test_force_resistance_known_answer_and_order():
@@ -366,3 +442,79 @@ def test_detector_sources_place_fb_by_offset_less_skew():
     # the source falls (fb rises) 40 ps and 70 ps after each ref edge, at 2 and 7 ns, with 50 ps edges
     assert times[1:3] == pytest.approx([2015.0, 2065.0])
     assert times[5:7] == pytest.approx([7045.0, 7095.0])
+
+
+class PumpSim:
+    """Stands in for the simulator, with a pump log of known currents."""
+
+    def __init__(self, folder, figures):
+        self.folder = folder
+        self.figures = figures
+
+    def run(self, name, deck, params=""):
+        self.params = params
+        lines = [f"{k} = {v}" for k, v in self.figures.items()]
+        (self.folder / "run.log").write_text("\n".join(["Circuit: fit"] + lines) + "\n")
+        return self.folder
+
+
+def pump_log(order=range(7)):
+    figures = pump_figures(order)
+    figures.update({"v_mid_v": 0.5995, "v_minus_v": 0.47, "v_plus_v": 0.73, "pump_done": 1})
+    return figures
+
+
+def test_measure_pump_reads_the_table_and_forcing(tmp_path):
+    sim = PumpSim(tmp_path, pump_log([6, 2, 4, 0, 3, 1, 5]))
+    pump = bench.measure_pump(sim)
+    assert "held_from=-0.3" in sim.params and "held_step=0.1" in sim.params and "held_points=7" in sim.params
+    assert pump["up"][14] == pytest.approx(148.8e-6, rel=1e-9) and pump["down"][14] == pytest.approx(146.4e-6, rel=1e-9)
+    # each side's current where the forcing holds it: up at V+ 146.87 uA, down at V- 142.59 uA
+    assert pump["r_force"] == pytest.approx(0.26 / (146.8656e-6 + 142.5936e-6), rel=1e-9)
+    assert pump["table"].current("dn", 31, 0.8) == pytest.approx(6.1e-6 * 41 * 1.04, rel=1e-9)
+
+
+def test_measure_pump_missing_or_garbled_line_fails(tmp_path):
+    figures = pump_log()
+    del figures["icp_up_c20_i5"]
+    with pytest.raises(FitError, match="icp_up_c20_i5"):
+        bench.measure_pump(PumpSim(tmp_path, figures))
+    figures = pump_log()
+    figures["icp_dn_c3_i1"] = "1.2.3e-4"
+    with pytest.raises(FitError, match="not a number"):
+        bench.measure_pump(PumpSim(tmp_path, figures))
+    figures = pump_log()
+    figures["icp_n"] = 6
+    with pytest.raises(FitError, match="6 held voltages"):
+        bench.measure_pump(PumpSim(tmp_path, figures))
+
+
+def lock_blocks(tmp_path, table=None):
+    pump = bench.measure_pump(PumpSim(tmp_path, pump_log()))
+    if table is not None:
+        pump["table"] = table
+    rows = [{"set": v, "load": 0.2e-12} for v in (0.35, 0.6, 0.85)]
+    return {"pump": pump, "points": {3: rows}, "detector": {"ripple": np.array([1e-6, 0.5e-6j])}}
+
+
+def test_lock_point_takes_the_current_at_the_lock_voltage(tmp_path):
+    # band 3 reaches 6.2 GHz at 0.75 V, where code 14 gives 146.568 uA up and 150.792 uA down
+    blocks = lock_blocks(tmp_path)
+    curves = {3: straight(3, 6.2e9 - 400e6 * 0.15, 400e6)}
+    point = bench.lock_point(curves, blocks, 31, 3, 14)
+    assert point["v_lock"] == pytest.approx(0.75, abs=1e-9)
+    assert point["icp"] == pytest.approx(148.68e-6, rel=1e-9)
+    assert point["icp_mid"] == pytest.approx(147.6e-6, rel=1e-9)
+
+    # the pump's lines scale with the current at lock against the one at Vmid and the calibration code
+    lines = bench.pump_lines(point, blocks)
+    assert lines == pytest.approx(np.array([1e-6, 0.5e-6j]) * 148.68 / 147.6, rel=1e-9)
+
+
+def test_lock_point_outside_the_pump_table_fails(tmp_path):
+    up = np.array([[pump_up(c, v) for v in (0.5, 0.7)] for c in range(32)])
+    down = np.array([[pump_down(c, v) for v in (0.5, 0.7)] for c in range(32)])
+    blocks = lock_blocks(tmp_path, PumpTable(np.array([0.5, 0.7]), up, down))
+    curves = {3: straight(3, 6.2e9 - 400e6 * 0.15, 400e6)}
+    with pytest.raises(FitError, match="outside"):
+        bench.lock_point(curves, blocks, 31, 3, 14)

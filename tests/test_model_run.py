@@ -124,6 +124,42 @@ def test_static_offset_is_reached_with_unequal_currents(binary, tmp_path, offset
     assert np.mean(errors[-20:]) == pytest.approx(offset, abs=0.5e-12)
 
 
+def pump_table_lines(points):
+    """A pump table of the plan's currents times a factor at each (volts, factor) point, both polarities alike."""
+    lines = [f"icp_n {len(points)}"] + [f"icp_v{k} {v}" for k, (v, _) in enumerate(points)]
+    for code in range(32):
+        for side in ("up", "dn"):
+            lines += [f"icp_{side}_c{code}_i{k} {6.25e-6 * (10 + code) * factor:.6e}"
+                      for k, (_, factor) in enumerate(points)]
+    return lines
+
+
+@pytest.mark.parametrize("band, v_lock, factor", [(2, 0.675, 2.0), (3, 0.4, 1.0)])
+def test_pump_current_follows_vctrl(binary, tmp_path, band, v_lock, factor):
+    # The table doubles the current from 0.5 V up, so the loop that locks at 0.675 V (band 2) runs as
+    # with twice the plan's currents at every vctrl, and the one at 0.4 V (band 3) as with the plan's own.
+    preset = [line for line in preset_lines(-200e-12) if not line.startswith(("preset_band", "preset_v_"))]
+    preset += [f"preset_band {band}"] + [f"preset_v_{node} {v_lock}" for node in ("zero", "ctrl", "tune")]
+
+    def errors_with(name, changes=(), table=()):
+        folder = tmp_path / name
+        folder.mkdir()
+        model_run.run(binary, variant(folder, "run.params", changes, list(table) + preset), 31, folder)
+        return read_errors(folder)[1]
+
+    def scaled(by):
+        return [(f"icp_{side}_c{c}", f"{6.25e-6 * (10 + c) * by:.6e}") for c in range(32) for side in ("up", "dn")]
+
+    errors = errors_with("table", table=pump_table_lines([(0.3, 1.0), (0.45, 1.0), (0.5, 2.0), (0.9, 2.0)]))
+    same = errors_with("same", scaled(factor))
+    other = errors_with("other", scaled(3.0 - factor))
+    log(f"band {band} at {v_lock} V: {np.max(np.abs(errors - same)) * 1e12:.3f} ps from the run with {factor:g} times "
+        f"the plan's currents, {np.max(np.abs(errors - other)) * 1e12:.2f} ps from {3 - factor:g} times")
+    assert len(errors) == len(same) == len(other)
+    assert np.max(np.abs(errors - same)) < 0.1e-12
+    assert np.max(np.abs(errors - other)) > 20e-12
+
+
 def test_wrong_expectation_fails_its_assertion(binary, tmp_path):
     params = variant(tmp_path, "wrong.params", [("expect_band_n31", "3")])
     with pytest.raises(model_run.ModelError, match="band_as_expected"):
@@ -149,6 +185,12 @@ def test_close_call_band_passes_only_with_its_own_code(binary, tmp_path):
     ((), ("r1_ohms 7e3",), (), "unknown parameter"),
     ((), (), ("r1_ohm",), "r1_ohm is missing"),
     ((), ("curve_b3_v7 0.95",), (), "more points"),
+    ((), ("icp_v0 0.3",), (), "no icp_n"),
+    ((), pump_table_lines([(0.3, 1.0), (0.9, 1.0)]) + ["icp_v2 0.95"], (), "more points than icp_n"),
+    ((), pump_table_lines([(0.9, 1.0), (0.3, 1.0)]), (), "icp_v1 must lie above icp_v0"),
+    ((), [line for line in pump_table_lines([(0.3, 1.0), (0.9, 1.0)]) if not line.startswith("icp_dn_c5_i1 ")],
+     (), "icp_dn_c5_i1 is missing"),
+    ((), pump_table_lines([(0.3, 1.0), (0.9, -1.0)]), (), "must be positive"),
 ])
 def test_garbled_file_fails(binary, tmp_path, changes, extra, drop, message):
     params = variant(tmp_path, "garbled.params", changes, extra, drop)

@@ -156,6 +156,23 @@ def test_loop_at_the_plan_case(plan):
     assert plan.loop_at(2, 4, 31).bandwidth_hz < 0.8 * point.bandwidth_hz
 
 
+def test_loop_at_takes_the_pump_table_at_the_lock_voltage(tmp_path):
+    # the table doubles both currents from 0.62 V up, so band 2 at 0.675 V gets 300 uA and 0.5 V the plan's 150
+    lines = ["icp_n 4"] + [f"icp_v{k} {v}" for k, v in enumerate((0.3, 0.58, 0.62, 0.9))]
+    for code in range(32):
+        for side in ("up", "dn"):
+            lines += [f"icp_{side}_c{code}_i{k} {6.25e-6 * (10 + code) * f:.6e}" for k, f in enumerate((1, 1, 2, 2))]
+    fitted = sweep.FitData.load(make_fit(tmp_path / "table", params_text=PLAN.read_text() + "\n".join(lines) + "\n"))
+    point = fitted.loop_at(2, 14, 31)
+    assert point.icp == pytest.approx(300e-6, rel=1e-6)
+    expected = unity_gain(Loop(icp=300e-6, kv_hz_per_v=400e6, n=31, loopfilter=Filter(), c_varactor=570e-15))
+    assert point.bandwidth_hz == pytest.approx(expected[0], rel=1e-3)
+    assert fitted.loop_at(2, 14, 31, 0.5).icp == pytest.approx(150e-6, rel=1e-6)
+    assert fitted.loop_at(2, 14, 31, 0.6).icp == pytest.approx(225e-6, rel=1e-6)
+    with pytest.raises(sweep.SweepError, match="outside"):
+        fitted.loop_at(2, 14, 31, 0.95)
+
+
 def test_loop_at_refuses_what_it_cannot_know(plan):
     with pytest.raises(sweep.SweepError, match="does not reach"):
         plan.loop_at(7, 14, 31)
@@ -191,6 +208,11 @@ def test_fit_folder_missing_or_garbled(tmp_path):
     text = "\n".join(line for line in PLAN.read_text().splitlines() if not line.startswith("icp_dn_c7 "))
     with pytest.raises(sweep.SweepError, match="icp_dn_c7"):
         sweep.FitData.load(make_fit(tmp_path / "nopump", params_text=text + "\n"))
+
+    # a pump table with a point missing
+    text = PLAN.read_text() + "icp_n 2\nicp_v0 0.3\nicp_v1 0.9\n"
+    with pytest.raises(sweep.SweepError, match="icp_up_c0_i0"):
+        sweep.FitData.load(make_fit(tmp_path / "notable", params_text=text))
 
 
 # Judging a start-up

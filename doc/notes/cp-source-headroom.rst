@@ -1,7 +1,8 @@
 Pump current lost at the top of the control range
 =================================================
 
-The model takes the pump current at Vmid, but the loop locks up to about 0.17 V away from it. The pump bench now
+The model took the pump current at Vmid, but the loop locks up to about 0.17 V away from it (it now takes the
+current at the lock voltage, design note on the pump current at the lock voltage). The pump bench now
 prints the spread of the up current (cal_up on) and the down current (cal_dn on) over Vmid +- 0.2 V against their
 values at Vmid, at codes 0, 14 and 31 (icp_flat_pct, through py/pump_flatness.py). On the first pump the
 spread is 9.0, 15.6 and 1.9 % at tt, ss and ff, and 3.5, 17.7, 16.5, 1.3, 7.2 and 10.2 % at slow_cold,

@@ -8,8 +8,8 @@ of the whole loop is far beyond the CPU that CI allows.
 
 Every source is measured on the real cells at the corner of the run, and the linear loop of each N shapes it. That
 loop is the one whose bandwidth and phase margin the bench prints: the band and code that the logic chose in the
-model run, the local Kv at the lock voltage, the pump current at that code, the fitted filter, the varactor load at
-the lock voltage and the 2.5 ns sampling delay. You get the whole budget of every corner with ``make budget``.
+model run, the local Kv at the lock voltage, the pump current at that code and the lock voltage, the fitted filter,
+the varactor load at the lock voltage and the 2.5 ns sampling delay. You get the whole budget of every corner with ``make budget``.
 
 Loop shaping
 ------------
@@ -223,7 +223,8 @@ The bench's static detector run already drives the real refbuf, detector, pump, 
 filter with vctrl held, and records the holding source's current over ten cycles at fb offsets of about -20, 0 and
 +20 ps from ref. The bench averages the cycles at each offset, interpolates linearly between the two offsets either
 side of the zero-charge offset, and takes the harmonics of that period's current. The current at the lock code is
-that at the calibration code (14) times the ratio of the pump currents. The filter's transimpedance from vctrl
+that at the calibration code (14) times the ratio of the pump's current at the lock code and lock voltage to its
+current at code 14 and Vmid, where the detector run holds vctrl. The filter's transimpedance from vctrl
 current to vtune, with the fitted filter and the varactor load at the lock voltage, turns each line into a ripple
 of peak V_m on vtune, and the sideband at 200 MHz is 20 log10(Kv V_1 / (2 f_ref)) (narrow-band FM).
 

@@ -199,17 +199,86 @@ def expected_code(curve, v_minus, v_plus, n):
 
 # Pump and forcing
 
-def pump_currents(figures):
-    """Up and down currents by code, which must all be present and positive."""
-    up, down = [], []
+@dataclass
+class PumpTable:
+    """Up and down currents of every code at each held vctrl, the points in rising order."""
+    volts: np.ndarray
+    up: np.ndarray
+    down: np.ndarray
+
+    def current(self, side, code, volts):
+        amps = {"up": self.up, "dn": self.down}[side]
+        return line_current(self.volts, amps[code], volts)
+
+    def mean(self, code, volts):
+        return (self.current("up", code, volts) + self.current("dn", code, volts)) / 2
+
+
+def line_current(volts, amps, at):
+    """Current at vctrl = at, linear between the two nearest points of a pump line in any order."""
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if volts.shape != amps.shape or volts.size < 2:
+        raise FitError("a pump line needs two or more points, each with a voltage and a current")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps)) and math.isfinite(at)):
+        raise FitError("a pump line or the voltage asked of it is not finite")
+    order = np.argsort(volts)
+    volts, amps = volts[order], amps[order]
+    if np.any(np.diff(volts) <= 0):
+        raise FitError("two points of a pump line share a voltage")
+    if not volts[0] <= at <= volts[-1]:
+        raise FitError(f"{at:.4f} V lies outside the pump line's {volts[0]:.4f} to {volts[-1]:.4f} V")
+    return float(np.interp(at, volts, amps))
+
+
+def pump_table(figures):
+    """The pump's currents against held vctrl, which must all be present and positive."""
+    if "icp_n" not in figures:
+        raise FitError("missing icp_n")
+    count = figures["icp_n"]
+    if count != int(count) or count < 2:
+        raise FitError(f"icp_n is {count:g}, not two or more points")
+    count = int(count)
+    names = [f"icp_v{k}" for k in range(count)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FitError(f"missing {missing[0]}")
+    volts = np.array([figures[name] for name in names])
+    order = np.argsort(volts)
+    if np.any(np.diff(volts[order]) <= 0):
+        raise FitError("two pump points share a held voltage")
+    lines = {"up": [], "dn": []}
     for code in range(CODES):
-        for name, store in ((f"icp_up_c{code}", up), (f"icp_dn_c{code}", down)):
-            if name not in figures:
-                raise FitError(f"missing {name}")
-            if figures[name] <= 0:
-                raise FitError(f"{name} is {figures[name]:g} A, so the pump does not work at code {code}")
-            store.append(figures[name])
-    return up, down
+        for side, store in lines.items():
+            names = [f"icp_{side}_c{code}_i{k}" for k in range(count)]
+            for name in names:
+                if name not in figures:
+                    raise FitError(f"missing {name}")
+                if figures[name] <= 0:
+                    raise FitError(f"{name} is {figures[name]:g} A, so the pump does not work at code {code}")
+            store.append([figures[name] for name in names])
+    return PumpTable(volts[order], np.array(lines["up"])[:, order], np.array(lines["dn"])[:, order])
+
+
+def params_pump_table(values):
+    """The pump's table from a parameter file's values, or None for a file that gives the Vmid currents alone."""
+    if "icp_n" not in values:
+        return None
+    try:
+        figures = {name: float(text) for name, text in values.items() if name.startswith("icp_")}
+    except ValueError as error:
+        raise FitError(f"a pump entry is not a number: {error}") from error
+    return pump_table(figures)
+
+
+def pump_params(table):
+    """The table's entries of the model's parameter file."""
+    values = {"icp_n": len(table.volts)}
+    values.update({f"icp_v{k}": float(v) for k, v in enumerate(table.volts)})
+    for code in range(CODES):
+        for side, amps in (("up", table.up), ("dn", table.down)):
+            values.update({f"icp_{side}_c{code}_i{k}": float(a) for k, a in enumerate(amps[code])})
+    return values
 
 
 def force_resistance(v_minus, v_plus, i_up, i_down):

@@ -138,6 +138,7 @@ class FitData:
     loads: dict
     up: list
     down: list
+    table: object
     loopfilter: Filter
 
     @classmethod
@@ -149,6 +150,7 @@ class FitData:
             comments = [line for line in params_path.read_text().splitlines() if line.startswith("#")]
             up = [float(values[f"icp_up_c{c}"]) for c in range(fit.CODES)]
             down = [float(values[f"icp_dn_c{c}"]) for c in range(fit.CODES)]
+            table = fit.params_pump_table(values)
             loopfilter = Filter(r1=float(values["r1_ohm"]), c1=float(values["c1_f"]), c2=float(values["c2_f"]),
                                 r3=float(values["r3_ohm"]), c3=float(values["c3_f"]))
             for name in ("f_ref_hz", "v_mid_v", "vdd"):
@@ -169,7 +171,7 @@ class FitData:
             if not points:
                 raise SweepError(f"{folder}: no tuning run of band {band}, so no varactor load")
             loads[band] = sorted(points)
-        return cls(folder, params_path, values, curves, loads, up, down, loopfilter)
+        return cls(folder, params_path, values, curves, loads, up, down, table, loopfilter)
 
     def number(self, name):
         return float(self.values[name])
@@ -196,6 +198,15 @@ class FitData:
         except fit.FitError as error:
             raise SweepError(str(error)) from error
 
+    def pump_current(self, code, volts):
+        """Mean of the up and down currents at a control voltage, or at Vmid for a file without the table."""
+        if self.table is None:
+            return (self.up[code] + self.down[code]) / 2
+        try:
+            return self.table.mean(code, volts)
+        except fit.FitError as error:
+            raise SweepError(str(error)) from error
+
     def loop_at(self, band, code, n, v_lock=None):
         """Bandwidth and phase margin with the local Kv at v_lock, by default where N locks."""
         if band not in self.curves:
@@ -206,7 +217,7 @@ class FitData:
             v_lock = self.lock_voltage(band, n)
         curve = self.curves[band]
         kv = curve.kv(v_lock)
-        icp = (self.up[code] + self.down[code]) / 2
+        icp = self.pump_current(code, v_lock)
         load = self.varactor_load(band, v_lock)
         loop = Loop(icp=icp, kv_hz_per_v=kv, n=n, loopfilter=self.loopfilter, c_varactor=load)
         bandwidth, margin = unity_gain(loop)

@@ -203,10 +203,10 @@ highest divided frequency 8.6, 7.2 and 8.6 GHz (divider).
 ### Model against transistors
 
 The loop bench (tt) and the settle bench (every corner) each run the model from the same start as their own
-transistor run. The model takes that bench's own measurements at that corner (pump currents at every code, detector
-timing and static offset, monitor thresholds, filter, and the preset band's tuning curve), the same preset voltages on
-vctrl, on the filter's zero node and on vtune, so that it starts with the same frequency error, and the phase error
-that the transistor run saw at its first comparison. In the loop bench the model's curve is moved by the frequency
+transistor run. The model takes that bench's own measurements at that corner (pump currents at every code against
+vctrl, detector timing and static offset, monitor thresholds, filter, and the preset band's tuning curve), the same
+preset voltages on vctrl, on the filter's zero node and on vtune, so that it starts with the same frequency error,
+and the phase error that the transistor run saw at its first comparison. In the loop bench the model's curve is moved by the frequency
 offset that the whole loop showed at the preset vtune while its detector was held off. The model's comparisons are
 cut to the duration of the transistor run, counted from the first comparison.
 
@@ -257,8 +257,8 @@ over its cycle, the supply pushing, the pump with its DAC and bias at the lock p
 and the clock edges of refbuf, the drivers, the counters and the detector. Three inputs are assumed, because they
 are the user's: a reference floor of -150 dBc/Hz, 30 nV/sqrt(Hz) of white noise on vdd, and for the second spur
 figure 10 mV peak of 200 MHz ripple on vdd. The linear loop that the
-model locks at each N (band, code, local Kv, pump current, fitted filter, varactor load and sampling delay) shapes
-every source. `make budget` prints the whole budget at each corner, and the design notes on the jitter budget and on
+model locks at each N (band, code, local Kv and pump current at the lock voltage, fitted filter, varactor load and
+sampling delay) shapes every source. `make budget` prints the whole budget at each corner, and the design notes on the jitter budget and on
 oscillator phase noise give the method and each source.
 
 | Corner | Jitter, N = 31 / 32 | Three largest sources at the worse N | Spur, N = 31 / 32 | Spur with 10 mV on vdd, N = 31 / 32 |

@@ -75,17 +75,25 @@ never accumulates.
 **Phase detector and pump.** Two pairs of detector flops run side by side. The first pair gives up and dn to the
 monitor: each sets `pfd_delay_s` after its own input edge, and both reset `pfd_reset_s` after the later one. The
 second pair switches the pump current, with the later of its two inputs delayed by |σ|. With θ = `static_offset_s`,
-r = `pfd_reset_s` and the measured currents at the applied code,
+r = `pfd_reset_s` and the measured currents at the applied code and vctrl,
 
 σ = θ − e0, with e0 = r (I_dn / I_up − 1) if I_dn ≥ I_up, and e0 = r (1 − I_up / I_dn) otherwise,
 
 so the net charge of a cycle is zero when fb lags ref by θ. The pump current into vctrl is
 I_up (up switch or cal_up) − I_dn (dn switch or cal_dn). pfd_en low holds both pairs reset.
 
+I_up and I_dn follow vctrl. Each code and polarity has a line of currents at the held voltages `icp_v{K}`, and the
+pump interpolates it linearly at vctrl as the filter last published it, which is at every change of drive and at
+every ref edge. Below the first point and above the last the current holds its end value. The fit's points span
+vdd/2 ± 0.3 V, which holds the whole control range of every corner, so only an acquisition from a discharged filter
+or a rail reaches the held ends. A file without `icp_n` gives each code's Vmid current alone, which then holds at
+every vctrl, as in the plan case below.
+
 **Forcing.** While force is high, vctrl sees a Thevenin source `v_mid_v` through a resistance R. R is
-`r_force_ohm` with neither select, (`v_mid_v` − `v_minus_v`) / `icp_dn_c14` with cal_dn, and
-(`v_plus_v` − `v_mid_v`) / `icp_up_c14` with cal_up. vctrl therefore settles exactly on the measured V− and V+ with
-the pump at the calibration code 14, and moves with the pump current at any other code.
+`r_force_ohm` with neither select, (`v_mid_v` − `v_minus_v`) / I_dn(14, `v_minus_v`) with cal_dn, and
+(`v_plus_v` − `v_mid_v`) / I_up(14, `v_plus_v`) with cal_up, each current taken from the pump's line at the forced
+voltage. vctrl therefore settles exactly on the measured V− and V+ with the pump at the calibration code 14, and
+moves with the pump current at any other code.
 
 **Filter.** With x = (vctrl, vzero, vtune), C = diag(`c2_f`, `c1_f`, `c3_f` + `c_varactor_f`) and the conductance
 matrix G of R1 (vctrl to vzero), R3 (vctrl to vtune) and the forcing conductance g at vctrl,
@@ -119,7 +127,17 @@ The names and units are those of the project's model parameter file. The reader 
 the file and line for any of these: a line that is not one name and one value, a name outside the format, a name
 given twice, a value that is not a plain number (a unit suffix such as `7k` fails), a curve with more points than
 its `curve_b{B}_n` or with voltages that do not rise, and a missing or non-positive value that a block needs.
-Every code from 0 to 31 needs both pump currents. `ref_start_s` is optional.
+Every code from 0 to 31 needs both pump currents at Vmid, `icp_up_c{C}` and `icp_dn_c{C}`. The pump's table against
+vctrl is optional and comes whole.
+
+| Name | Meaning |
+|---|---|
+| `icp_n` | Number of held voltages, 2 to 16 |
+| `icp_v{K}` | Held vctrl of point K, rising with K |
+| `icp_up_c{C}_i{K}`, `icp_dn_c{C}_i{K}` | Source current with cal_up and sink current with cal_dn at code C and point K, positive |
+
+A point beyond `icp_n`, a voltage that does not rise and a missing or non-positive current stop the run.
+`ref_start_s` is optional.
 
 ## Using the model in a bench
 
@@ -164,7 +182,9 @@ A preset run of the same case at N = 31 from −200 ps overshoots to 28.1 ps, as
 loop leaves out the detector's sampling. With the sink 6 % stronger than the source and `static_offset_s` at ±20 ps,
 the loop settles on ±20.0 ps. In the block check the filter agrees with the analytic network of the loop analysis
 within 1e−13 of its swing, and the fb edges of a bent tuning curve agree with the integral of that curve within
-0.001 ps. `tests/test_model_run.py` repeats these runs with looser bounds.
+0.001 ps. With a pump table that doubles both currents from 0.5 V up, a preset run that locks at 0.675 V gives the same
+phase errors, to 0.001 ps, as a run with twice the plan's currents and no table, and one that locks at 0.4 V
+the same as the plan's own. `tests/test_model_run.py` repeats these runs with looser bounds.
 
 ## Limits
 
