@@ -174,11 +174,15 @@ def measure_pump(sim):
     up = [table.current("up", c, v_held) for c in range(fit.CODES)]
     down = [table.current("dn", c, v_held) for c in range(fit.CODES)]
 
-    # take each side's current where the forcing holds it
+    # Take each side's current where the forcing holds it. A forced voltage beyond the table takes the
+    # current at its end, as the loop model does, so that a wrong forcing still gives its figures.
     code = calibration.CAL_CODE
     v_minus, v_plus = figures["v_minus_v"], figures["v_plus_v"]
-    r_force = fit.force_resistance(v_minus, v_plus, table.current("up", code, v_plus),
-                                   table.current("dn", code, v_minus))
+    r_force = fit.force_resistance(v_minus, v_plus, table.current("up", code, v_plus, hold_ends=True),
+                                   table.current("dn", code, v_minus, hold_ends=True))
+    if v_minus < table.volts[0] or v_plus > table.volts[-1]:
+        log(f"pump: the forced vctrl {v_minus:.4f} to {v_plus:.4f} V leaves the table's {table.volts[0]:.3f} to "
+            f"{table.volts[-1]:.3f} V, so the currents at its ends stand for it")
     log(f"pump: {up[code] * 1e6:.1f} uA up and {down[code] * 1e6:.1f} uA down at code {code} and "
         f"{v_held:.4f} V, vctrl {v_minus:.4f}, {figures['v_mid_v']:.4f}, {v_plus:.4f} V")
     for c in (0, code, fit.CODES - 1):

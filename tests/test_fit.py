@@ -220,6 +220,12 @@ def test_line_current_known_answer_in_both_orders():
     assert line_current([0.5, 0.7], [120e-6, 100e-6], 0.55) == pytest.approx(115e-6, rel=1e-9)
 
 
+def test_line_current_holds_the_ends_when_asked():
+    assert line_current([0.7, 0.5], [120e-6, 100e-6], 0.9, hold_ends=True) == pytest.approx(120e-6, rel=1e-12)
+    assert line_current([0.5, 0.7], [100e-6, 120e-6], 0.1, hold_ends=True) == pytest.approx(100e-6, rel=1e-12)
+    assert line_current([0.5, 0.7], [100e-6, 120e-6], 0.65, hold_ends=True) == pytest.approx(115e-6, rel=1e-9)
+
+
 def test_line_current_outside_short_or_garbled_fails():
     with pytest.raises(FitError, match="outside"):
         line_current([0.5, 0.7], [100e-6, 120e-6], 0.71)
@@ -472,6 +478,15 @@ def test_measure_pump_reads_the_table_and_forcing(tmp_path):
     # each side's current where the forcing holds it: up at V+ 146.87 uA, down at V- 142.59 uA
     assert pump["r_force"] == pytest.approx(0.26 / (146.8656e-6 + 142.5936e-6), rel=1e-9)
     assert pump["table"].current("dn", 31, 0.8) == pytest.approx(6.1e-6 * 41 * 1.04, rel=1e-9)
+
+
+def test_measure_pump_forcing_beyond_the_table_takes_its_ends(tmp_path):
+    # V- at 0.2 V and V+ at 1.0 V, as with a forcing resistance far too large: the sink's current at 0.3 V
+    # (137.616 uA) and the source's at 0.9 V (144.336 uA) stand for them
+    figures = pump_log()
+    figures.update({"v_minus_v": 0.2, "v_plus_v": 1.0})
+    pump = bench.measure_pump(PumpSim(tmp_path, figures))
+    assert pump["r_force"] == pytest.approx(0.8 / (144.336e-6 + 137.616e-6), rel=1e-9)
 
 
 def test_measure_pump_missing_or_garbled_line_fails(tmp_path):

@@ -27,7 +27,8 @@ Name                           Meaning
 
 The tuning curves are measured from 0.35 V to vdd - 0.35 V, so every lock voltage lies within vdd/2 +- 0.25 V at
 vdd = 1.2 V and within vdd/2 +- 0.3 V up to vdd = 1.3 V. The table therefore holds every lock voltage the bench can
-find, and a lock voltage outside it stops the bench.
+find, and a lock voltage outside it stops the bench. A forced V- or V+ beyond the table, which only a wrong forcing
+resistance gives, takes the current at the nearer end, as the loop model does.
 
 Model
 -----

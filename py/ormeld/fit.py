@@ -206,16 +206,19 @@ class PumpTable:
     up: np.ndarray
     down: np.ndarray
 
-    def current(self, side, code, volts):
+    def current(self, side, code, volts, hold_ends=False):
         amps = {"up": self.up, "dn": self.down}[side]
-        return line_current(self.volts, amps[code], volts)
+        return line_current(self.volts, amps[code], volts, hold_ends)
 
     def mean(self, code, volts):
         return (self.current("up", code, volts) + self.current("dn", code, volts)) / 2
 
 
-def line_current(volts, amps, at):
-    """Current at vctrl = at, linear between the two nearest points of a pump line in any order."""
+def line_current(volts, amps, at, hold_ends=False):
+    """Current at vctrl = at, linear between the two nearest points of a pump line in any order.
+
+    Beyond the line's points it fails, or with hold_ends takes the current of the nearer end.
+    """
     volts = np.asarray(volts, dtype=float)
     amps = np.asarray(amps, dtype=float)
     if volts.shape != amps.shape or volts.size < 2:
@@ -226,6 +229,8 @@ def line_current(volts, amps, at):
     volts, amps = volts[order], amps[order]
     if np.any(np.diff(volts) <= 0):
         raise FitError("two points of a pump line share a voltage")
+    if hold_ends:
+        at = min(max(at, volts[0]), volts[-1])
     if not volts[0] <= at <= volts[-1]:
         raise FitError(f"{at:.4f} V lies outside the pump line's {volts[0]:.4f} to {volts[-1]:.4f} V")
     return float(np.interp(at, volts, amps))
