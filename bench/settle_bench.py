@@ -157,7 +157,7 @@ def measure_preset(folder, vdd, n, corner, pool, workers=WORKERS):
     print(f"code = {result.code}")
     print(f"vctrl_preset_v = {v_lock:.4f}")
     print(f"kv_lock_mhz_per_v = {curve.kv(v_lock) / 1e6:.2f}")
-    print(f"icp_preset_ua = {(pump['up'][result.code] + pump['down'][result.code]) / 2 * 1e6:.2f}")
+    print(f"icp_preset_ua = {pump['table'].mean(result.code, v_lock) * 1e6:.2f}")
 
     def model_values():
         loop_filter = filter_job.result()
