@@ -28,7 +28,9 @@ Name                           Meaning
 The tuning curves are measured from 0.35 V to vdd - 0.35 V, so every lock voltage lies within vdd/2 +- 0.25 V at
 vdd = 1.2 V and within vdd/2 +- 0.3 V up to vdd = 1.3 V. The table therefore holds every lock voltage the bench can
 find, and a lock voltage outside it stops the bench. A forced V- or V+ beyond the table, which only a wrong forcing
-resistance gives, takes the current at the nearer end, as the loop model does.
+resistance gives, takes the current at the nearer end, as the loop model does. With the planted fault of a one-unit
+Rcal the forcing reaches 0.191 and 1.003 V at tt, and the bench still reports its figures, 1.126 MHz at N = 31 against
+the 1.6 MHz of bandwidth_n31 (run fault_model_tt).
 
 Model
 -----
