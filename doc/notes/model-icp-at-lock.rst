@@ -66,7 +66,8 @@ ff       32   +106.2 mV  14    169.99           170.00       1.983             1
 =======  ===  =========  ====  ===============  ===========  ================  ==========
 
 The jitter estimates (0.349, 0.467 and 0.559 ps at tt, ss and ff) and the reference spur (-108.75, -103.10 and
--110.18 dBc) did not move either. The regulated cascode holds the source and the sink within 0.01 % over these lock
+-110.18 dBc) did not move either. Nor did the loop bench at tt, whose model run now takes the table: the model
+differs from the transistor loop by 0.41 % in overshoot and 5.50 % in settling time, as before (run loop_tt). The regulated cascode holds the source and the sink within 0.01 % over these lock
 voltages at the codes that the calibration chose (8 to 14). The table shows where that ends: at ss and code 31 the
 source gives 245.3 uA and the sink 243.5 uA at Vmid + 0.2 V against 277.1 and 276.8 uA at Vmid, and the model now
 carries that loss into any loop that locks there.
