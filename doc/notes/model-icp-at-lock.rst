@@ -69,7 +69,9 @@ ff       32   +106.2 mV  14    169.99           170.00       1.983             1
 The jitter estimates (0.349, 0.467 and 0.559 ps at tt, ss and ff) and the reference spur estimates (-108.75,
 -103.10 and -110.18 dBc) did not move either. Nor did the loop bench at tt, whose model run now takes the table:
 the model differs from the transistor loop by 0.41 % in overshoot and 5.50 % in settling time, as before (run
-loop_tt).
+loop_tt). In the settle bench the model differs from its run by 1.63, 3.68 and 1.82 % in overshoot and by 2.96,
+1.95 and 1.23 % in settling time at tt, ss and ff, against 2.97 % at tt and the same elsewhere before (run
+settle).
 
 At the crossings the lock voltage lies further from Vmid, up to +165.9 mV at ss_fast_rc for N = 32, but the current
 moves by at most 0.1 % (model bench at the crossings, runs model_crossings and model_crossings_sf_fs). The bandwidth
