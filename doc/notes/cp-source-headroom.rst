@@ -271,7 +271,7 @@ units with 20 pF and Cr of 1.5 pF (worst margin 48.3 degrees) gave 16.46 % at tt
 overshoot therefore comes with the switch width, as in attempt 1, and not with the sink.
 
 Attempt 5: attempt 3 with a stronger sink (the pump now)
--------------------------------------------------------
+---------------------------------------------------------
 
 The switches stay at 4 um. The sink's device at vss and that of its copy are twice as wide (11 um), so that the
 replica loop keeps its gain at fast_hot_low, code 31 and vctrl = 0.35 V (the sink's gate at 0.80 V there). The

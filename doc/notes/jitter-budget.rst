@@ -220,13 +220,13 @@ jitter figure is an estimate from the noise budget.
 
 The tail current's items, summed over the tail and its bias, at N = 31 / 32 (same runs, estimates):
 
-=======  ===================  ===================  ==================  ====================
+=======  ===================  ===================  ===================  ====================
 Corner   White, vtune held    Flicker, vtune held  Through vtune alone  Both paths
-=======  ===================  ===================  ==================  ====================
-tt       5.8 / 42.6 fs        9.9 / 73.6 fs        6.5 / 4.3 fs        11.3 / 83.9 fs
-ss       105.5 / 153.7 fs     186.7 / 278.3 fs     6.8 / 4.7 fs        212.4 / 316.6 fs
-ff       188.5 / 227.9 fs     315.9 / 387.5 fs     6.2 / 4.0 fs        366.1 / 448.4 fs
-=======  ===================  ===================  ==================  ====================
+=======  ===================  ===================  ===================  ====================
+tt       5.8 / 42.6 fs        9.9 / 73.6 fs        6.5 / 4.3 fs         11.3 / 83.9 fs
+ss       105.5 / 153.7 fs     186.7 / 278.3 fs     6.8 / 4.7 fs         212.4 / 316.6 fs
+ff       188.5 / 227.9 fs     315.9 / 387.5 fs     6.2 / 4.0 fs         366.1 / 448.4 fs
+=======  ===================  ===================  ===================  ====================
 
 Every corner meets the 1.5 ps limit and the 1.1 ps stretch goal, and ff at N = 32 is the worst case, 0.061 ps over
 the plan's design target of 0.5 ps. The measured pushing is -332 and -277 MHz/V at tt (N = 31 and 32), -332 and
