@@ -34,7 +34,7 @@ Rfb_idle fb 0 1k
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 Xbias vbn vdd 0 bias
 Xcpdac code0 code1 code2 code3 code4 vbn icp vdd 0 cpdac
-Xcp up upb dn dnb cal_up cal_dn icp vctrl vdd 0 cp
+Xcp up upb dn dnb cal_up cal_dn code4 icp vctrl vdd 0 cp
 Xvforce force vctrl vdd 0 vforce
 Xlpf vctrl vtune 0 lpf
 

@@ -15,6 +15,7 @@ Rs1 s1_l s1 1k
 Rpfd_en pfd_en_l pfd_en 1k
 Rcal_up low_l cal_up 1k
 Rcal_dn low_l cal_dn 1k
+Rcode4 low_l code4 1k ; the edges are taken at code 14, below the pump's second switch pairs
 
 * Each run takes one part of the clock paths, with the nodes where it meets the others held, because the
 * operating point of the whole set converged only after source stepping, 4 to 12 s a solution.
@@ -55,7 +56,7 @@ Vref ref 0 dc 0
 .if (part != 2)
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 Iicp icp 0 {icp}
-Xcp up upb dn dnb cal_up cal_dn icp vctrl vdd 0 cp
+Xcp up upb dn dnb cal_up cal_dn code4 icp vctrl vdd 0 cp
 Vhold vctrl 0 {v_lock}
 Vvbnc xcp.vbnc 0 {v_lock}
 Vreplica xcp.replica 0 {v_lock}

@@ -29,7 +29,7 @@ Vdnb dnb 0 {vdd}
 * bias, DAC and pump as in the top level, vctrl held at the lock voltage
 Xbias vbn vdd 0 bias
 Xcpdac code0 code1 code2 code3 code4 vbn icp vdd 0 cpdac
-Xcp up upb dn dnb cal_up cal_dn icp vctrl vdd 0 cp
+Xcp up upb dn dnb cal_up cal_dn code4 icp vctrl vdd 0 cp
 Vhold vctrl 0 {v_lock}
 
 * measurement injection into the replica node, a bench current source that is zero at DC

@@ -40,7 +40,7 @@ Xfbdrv fb_pre fb vdd 0 clkdrv
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 Xbias vbn vdd 0 bias
 Xcpdac code0 code1 code2 code3 code4 vbn icp vdd 0 cpdac
-Xcp up upb dn dnb cal_up cal_dn icp vctrl vdd 0 cp
+Xcp up upb dn dnb cal_up cal_dn code4 icp vctrl vdd 0 cp
 Xvforce force vctrl vdd 0 vforce
 Xlpf vctrl vtune 0 lpf
 Cload_vtune vtune 0 0.82p ; C3 and the varactors inside the oscillator
@@ -102,7 +102,10 @@ Vleak leak 0 0.6
 
 .control
 set num_threads=1
-option method=trap trtol=1 noinit
+option method=trap trtol=1 noinit noopiter
+
+* The plain Newton start of the operating point failed in every run of this deck, the mismatch samples too,
+* and gmin stepping found each point, so noopiter only saves the 100 iterations that each start wasted.
 
 * Each operating point comes from a 2 ps transient, so that the .ic lines hold the dynamic nodes of the
 * reference divider, which have no DC solution of their own and stall a plain op.

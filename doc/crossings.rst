@@ -390,12 +390,12 @@ Command, schematic:
      - 0.016
    * - static_phase_error, nominal run only (static_error_ps), without the row's 30 mismatch samples
      - at most 50 ps
-     - 12.8
-     - 8.9
-     - 15.1
-     - 21.3
-     - 12.0
-     - 15.1
+     - 13.4
+     - 8.3
+     - 13.8
+     - 22.7
+     - 13.4
+     - 17.6
    * - Detector reset pulse (pfd_reset_min_ps to pfd_reset_ps), no row
      -
      - 203 to 205
@@ -412,22 +412,22 @@ Command, schematic:
      - 144.7 uA
      - 163.2 uA
      - 170.5 uA
-   * - Spread of the pump current over Vmid +- 0.2 V, codes 0, 14 and 31, both polarities (icp_flat_pct), no row
-     - 3 % in the second version's plan
+   * - pump_flatness: spread of the pump current over Vmid +- 0.2 V, codes 0, 14 and 31, both polarities (icp_flat_pct)
+     - at most 3 %
      - 0.04
-     - 16.89
-     - 16.55
+     - 1.40
+     - 0.82
      - 0.05
      - 0.06
-     - 0.18
+     - 0.07
 
 vforce's leakage into vctrl is 6.67 nA at fast_hot_low, against the 100 nA that the design review asks for at
 that crossing. The reset pulse stays outside the plan's 120 to 180 ps at slow_cold, ss_fast_rc and ff_slow_rc, as
 it does at ss and ff (pfd_reset_pulse in the pending list). The pump current at code 14 spreads 2.8 to 1 over the
-crossings, which is what the calibration takes up. With the regulated cascode on the up source the pump current
-holds within 0.2 % over Vmid +- 0.2 V at four crossings. At fast_hot_low and ss_fast_rc code 31 asks for more than
-the up switch passes at Vmid + 0.2 V; the design note on the pump current at the top of the control range gives
-the cause and the attempts (pending v2_pump_flatness).
+crossings, which is what the calibration takes up. The pump current holds within 1.4 % over Vmid +- 0.2 V at every
+crossing, with the regulated cascode on the up source and the second up switch pair that joins from code 16 (design
+note on the pump current at the top of the control range). The static error and the spread come from run pump8 of
+the pump bench on that pump, the other figures of this table from the runs named above.
 
 Calibration and loop
 ~~~~~~~~~~~~~~~~~~~~

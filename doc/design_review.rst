@@ -207,7 +207,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The pump's up source loses current at the top of the control range (8.9 % at ss and code 14, 15.0 % at code 31, at Vmid + 0.2 V), and the model takes Icp at Vmid.
      - serious
      - A pump whose current holds within 3 % over Vmid +- 0.2 V; the fit's Icp against vctrl and the model's Icp at the lock voltage.
-     - The up source has a regulated cascode: the current holds within 0.59 % at codes 0 and 14 over Vmid +- 0.2 V at every corner and crossing, and icp_flat_pct is 0.06, 12.0 and 0.05 % at tt, ss and ff, set by code 31, which the 4 um switches cannot pass at the hot 1.14 V corners (pump bench, design note on the pump current at the top of the control range); 3 % at code 31 and the model's Icp at the lock voltage stay open (pending v2_pump_flatness, v2_model_icp_at_lock).
+     - The up source has a regulated cascode, and a second up switch pair joins from code 16: icp_flat_pct is 0.06, 0.61 and 0.05 % at tt, ss and ff and at most 1.40 % at the crossings (fast_hot_low), held at 3 % by the row pump_flatness (pump bench, design note on the pump current at the top of the control range); the model's Icp at the lock voltage stays open (pending v2_model_icp_at_lock).
    * - RV-18
      - The self-test's N +- 1 pair lasts one logic cycle, and its timing is in no constraint.
      - serious
@@ -249,7 +249,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - The bandwidth budget summed to 21.8 % linear against +-10 %.
      - serious
      - The symmetric gain step on Vmid, 25 us counts, a DAC step of at most 2 %, items summed as root of squares.
-     - Not built yet (pending v2_pump_flatness, v2_dac_step, v2_sixteen_bands).
+     - The pump current holds within 3 % over Vmid +- 0.2 V (row pump_flatness); the rest is not built yet (pending v2_dac_step, v2_sixteen_bands).
    * - SV-4
      - Splitting the filter's capacitors cannot hold the pushing at the fast and hot crossing.
      - serious

@@ -1,6 +1,6 @@
 * Current-steering charge pump
 
-.subckt cp up upb dn dnb cal_up cal_dn icp vctrl vdd vss
+.subckt cp up upb dn dnb cal_up cal_dn code4 icp vctrl vdd vss
 
 * input, self-cascoded diode fed by the DAC
 XMin_top pin icp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 ; triode, 0.11 V at 290 uA, ss
@@ -28,6 +28,14 @@ XCreg vcas sense cap_cmim w=18u l=18u ; 0.5 pF, 1.2 to 21 MHz with at least 42 d
 * narrow, so that a few millivolts between replica and vctrl move little charge at code 0.
 XMup_main vctrl gate_main pout pout sg13_lv_pmos w=4u l=0.13u ; own well at pout, no body effect near vctrl = 0.35 V
 XMup_dummy replica gate_dummy pout pout sg13_lv_pmos w=4u l=0.13u
+
+* second up pair, on from code 16
+* At code 31 and the 1.14 V, 125 C corners one 4 um switch passes less than the DAC asks for at Vmid + 0.2 V.
+* A pair only for the upper codes leaves the calibrated codes with the 4 um pair that the loop was tuned on.
+* The down pair needs none, since the sink's wide device at vss lets its 4 um hold code 31 within 1.4 %.
+* Two fingers share their middle diffusion at vctrl (replica), so the idle pair adds less junction to pout.
+XMup_main_hi vctrl gate_main_hi pout pout sg13_lv_pmos w=4u l=0.13u ng=2
+XMup_dummy_hi replica gate_dummy_hi pout pout sg13_lv_pmos w=4u l=0.13u ng=2
 
 * down sink, self-cascode driven by the amplifier
 XMsnk_bot nout vbnc nsnk vss sg13_lv_nmos w=22u l=0.3u ng=4 ; gate 0.45 V at ff code 0 to 0.87 V at ss code 31
@@ -71,8 +79,8 @@ XMap_mo vbnc pm vdd vdd sg13_lv_pmos w=1u l=2u
 
 * compensate the replica loop
 * The amplifier's output and the replica node are both integrators, so the zero of Rz and Cc must sit
-* below the crossover and the pole of Rz with the sink gates above it. The crossover spans 0.16 to 31 MHz
-* over codes, corners and the control range, with at least 48 degrees of margin.
+* below the crossover and the pole of Rz with the sink gates above it. The crossover spans 0.16 to 30 MHz
+* over codes, corners and the control range, with at least 47 degrees of margin.
 XRz1 vbnc rz1 vss rppd w=1u l=6.54u b=0
 XRz2 rz1 rz2 vss rppd w=1u l=6.54u b=0
 XRz3 rz2 zc vss rppd w=1u l=6.54u b=0
@@ -115,6 +123,20 @@ XMgnd_p2 gnd_stack cal_dn vdd vdd sg13_lv_pmos w=10u l=0.13u
 XMcopy_bot ncopy vbnc ncopy_s vss sg13_lv_nmos w=22u l=0.3u ng=4
 XMcopy_top ncopy_s vbnc vss vss sg13_lv_nmos w=11u l=0.5u
 XMcopy_sw replica cal_dn ncopy vss sg13_lv_nmos w=4u l=0.13u ; matches the down main switch
+
+* invert code[4]
+XMcode4_n code4b code4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMcode4_p code4b code4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* pass the up drives on to the second pair while code[4] is high, else hold that pair off
+* Pass gates add only their off junctions to the drives at the lower codes. At the upper codes the second
+* pair's gates lag by 13 to 31 ps, both alike, so that pair still makes before it breaks.
+XMpass_gm_n gate_main_hi code4 gate_main vss sg13_lv_nmos w=1u l=0.13u
+XMpass_gm_p gate_main_hi code4b gate_main vdd sg13_lv_pmos w=1u l=0.13u
+XMoff_gm gate_main_hi code4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMpass_gd_n gate_dummy_hi code4 gate_dummy vss sg13_lv_nmos w=1u l=0.13u
+XMpass_gd_p gate_dummy_hi code4b gate_dummy vdd sg13_lv_pmos w=1u l=0.13u
+XMoff_gd gate_dummy_hi code4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 Cw_pout pout vss 6f ; 30 um of M2
 Cw_nout nout vss 6f ; 30 um of M2

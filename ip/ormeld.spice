@@ -15,7 +15,7 @@ Xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
 * pump, bias and filter
 Xbias vbn vdd vss bias
 Xcpdac code0 code1 code2 code3 code4 vbn icp vdd vss cpdac
-Xcp up upb dn dnb cal_up cal_dn icp vctrl vdd vss cp
+Xcp up upb dn dnb cal_up cal_dn code4 icp vctrl vdd vss cp
 Xvforce force vctrl vdd vss vforce
 Xlpf vctrl vtune vss lpf
 

@@ -6,8 +6,9 @@ prints the spread of the up current (cal_up on) and the down current (cal_dn on)
 values at Vmid, at codes 0, 14 and 31 (icp_flat_pct, through py/pump_flatness.py). On the first pump the
 spread is 9.0, 15.6 and 1.9 % at tt, ss and ff, and 3.5, 17.7, 16.5, 1.3, 7.2 and 10.2 % at slow_cold,
 fast_hot_low, ss_fast_rc, ff_slow_rc, sf and fs, each the down current at code 31 and Vmid + 0.2 V (pump bench,
-nominal runs, schematic). At ss and code 14 it is 8.9 %. The plan asks for 3 %. It stays open (pending
-v2_pump_flatness) with the attempts below, and no row holds it until a pump meets it.
+nominal runs, schematic). At ss and code 14 it is 8.9 %. The plan asks for 3 %. Attempts 1 to 5 below missed it
+or raised the transistor loop's overshoot. Attempt 6 meets it at every corner and crossing, and the row
+pump_flatness now holds icp_flat_pct at 3 %.
 
 Cause. The 4 um up switch does not act as a switch. With its gate at 0 V it needs about 0.94 V of source-gate
 voltage to carry 222 uA at ss and 125 C, so it sits in saturation as a cascode and holds pout near 0.94 V whatever
@@ -269,8 +270,8 @@ drain-side device back at 22 um and its device at vss twice as wide, so that nou
 units with 20 pF and Cr of 1.5 pF (worst margin 48.3 degrees) gave 16.46 % at tt against 13.46 %. The extra
 overshoot therefore comes with the switch width, as in attempt 1, and not with the sink.
 
-Attempt 5: attempt 3 with a stronger sink (the pump now)
--------------------------------------------------------
+Attempt 5: attempt 3 with a stronger sink
+-----------------------------------------
 
 The switches stay at 4 um. The sink's device at vss and that of its copy are twice as wide (11 um), so that the
 replica loop keeps its gain at fast_hot_low, code 31 and vctrl = 0.35 V (the sink's gate at 0.80 V there). The
@@ -308,17 +309,95 @@ within 0.59 % (scratch DC sweeps). The overshoot is lower than the reference at 
 tt and ff, and above attempt 3 at all three corners. With Cr kept at 2 pF (worst margin 47.8 degrees) the overshoot
 was 15.33 % at tt and 16.04 % at ff, so the stronger sink adds it, not the smaller Cr.
 
+Attempt 6: a second up pair from code 16 (the pump now)
+-------------------------------------------------------
+
+Attempt 5 stays as it is, and a second pair of 4 um up switches, main and dummy, sits beside the first on pout. Its
+gates take gate_main and gate_dummy through 1 um pass gates while code[4] is high and are held at vdd otherwise,
+so codes 16 to 31 see 8 um and the calibrated codes, 4 to 16 (10, 8 and 11 at tt, ss and ff), see the 4 um pair
+that the loop was tuned on, except code 16 at slow_cold for N = 32. Each device of the pair has two fingers around
+a middle diffusion at vctrl or replica, which puts less junction on pout. The pump takes code[4] as a new port, and
+the top level and every deck that instantiates it pass it on. The pass gates delay the second pair's edges by 13 to
+31 ps at tt, ss and ff and code 31 (scratch transients of the pump bench), the same for main and dummy, so the
+second pair still makes before it breaks.
+
+The down side keeps its 4 um pair. A first version had a second down pair and a second copy switch as well, each
+gated the same way. Without the second copy switch the down current at code 31 sat 5 to 9 % above the up current
+and spread by up to 6.1 % (scratch DC sweeps at ss, fast_hot_low and ss_fast_rc), so the copy has to follow the
+down switches. With the up pair alone the down current spreads by at most 1.4 % in the pump bench, because the
+sink's wide device at vss already lets 4 um pass code 31. The first version spread by at most 1.02 %, but its 22
+devices made every pump run about 12 % longer (three nominal runs at tt beside three of attempt 5), against 10
+devices now.
+
+The figures below come from the pump bench (runs pump8 and, with the row's mismatch samples, pump8_mc) and the
+settle bench (run settle7), against the reference runs of attempt 5 made beside them (pump bench, settle bench as
+settle_base), schematic, nominal runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_flat_pct
+     - 0.06 % (0.06)
+     - 0.61 % (12.03)
+     - 0.05 % (0.05)
+   * - static_error_ps
+     - 14.9 ps (13.4)
+     - 14.7 ps (15.4)
+     - 18.8 ps (17.4)
+   * - Overshoot, transistors against model
+     - 15.40 against 13.46 % (15.10)
+     - 15.86 against 11.84 % (15.52)
+     - 17.18 against 15.24 % (17.07)
+   * - Settling time, transistors against model
+     - 92.7 against 95.6 ns (92.7)
+     - 94.3 against 96.7 ns (94.8)
+     - 91.7 against 92.8 ns (91.6)
+   * - Final error
+     - 3.88 ps (5.30)
+     - 7.91 ps (9.45)
+     - 2.89 ps (3.88)
+
+The figures of attempt 5 are in parentheses. At the crossings the spread is 0.04, 1.40, 0.82, 0.05, 0.06 and
+0.07 % at slow_cold, fast_hot_low, ss_fast_rc, ff_slow_rc, sf and fs (16.89 and 16.55 % at fast_hot_low and
+ss_fast_rc before), the worst being the down current at fast_hot_low and code 31. Scratch DC sweeps of codes 0, 14,
+16, 23 and 31 at ss, fast_hot_low and ss_fast_rc stay within 1.43 %, so the codes between the bench's three hold
+too. static_error_ps at the crossings is 13.4, 8.3, 13.8, 22.7, 13.4 and 17.6 ps against 12.8, 8.9, 15.1, 21.3,
+12.0 and 15.1 ps.
+
+At the calibrated codes the idle pair and its pass gates only add load. The overshoot rose by 0.30, 0.34 and 0.11
+points at tt, ss and ff, the settling time moved by at most 0.5 ns, and the final error fell. The same runs on the
+first version gave 15.40, 15.41 and 16.22 %, and with single-finger devices 15.21, 15.48 and 16.85 %, so these small
+parasitics move the overshoot by up to 0.9 points either way. At codes 0 and 14 the static offset moves towards
+the up side by -0.2 to 2.7 ps over the corners and crossings, most at vctrl = 0.35 V, so the worst static error rises
+at tt, ff, slow_cold, ff_slow_rc, sf and fs and falls at ss, fast_hot_low and ss_fast_rc, where the down side set
+it. At code 31 the offset moves by up to 7.1 ps (slow_cold) and stays within 8.2 ps.
+
+The replica loop's worst margin is 47.2 degrees, at ff, code 31 and Vmid, against 48.1 (scratch AC runs with the
+loop broken at the amplifier's replica input, seven corners and crossings, codes 0, 14, 16 and 31, vctrl at 0.35
+V, Vmid and vdd - 0.35 V). At codes 0 and 14 the crossover and the margin stay within 1 % and 0.2 degrees. At codes
+16 and 31 at the hot corners the crossover rises, for example from 1.3 to 6.9 MHz at ss, code 31 and Vmid, because
+the 4 um pair no longer starves the loop.
+
+The ten devices made a nominal pump run about 10 % longer at tt (37.4 against 33.9 s, means of three runs side by
+side). Every operating point of the pump bench failed its plain Newton start and was found by gmin stepping, in all
+102 runs checked (attempt 5's nominal runs and mismatch samples at tt, ss and ff, and attempt 6 at the nine corners
+and crossings), so the bench now skips that start (noopiter). That brings the run back to 34.0 s and moves the
+bench's figures by at most 0.004 ps.
+
 Outcome
 -------
 
-Attempt 5 is the pump now. It does not meet 3 % at code 31 on the hot 1.14 V corners, but it holds codes 0 and 14
-within 0.59 % at every corner and crossing, where the first pump lost up to 8.9 % at code 14, and it lowers the
-static phase error: over the 30 mismatch samples the worst is 28.06 ps at ss against 38.3 ps before (pump bench at
-tt, ss and ff with mismatch, schematic, run pump5). Its overshoot is within 0.7 points of the first pump's at each
-corner, and its final errors are lower at tt and ff.
+Attempt 6 is the pump now. It holds the pump current within 1.4 % over Vmid +- 0.2 V at codes 0, 14 and 31, both
+polarities, at every corner and crossing, and within 1.43 % at the codes between (scratch DC sweeps at the three hot
+1.14 V corners). At the codes where the loop locks it leaves the overshoot within 0.34 points and the settling time
+within 0.5 ns of attempt 5's, and the pump bench takes no more time than before.
 
-No attempt meets 3 % at every code without raising the overshoot. Code 31 at ss, fast_hot_low and ss_fast_rc is
-beyond what the 4 um switches can pass, and switches wide enough for code 31 carry every code, so they raise the
-overshoot at the codes 4 to 17 at which the loop locks. Two ways remain open: switch segments that join the 4 um
-switches only at the upper codes (for example with code[4]), which needs the code at the pump and a new port, or a
-smaller code-31 current at the hot corners through the DAC's range.
+Attempt 5 held codes 0 and 14 within 0.59 % at every corner and crossing, where the first pump lost up to 8.9 % at
+code 14, and lowered the static phase error: over the 30 mismatch samples the worst was 28.06 ps at ss against
+38.3 ps before (pump bench at tt, ss and ff with mismatch, schematic, run pump5). Code 31 at ss, fast_hot_low and
+ss_fast_rc was beyond what the 4 um switches can pass, and switches wide enough for code 31 at every code raised the
+overshoot at the codes at which the loop locks, which the second pair avoids.

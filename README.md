@@ -30,7 +30,7 @@ through the kit's stock OpenROAD flow (`flow/`).
 | refbuf | Reference input buffer, and the divide-by-2 that clocks the logic |
 | clkdrv | The final stage that drives ref or fb into the detector, one cell each with the same load; the monitor takes each behind its own input buffer |
 | pfd | Dynamic flip-flop phase-frequency detector with weak keepers and a single-stage reset |
-| cp | Cascoded current-steering pump with a regulated cascode on the up source and a replica amplifier; cal_dn and cal_up hold the sink or the source on for the gain step |
+| cp | Cascoded current-steering pump with a regulated cascode on the up source and a replica amplifier; a second up switch pair joins from code 16; cal_dn and cal_up hold the sink or the source on for the gain step |
 | cpdac, bias | Pump current Iu x (10 + code) from a weak-inversion beta multiplier set by the filter's resistor unit |
 | lpf | Passive filter: R1 = 7 kohm, C1 = 60 pF, C2 = 1.5 pF, R3 = 8 kohm; C3 = 0.25 pF sits in the oscillator |
 | vforce | One select, force, ties vctrl to Vmid = vdd/2 through Rcal; T-switches split by polarity in the divider's supply legs |
@@ -57,7 +57,7 @@ The logic (`rtl/ormeld_logic.sv`) drives the analog blocks and reads them throug
 | Net | From | To | Description |
 |---|---|---|---|
 | band[2:0] | logic | vco | Capacitor band, 0 is the lowest frequency |
-| code[4:0] | logic | cpdac | Pump code, Icp = Iu x (10 + code) |
+| code[4:0] | logic | cpdac, cp (code[4]) | Pump code, Icp = Iu x (10 + code) |
 | s1, s0 | logic | counters | Swallow count, N = 30 + 2 s1 + s0 |
 | force | logic | vforce | Forces vctrl to vdd/2 through Rcal |
 | cal_dn, cal_up | logic | cp | Hold the down sink or the up source on while forced |
@@ -182,6 +182,7 @@ Rows of the project's own, beside the specification's:
 | tank_peak: tank above vdd | at most 0.4 V | 0.310 | 0.315 | 0.333 | osc |
 | cal_step: V+ - V- against 2 Icp Rcal | at most 5 % | 0.02 | 0.40 | 0.29 | pump |
 | vforce_leakage: off leakage into vctrl | at most 100 nA | 0.021 | 5.59 | 0.051 | pump |
+| pump_flatness: Icp over Vmid +- 0.2 V, codes 0, 14 and 31 | at most 3 % | 0.06 | 0.61 | 0.05 | pump |
 | monitor_stopped_fb: stopped fb missed | 0 | 0 | 0 | 0 | monitor |
 | divider_selftest: wrong periods at N = 30 and 33 | 0 | 0 | 0 | 0 | divider |
 | divider_band_top: wrong periods in the corner's highest band | 0 | 0 | 0 | 0 | divider |
@@ -195,9 +196,7 @@ The row of the drawn prescaler's own configuration, `signoff/prescaler.toml`, on
 
 Other figures the benches print: the supply pushing is -327, -317 and -406 MHz/V at tt, ss and ff (osc), the
 second-harmonic ripple on vtune 17.3, 15.6 and 21.1 mV (osc), the detector's reset pulse 151 to 157, 211 to 222 and
-112 to 117 ps (pump; the plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), the pump current's
-spread over Vmid +- 0.2 V at codes 0, 14 and 31, 0.06, 12.0 and 0.05 % (pump, nominal runs, set by code 31 at ss;
-the second version's plan asks for 3 %, pending v2_pump_flatness), and the divider's
+112 to 117 ps (pump; the plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), and the divider's
 highest divided frequency 8.6, 7.2 and 8.6 GHz (divider).
 
 ### Model against transistors
