@@ -313,13 +313,13 @@ Attempt 6: a second up pair from code 16 (the pump now)
 -------------------------------------------------------
 
 Attempt 5 stays as it is, and a second pair of 4 um up switches, main and dummy, sits beside the first on pout. Its
-gates take gate_main and gate_dummy through 1 um pass gates while code[4] is high and are held at vdd otherwise,
-so codes 16 to 31 see 8 um and the calibrated codes, 4 to 16 (10, 8 and 11 at tt, ss and ff), see the 4 um pair
-that the loop was tuned on, except code 16 at slow_cold for N = 32. Each device of the pair has two fingers around
-a middle diffusion at vctrl or replica, which puts less junction on pout. The pump takes code[4] as a new port, and
-the top level and every deck that instantiates it pass it on. The pass gates delay the second pair's edges by 13 to
-31 ps at tt, ss and ff and code 31 (scratch transients of the pump bench), the same for main and dummy, so the
-second pair still makes before it breaks.
+gates take gate_main and gate_dummy through 1 um pass gates while code[4] is high and are held at vdd otherwise, so
+codes 16 to 31 see 8 um and the calibrated codes, 4 to 16 (10, 8 and 11 at tt, ss and ff), see the 4 um pair that
+the loop was tuned on, except code 16 at slow_cold for N = 32, where no settle run was made. Each device of the pair
+has two fingers around a middle diffusion at vctrl or replica, which puts less junction on pout. The pump takes
+code[4] as a new port, and the top level and every deck that instantiates it pass it on. The pass gates delay the
+second pair's edges by 13 to 31 ps at tt, ss and ff and code 31 (scratch transients of the pump bench), the same for
+main and dummy, so the second pair still makes before it breaks.
 
 The down side keeps its 4 um pair. A first version had a second down pair and a second copy switch as well, each
 gated the same way. Without the second copy switch the down current at code 31 sat 5 to 9 % above the up current
@@ -330,8 +330,8 @@ devices made every pump run about 12 % longer (three nominal runs at tt beside t
 devices now.
 
 The figures below come from the pump bench (runs pump8 and, with the row's mismatch samples, pump8_mc) and the
-settle bench (run settle7), against the reference runs of attempt 5 made beside them (pump bench, settle bench as
-settle_base), schematic, nominal runs.
+settle bench (run settle7), against runs of attempt 5 made beside them (pump_cpu_base and pump_cross_base of the
+pump bench, settle_base of the settle bench), schematic, nominal runs.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +374,9 @@ first version gave 15.40, 15.41 and 16.22 %, and with single-finger devices 15.2
 parasitics move the overshoot by up to 0.9 points either way. At codes 0 and 14 the static offset moves towards
 the up side by -0.2 to 2.7 ps over the corners and crossings, most at vctrl = 0.35 V, so the worst static error rises
 at tt, ff, slow_cold, ff_slow_rc, sf and fs and falls at ss, fast_hot_low and ss_fast_rc, where the down side set
-it. At code 31 the offset moves by up to 7.1 ps (slow_cold) and stays within 8.2 ps.
+it. At code 31 the offset moves by up to 7.1 ps (slow_cold) and stays within 8.2 ps. Over the row's 30 mismatch
+samples the worst static error is 27.75, 27.96 and 32.01 ps at tt, ss and ff, against 25.62, 28.06 and 27.90 ps in
+run pump5 and the row's 50 ps, and icp_flat_pct stays within 1.63 %.
 
 The replica loop's worst margin is 47.2 degrees, at ff, code 31 and Vmid, against 48.1 (scratch AC runs with the
 loop broken at the amplifier's replica input, seven corners and crossings, codes 0, 14, 16 and 31, vctrl at 0.35
@@ -394,7 +396,7 @@ Outcome
 Attempt 6 is the pump now. It holds the pump current within 1.4 % over Vmid +- 0.2 V at codes 0, 14 and 31, both
 polarities, at every corner and crossing, and within 1.43 % at the codes between (scratch DC sweeps at the three hot
 1.14 V corners). At the codes where the loop locks it leaves the overshoot within 0.34 points and the settling time
-within 0.5 ns of attempt 5's, and the pump bench takes no more time than before.
+within 0.5 ns of attempt 5's, and a pump bench run takes no more time than before (tt, nominal runs).
 
 Attempt 5 held codes 0 and 14 within 0.59 % at every corner and crossing, where the first pump lost up to 8.9 % at
 code 14, and lowered the static phase error: over the 30 mismatch samples the worst was 28.06 ps at ss against
