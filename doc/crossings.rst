@@ -461,9 +461,11 @@ the pump bench on that pump, the other figures of this table from the runs named
 Calibration and loop
 ~~~~~~~~~~~~~~~~~~~~
 
-Commands, model fitted to the schematic benches with the extracted prescaler at each crossing:
-``signoff sim bench/crossings/ormeld.toml model --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 1``
-and the same with ``--corner sf,fs``.
+Commands, model fitted to the schematic benches with the extracted prescaler at each crossing, on the oscillator
+with its varactors biased from vcoref:
+``signoff sim bench/crossings/ormeld.toml model --corner slow_cold,fast_hot_low -j 2`` (run model_x, before the
+pump's second up switch pair) and
+``signoff sim bench/crossings/ormeld.toml model --corner ss_fast_rc,ff_slow_rc,sf,fs -j 1`` (run model_x2, with it).
 
 .. list-table::
    :header-rows: 1
@@ -478,100 +480,108 @@ and the same with ``--corner sf,fs``.
      - fs
    * - bandwidth_n31 (bw_n31_mhz)
      - 1.6 to 2.4 MHz
-     - 1.970
-     - 1.998
-     - 2.033
-     - 1.922
-     - 1.960
-     - 2.192
+     - 1.796
+     - 2.237
+     - 2.005
+     - 2.109
+     - 2.058
+     - 2.080
    * - bandwidth_n32 (bw_n32_mhz)
      - 1.6 to 2.4 MHz
-     - 2.231
-     - 2.264
-     - 1.666
-     - 2.011
-     - 2.007
-     - 2.208
+     - 1.843
+     - 2.206
+     - 2.103
+     - 2.032
+     - 2.026
+     - 2.099
    * - phase_margin_n31 (pm_n31_deg)
      - at least 55 deg
-     - 63.88
-     - 63.27
-     - 63.02
-     - 62.93
-     - 63.67
-     - 62.85
+     - 66.94
+     - 66.37
+     - 66.23
+     - 66.18
+     - 66.67
+     - 66.63
    * - phase_margin_n32 (pm_n32_deg)
      - at least 55 deg
-     - 62.76
-     - 62.62
-     - 63.63
-     - 62.61
-     - 63.94
-     - 63.12
+     - 66.86
+     - 66.32
+     - 66.32
+     - 66.41
+     - 66.72
+     - 66.62
    * - lock_time (lock_time_us)
      - at most 100 us
-     - 74.67
-     - 74.61
-     - 76.39
-     - 74.97
-     - 74.67
+     - 74.48
+     - 74.52
      - 74.47
+     - 74.78
+     - 74.77
+     - 74.73
    * - reference_spur (spur_dbc), estimate
      - at most -40 dBc
-     - -124.3
-     - -102.8
-     - -98.3
-     - -117.4
-     - -107.9
-     - -106.7
+     - -121.7
+     - -97.0
+     - -89.7
+     - -110.3
+     - -100.1
+     - -99.3
    * - Spur with 10 mV of 200 MHz ripple on vdd (spur_supply_dbc), estimate, no row
      - the plan's -60 dBc
-     - -41.0
-     - -36.6
-     - -37.8
-     - -45.3
-     - -41.4
-     - -40.3
+     - -53.4
+     - -43.7
+     - -44.4
+     - -55.2
+     - -70.7
+     - -70.8
    * - jitter (jitter_ps), estimate
      - at most 1.5 ps rms
-     - 0.479
-     - **1.748, missed**
-     - **1.514, missed**
-     - 0.394
-     - 0.370
-     - 0.440
+     - 0.592
+     - 1.464
+     - 1.019
+     - 0.322
+     - 0.297
+     - 0.371
    * - jitter_stretch (jitter_ps), gates nothing
      - at most 1.1 ps rms
-     - 0.479
-     - 1.748, missed
-     - 1.514, missed
-     - 0.394
-     - 0.370
-     - 0.440
+     - 0.592
+     - 1.464, missed
+     - 1.019
+     - 0.322
+     - 0.297
+     - 0.371
+   * - Varactor bias item, N = 31 and 32 (varactor_bias_n31_fs, _n32_fs), estimate
+     -
+     - 221, 184 fs
+     - 106, 119 fs
+     - 126, 122 fs
+     - 157, 168 fs
+     - 169, 153 fs
+     - 179, 155 fs
    * - Band and code, N = 31 (band_n31, code_n31)
      -
-     - 3, 12
-     - 4, 5
-     - 1, 11
-     - 5, 14
-     - 2, 10
-     - 3, 10
+     - 3, 14
+     - 4, 9
+     - 2, 11
+     - 4, 10
+     - 2, 9
+     - 3, 7
    * - Band and code, N = 32 (band_n32, code_n32)
      -
-     - 5, 16
-     - 7, 4
-     - 3, 10
-     - 7, 13
-     - 4, 15
-     - 5, 14
+     - 5, 17
+     - 7, 7
+     - 4, 14
+     - 6, 9
+     - 4, 11
+     - 5, 9
    * - Codes off the nearer clamp, N = 31 and 32 (code_clearance_n31, _n32)
      - more than 0
-     - 12, 15
-     - 5, 4
-     - 11, 10
-     - 14, 13
-     - 10, 15
-     - 10, 14
+     - 14, 14
+     - 9, 7
+     - 11, 14
+     - 10, 9
+     - 9, 11
+     - 7, 9
    * - CAL_FAIL, N = 31 and 32 (cal_fail_n31, _n32)
      - 0
      - 0, 0
@@ -580,40 +590,50 @@ and the same with ``--corner sf,fs``.
      - 0, 0
      - 0, 0
      - 0, 0
-   * - Pump current at the code, N = 31 and 32 (icp_n31_ua, icp_n32_ua)
+   * - Lock voltage from Vmid, N = 31 and 32 (v_lock_from_mid_n31_mv, _n32)
      -
-     - 94.3, 110.6 uA
-     - 178.8, 167.0 uA
-     - 187.3, 179.0 uA
-     - 144.7, 138.9 uA
-     - 137.0, 169.7 uA
-     - 143.2, 170.5 uA
+     - +86.3, +70.9 mV
+     - +75.9, -50.8 mV
+     - -69.9, -12.1 mV
+     - +2.3, +25.0 mV
+     - +60.8, +88.2 mV
+     - +13.6, +29.8 mV
+   * - Pump current at lock, N = 31 and 32 (icp_n31_ua, icp_n32_ua)
+     -
+     - 102.5, 114.7 uA
+     - 225.5, 202.2 uA
+     - 187.3, 210.9 uA
+     - 121.6, 115.8 uA
+     - 130.4, 143.5 uA
+     - 122.6, 136.4 uA
    * - Local Kv at lock, N = 31 and 32 (kv_local_n31_mhz_per_v, _n32)
      -
-     - 560, 563 MHz/V
-     - 348, 441 MHz/V
-     - 339, 294 MHz/V
-     - 357, 403 MHz/V
-     - 414, 353 MHz/V
-     - 446, 389 MHz/V
+     - 462, 438 MHz/V
+     - 307, 348 MHz/V
+     - 329, 318 MHz/V
+     - 461, 481 MHz/V
+     - 451, 416 MHz/V
+     - 486, 455 MHz/V
 
-The calibrated code stays between 4 and 16 and CAL_FAIL stays low at every crossing, so the calibration takes up the
-2.8 to 1 spread of the pump current and the 1.9 to 1 spread of the local Kv. The code comes closest to the lower
-clamp at fast_hot_low (4 and 5 codes off it), where the regulated cascode gives the most current; with the first
-pump it was 7 and 8. The logic keeps a band that the fit expects or its neighbour in the near ties (design note on
-the expected band) at every crossing. The bandwidth is lowest at ss_fast_rc for N = 32 (1.67 MHz), where the local
-Kv is lowest.
+Every row is met at every crossing. The calibrated code stays between 7 and 17 and CAL_FAIL stays low, so the
+calibration takes up the spread of the pump current (102 to 226 uA at lock) and of the local Kv (307 to 486 MHz/V).
+The bandwidth spans 1.80 to 2.24 MHz for both N, -10.2 to +11.8 % from 2.0 MHz, against the plan's +-10 %. The lock voltage
+sits up to 88 mV from Vmid. With eight bands the plan's 0.1 V holds here, but it rests on the sixteen bands
+(pending v2_sixteen_bands). The logic keeps a band that the fit expects or its neighbour in the near ties (design
+note on the expected band) at every crossing.
 
 The spur and jitter figures, like every figure of the noise budget, are estimates from simulated sensitivities and
-device noise. The oscillator's bias network gives 92 % of the jitter at fast_hot_low and 90 % at ss_fast_rc, where
-the frequency moves by 120 and 80 MHz for each mA of tail current (N = 31), against 9 to 39 MHz at the other
-crossings. The supply spur takes the user's 10 mV of 200 MHz ripple on vdd through the measured pushing (design note
-on the jitter budget) and misses the plan's -60 dBc at every crossing. The design note on the oscillator's bias
-noise at the hot crossings gives the earlier runs.
+device noise. The oscillator's bias network still gives 95 % of the jitter at fast_hot_low (1.464 ps) and 91 % at
+ss_fast_rc (1.019 ps). With the varactors off vdd the supply pushing's item is gone from those crossings, and at
+ss_fast_rc the calibration now chooses a bandwidth of 2.10 MHz instead of 1.67 MHz at N = 32, which suppresses more
+of the oscillator's noise. The jitter_stretch row, which gates nothing, is missed at fast_hot_low. The supply spur
+takes the user's 10 mV of 200 MHz ripple on vdd through the measured pushing and misses the plan's -60 dBc at
+slow_cold, fast_hot_low, ss_fast_rc and ff_slow_rc, where the tail current follows vdd (pending spur_supply_target).
+The design note on the oscillator's bias noise at the hot crossings gives the earlier runs.
 
 The model bench at slow_cold first stopped in the detector's fit, whose operating point found no solution with the
 regulated cascode. The pump bench's node sets, now in that deck too, fixed it (design note on the detector fit's
-operating point at slow_cold), and the table's slow_cold column comes from the run after the fix.
+operating point at slow_cold).
 
 Misses
 ------
@@ -625,25 +645,21 @@ Misses
      - Crossing
      - Figure
      - Reason
-   * - jitter
+   * - supply_pushing
+     - fast_hot_low, ss_fast_rc
+     - -248.7 and -258.9 MHz/V against +-60 MHz/V
+     - The varactors no longer see vdd, but the tail current, whose beta multiplier follows vdd, moves the frequency
+       by itself at the hot crossings, where df/dI is largest. The cure is the amplitude loop, which sets the tail
+       from vcoref (pending pushing_hot_crossings).
+   * - jitter_stretch, which gates nothing
      - fast_hot_low
-     - 1.748 ps rms at N = 31 against 1.5 ps, an estimate from simulated sensitivities and device noise
-     - The oscillator's bias network gives 92 % of it, and the white floor of the tail current about a quarter of
-       that. The beta multiplier's current is highest at 125 C with bcs resistors, the tank swings 0.67 to 0.73 V,
-       and the frequency moves by 120 MHz for each mA of tail current, so the network's noise becomes phase noise.
-       A cure changes the oscillator's bias or its varactors, and with them every CI figure of the oscillator, so the
-       case is listed. The design note on the oscillator's bias noise at the hot crossings has the runs.
-   * - jitter
-     - ss_fast_rc
-     - 1.514 ps rms at N = 32 against 1.5 ps, an estimate from simulated sensitivities and device noise
-     - The same bias network gives 90 % of it. With the regulated cascode the calibration chooses code 10 instead
-       of 14 there, and the bandwidth at N = 32 is 1.67 MHz instead of 1.70 MHz, which lets through more of the
-       oscillator's noise. With the first pump the estimate was 1.492 ps.
-       The cure is the same as at fast_hot_low, the amplitude loop that sets the tail behind 11.5 pF (design note
-       on the oscillator amplitude loop).
+     - 1.464 ps rms against 1.1 ps, an estimate from simulated sensitivities and device noise
+     - The oscillator's bias network gives 95 % of it, as in the design note on the oscillator's bias noise at the
+       hot crossings. The jitter row's 1.5 ps is met.
 
-The stretch row jitter_stretch (1.1 ps), which gates nothing, is also missed at both crossings. Neither crossing is
-a CI corner, so neither miss can become a CI row at the existing corners, and both stay listed here.
+Neither crossing is a CI corner, so neither miss can become a CI row at the existing corners, and both stay listed
+here. With the varactors on vdd the jitter row itself was missed at fast_hot_low (1.748 ps) and ss_fast_rc
+(1.514 ps).
 
 CPU
 ---

@@ -192,7 +192,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - At the fast and hot crossing the pair has 24 mV of drain-source voltage, the bias noise goes straight into frequency, and the budget drops the tail's white floor (about 1.85 ps in all).
      - serious
      - Tail gates behind at least 10 pF, 100 mV of margin on the pair, the whole tail spectrum in the budget.
-     - The budget carries the tail current's whole spectrum and prints its white and flicker parts (design note on the tail current's white floor); the amplitude loop's block puts the tail gates behind 11.5 pF and kept 101 mV on the pair at fast_hot_low in scratch runs, but the oscillator does not take it yet (pending v2_amplitude_loop), and the estimate at that crossing stands in crossing_jitter_fast_hot_low.
+     - The budget carries the tail current's whole spectrum and prints its white and flicker parts (design note on the tail current's white floor); the amplitude loop's block puts the tail gates behind 11.5 pF and kept 101 mV on the pair at fast_hot_low in scratch runs, but the oscillator does not take it yet (pending v2_amplitude_loop); with the varactors off vdd the estimate at fast_hot_low is 1.464 ps against 1.5, 95 % of it from the bias network (model bench at the crossings, Crossings of the ranges).
    * - RV-15
      - The oscillator's amplitude reaches vtune through the real filter, and no budget item covers it.
      - moderate

@@ -313,12 +313,14 @@ plan's 1.2 mW (pending logic_power).
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: slow and
 cold, fast and hot at 1.14 V, slow transistors with fast resistors and capacitors and the reverse, and sf and fs
-for the pump and the model (`make crossings`, about 200 CPU minutes). Every block works at every crossing. The
-calibrated code stays 4 or more codes from a clamp with CAL_FAIL low, and vforce leaks 6.67 nA at the fast and hot
-crossing. With more latch gain the divider divides every case at every crossing. Two cases miss and are listed in
-`signoff/pending`: the jitter estimate is 1.75 ps at the fast and hot crossing and 1.51 ps at ss with fast
-passives, set by the noise of the oscillator's bias. The page on the crossings gives every figure. The sweeps below
-come from the model of the first pump and were not run again on the regulated cascode.
+for the pump and the model (`make crossings`, about 200 CPU minutes). Every block works at every crossing. With the
+varactors biased from vcoref the calibrated code stays 7 or more codes from a clamp with CAL_FAIL low, the bandwidth
+spans 1.80 to 2.24 MHz for both N (-10.2 to +11.8 % from 2.0 MHz, against the plan's +-10 %), and the jitter
+estimate is at most 1.46 ps (fast and hot at 1.14 V), set by the noise of the oscillator's bias. vforce leaks
+6.67 nA at the fast and hot crossing, and with more latch gain the divider divides every case at every crossing. The
+supply pushing misses the row of the project's own at the two hot crossings (-249 and -259 MHz/V, pending
+pushing_hot_crossings). The page on the crossings gives every figure. The sweeps below come from the model of the
+first pump and oscillator and were not run again.
 
 `make sweep` runs the model over what CI holds fixed and records every result, failures too, in the page of the
 model sweeps. The gate phase at ff moves the bandwidth by +-2.0 % (N = 31) and +-2.9 % (N = 32). Over Vmid +- 0.15 V
