@@ -264,7 +264,8 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
 The transistor loop
 -------------------
 
-The whole loop on transistors with the logic in d_cosim, and the settle and cycles benches (schematic):
+The whole loop on transistors with the logic in d_cosim, and the settle and cycles benches (schematic, CI run of the
+oscillator with its varactors biased from vcoref):
 
 .. list-table::
    :header-rows: 1
@@ -275,12 +276,12 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      - ff
      - Bench
    * - Phase error at the first comparison
-     - 215.29 ps
+     - 216.91 ps
      - run at tt only
      - run at tt only
      - loop
    * - Largest phase error over the last 20 cycles
-     - 24.3 ps
+     - 32.51 ps
      -
      -
      - loop
@@ -290,24 +291,24 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      -
      - loop
    * - Overshoot and settling against the model
-     - 0.41 and 5.50 %
+     - 1.83 and 0.17 %
      -
      -
      - loop
    * - Power
-     - 22.73 mW
+     - 22.71 mW
      -
      -
      - loop
    * - Phase error at the first comparison
-     - 198.08 ps
-     - 199.40 ps
-     - 188.99 ps
+     - 215.09 ps
+     - 176.06 ps
+     - 200.10 ps
      - settle
    * - Largest phase error over the last 20 cycles
-     - 5.30 ps
-     - 9.45 ps
-     - 3.88 ps
+     - 1.65 ps
+     - 7.80 ps
+     - 1.52 ps
      - settle
    * - Lock output of the logic
      - 1
@@ -315,9 +316,9 @@ The whole loop on transistors with the logic in d_cosim, and the settle and cycl
      - 1
      - settle
    * - Overshoot and settling against the model
-     - 1.63 and 2.97 %
-     - 3.68 and 1.95 %
-     - 1.82 and 1.23 %
+     - 1.23 and 3.34 %
+     - 4.78 and 2.95 %
+     - 0.18 and 4.78 %
      - settle
    * - Count errors and wrong-way corrections, N = 31 and 32, 60 ps of each sign
      - 0 and 0

@@ -546,7 +546,7 @@ def main(argv=None):
                                               for t, p in temperature_params.items()
                                               if t != NOMINAL_TEMPERATURE]:
         how = "fitted by this run" if path in made_here else "an earlier fit, reused"
-        text.append(f"- {name}: {path.relative_to(ROOT)} ({how})\n")
+        text.append(f"- {name}: ``{path.relative_to(ROOT)}`` ({how})\n")
     text.append("\n")
     write_gate(text, delays, gate, fits[GATE_CORNER], limits)
     misses = write_voltage(text, voltage, baselines, fits, limits)

@@ -52,24 +52,26 @@ local Kv at the lock voltage, so the remaining share of the bandwidth error is c
 Note that the slope also depends on the swing, so any change of the tail current or the bank must be followed by a
 new osc bench run.
 
-Varactors biased from vcoref, withdrawn
----------------------------------------
+Varactors biased from vcoref
+----------------------------
 
-In the design that was withdrawn (design note on the varactor followers in the transistor loop), with every group
-coupled through cap_cmim and biased from vcoref, and the upper and lower groups on the followers of vtune (design
-note on supply pushing), the lower group has 17 fingers a side, the upper group 10 and each slice 3. The osc bench
-gives the curvature below (schematic).
+With every group coupled through cap_cmim and biased from vcoref, and the upper and lower groups on the followers of
+vtune (design note on supply pushing), the lower group has 17 fingers a side, the upper group 10 and each slice 3.
+The osc bench gives the curvature below (schematic, runs osc5 at the CI corners and osc5_x at the crossings, with
+the kicks and leaks of vcoref and 4.2 kOhm feeds on every group).
 
 =============  ====================  =======================================
 Corner         kv_curvature_pct      Secant, bands nearest 6.2 and 6.4 GHz
 =============  ====================  =======================================
-tt             5.7 %                 460 and 435 MHz/V (bands 3 and 5)
-ss             3.9 %                 391 and 368 MHz/V (bands 3 and 5)
-ff             2.0 %                 488 and 459 MHz/V (bands 3 and 5)
-slow_cold      22.9 %                507 and 486 MHz/V (bands 3 and 5)
-fast_hot_low   3.1 %                 299 and 339 MHz/V (bands 4 and 7)
-ss_fast_rc     3.6 %                 334 and 306 MHz/V (bands 2 and 4)
-ff_slow_rc     31.5 %                436 and 476 MHz/V (bands 4 and 6)
+tt             5.8 %                 468 and 444 MHz/V (bands 3 and 5)
+ss             4.3 %                 398 and 376 MHz/V (bands 3 and 5)
+ff             1.9 %                 500 and 471 MHz/V (bands 3 and 5)
+slow_cold      24.9 %                511 and 489 MHz/V (bands 3 and 5)
+fast_hot_low   3.2 %                 306 and 347 MHz/V (bands 4 and 7)
+ss_fast_rc     4.0 %                 341 and 314 MHz/V (bands 2 and 4)
+ff_slow_rc     30.8 %                441 and 482 MHz/V (bands 4 and 6)
+sf             3.8 %                 444 and 422 MHz/V (bands 2 and 4)
+fs             8.4 %                 472 and 446 MHz/V (bands 3 and 5)
 =============  ====================  =======================================
 
 The hot crossings improve most, because the followers and the varactors share their threshold's drift while vcoref

@@ -102,34 +102,34 @@ The band that the search keeps sits at these frequencies with vctrl forced to Vm
 
 | Band | tt | ss | ff |
 |---|---|---|---|
-| 0 | 5.974 GHz | 5.935 GHz | 5.976 GHz |
-| 1 | 6.047 | 6.016 | 6.042 |
-| 2 | 6.122 | 6.099 | 6.109 |
-| 3 | 6.200 | 6.187 | 6.178 |
-| 4 | 6.311 | 6.303 | 6.282 |
-| 5 | 6.397 | 6.400 | 6.358 |
-| 6 | 6.485 | 6.500 | 6.435 |
-| 7 | 6.578 | 6.605 | 6.516 |
+| 0 | 5.993 GHz | 5.937 GHz | 6.003 GHz |
+| 1 | 6.067 | 6.017 | 6.069 |
+| 2 | 6.143 | 6.101 | 6.137 |
+| 3 | 6.223 | 6.188 | 6.208 |
+| 4 | 6.331 | 6.307 | 6.306 |
+| 5 | 6.418 | 6.404 | 6.383 |
+| 6 | 6.507 | 6.504 | 6.461 |
+| 7 | 6.602 | 6.609 | 6.543 |
 
-The pump current against the code, as the mean of source and sink measured through cpdac and cp at each code (model
-bench, schematic):
+The pump current against the code, as the mean of source and sink measured through cpdac and cp at each code with
+vctrl at Vmid (model bench, schematic):
 
 | Code | 0 | 4 | 8 | 10 | 12 | 14 | 16 | 20 | 24 | 28 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, uA | 67.1 | 93.2 | 118.8 | 131.5 | 144.0 | 156.3 | 168.5 | 192.4 | 215.5 | 237.2 | 252.2 |
-| ss, uA | 71.4 | 98.9 | 125.5 | 138.1 | 150.1 | 161.3 | 171.5 | 188.9 | 203.0 | 214.6 | 221.9 |
-| ff, uA | 66.8 | 93.0 | 118.8 | 131.6 | 144.3 | 156.8 | 169.3 | 194.0 | 218.2 | 242.1 | 259.8 |
+| tt, uA | 72.3 | 99.8 | 127.1 | 140.6 | 154.0 | 167.5 | 180.8 | 207.4 | 233.8 | 259.9 | 279.3 |
+| ss, uA | 77.0 | 107.1 | 137.0 | 151.9 | 166.5 | 180.8 | 194.7 | 220.4 | 243.5 | 264.4 | 279.0 |
+| ff, uA | 73.9 | 101.8 | 129.3 | 142.9 | 156.5 | 170.0 | 183.5 | 210.2 | 236.7 | 263.1 | 282.7 |
 
 The logic's choices when the model runs it from reset (model bench, schematic):
 
 | Corner | N = 31: band, code, CAL_FAIL | N = 32: band, code, CAL_FAIL | Lock time, worse N |
 |---|---|---|---|
-| tt | 3, 10, 0 | 5, 14, 0 | 74.77 us |
-| ss | 3, 8, 0 | 5, 10, 0 | 74.77 us |
-| ff | 3, 11, 0 | 5, 14, 0 | 74.47 us |
+| tt | 3, 8, 0 | 5, 10, 0 | 74.72 us |
+| ss | 3, 8, 0 | 5, 9, 0 | 74.77 us |
+| ff | 3, 8, 0 | 5, 10, 0 | 74.67 us |
 
-At ff with N = 32 the fitted curves put band 6 nearer the target by less than half a count, and the logic keeps band
-5; the design note on the expected band explains why the model's check accepts either.
+The logic keeps the band that the fitted curves put nearest the target at every corner. In a near tie the model's
+check accepts either neighbour (design note on the expected band).
 
 ## Results
 
@@ -143,17 +143,17 @@ PASS for both configurations.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 24.3 | run at tt only | run at tt only | loop |
-| lock_typical_start: phase error at the first comparison | at least 150 ps | 215.29 | | | loop |
+| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 32.51 | run at tt only | run at tt only | loop |
+| lock_typical_start: phase error at the first comparison | at least 150 ps | 216.91 | | | loop |
 | lock_typical_flag: the logic's lock output | 1 | 1 | | | loop |
-| model_typical_overshoot | at most 20 % | 0.41 | | | loop |
-| model_typical_settling | at most 20 % | 5.50 | | | loop |
-| power: 1.2 V supply, locked, output buffer included | at most 36 mW | 22.73 mW | | | loop |
-| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 5.30 | 9.45 | 3.88 | settle |
-| lock_corners_start | at least 150 ps | 198.08 | 199.40 | 188.99 | settle |
+| model_typical_overshoot | at most 20 % | 1.83 | | | loop |
+| model_typical_settling | at most 20 % | 0.17 | | | loop |
+| power: 1.2 V supply, locked, output buffer included | at most 36 mW | 22.71 mW | | | loop |
+| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 1.65 | 7.80 | 1.52 | settle |
+| lock_corners_start | at least 150 ps | 215.09 | 176.06 | 200.10 | settle |
 | lock_detect | 1 | 1 | 1 | 1 | settle |
-| model_overshoot | at most 20 % | 1.63 | 3.68 | 1.82 | settle |
-| model_settling | at most 20 % | 2.97 | 1.95 | 1.23 | settle |
+| model_overshoot | at most 20 % | 1.23 | 4.78 | 0.18 | settle |
+| model_settling | at most 20 % | 3.34 | 2.95 | 4.78 | settle |
 | lock_count: cycles whose count differs from N | 0 | 0 | 0 | 0 | cycles |
 | lock_correction: cycles that correct the wrong way | 0 | 0 | 0 | 0 | cycles |
 | logic_bench: failed checks | 0 | 0 | | | logic (no corner) |
@@ -162,28 +162,29 @@ PASS for both configurations.
 | slack_setup_slow, slack_hold_slow | at least 0 ns | 1.628 / 0.288 | | | flow (no corner) |
 | slack_setup_fast, slack_hold_fast | at least 0 ns | 3.191 / 0.122 | | | flow (no corner) |
 | route_violations | 0 | 0 | | | flow (no corner) |
-| bandwidth_n31 | 1.6 to 2.4 MHz | 2.072 | 2.085 | 2.103 | model |
-| bandwidth_n32 | 1.6 to 2.4 MHz | 2.038 | 1.960 | 1.983 | model |
-| phase_margin_n31 | at least 55 deg | 62.74 | 62.15 | 62.73 | model |
-| phase_margin_n32 | at least 55 deg | 63.20 | 62.84 | 63.27 | model |
-| reference_spur | at most -40 dBc | -108.8 | -103.1 | -110.2 | model |
-| jitter, an estimate from the noise budget (stretch 1.1) | at most 1.5 ps rms | 0.349 | 0.467 | 0.559 | model |
-| lock_time | at most 100 us | 74.77 | 74.77 | 74.47 | model |
-| static_phase_error, worst of 30 mismatch samples | at most 50 ps | 25.6 | 28.1 | 27.9 | pump |
-| range_low: lowest frequency over all bands | 5.4 to 6.2 GHz | 5.886 | 5.861 | 5.869 | osc |
-| range_high: highest frequency over all bands | 6.4 to 7.2 GHz | 6.685 | 6.689 | 6.637 | osc |
-| band_overlap: least overlap of adjacent bands | at least 20 % | 45.7 | 27.7 | 59.9 | osc |
+| bandwidth_n31 | 1.6 to 2.4 MHz | 2.124 | 2.089 | 2.118 | model |
+| bandwidth_n32 | 1.6 to 2.4 MHz | 2.176 | 2.040 | 2.152 | model |
+| phase_margin_n31 | at least 55 deg | 66.55 | 66.07 | 66.33 | model |
+| phase_margin_n32 | at least 55 deg | 66.48 | 66.22 | 66.36 | model |
+| reference_spur | at most -40 dBc | -99.6 | -95.4 | -101.9 | model |
+| jitter, an estimate from the noise budget (stretch 1.1) | at most 1.5 ps rms | 0.299 | 0.412 | 0.433 | model |
+| lock_time | at most 100 us | 74.72 | 74.77 | 74.67 | model |
+| static_phase_error, worst of 30 mismatch samples | at most 50 ps | 27.7 | 28.0 | 32.0 | pump |
+| range_low: lowest frequency over all bands | 5.4 to 6.2 GHz | 5.895 | 5.861 | 5.892 | osc |
+| range_high: highest frequency over all bands | 6.4 to 7.2 GHz | 6.713 | 6.699 | 6.675 | osc |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 50.7 | 28.8 | 61.8 | osc |
 | monitor_threshold_up | 50 to 250 ps | 140 | 190 | 100 | monitor |
 | monitor_threshold_dn | 50 to 250 ps | 120 | 180 | 90 | monitor |
 | monitor_quiet, monitor_flags, monitor_count | 0 | 0 | 0 | 0 | monitor |
 | divider_ratio: wrong periods, 5.4 to 7.2 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | divider |
-| output_swing at 6.4 GHz into 100 fF per side | at least 400 mV | 893 | 619 | 1153 | outbuf |
+| output_swing at 6.4 GHz into 100 fF per side | at least 400 mV | 894 | 612 | 1133 | outbuf |
 
 Rows of the project's own, beside the specification's:
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| tank_peak: tank above vdd | at most 0.4 V | 0.310 | 0.315 | 0.333 | osc |
+| tank_peak: tank above vdd | at most 0.4 V | 0.303 | 0.305 | 0.325 | osc |
+| supply_pushing: frequency per volt of vdd at Vmid, band nearest 6.2 GHz | -60 to 60 MHz/V | +11.3 | -6.8 | -45.9 | osc |
 | cal_step: V+ - V- against 2 Icp Rcal | at most 5 % | 0.02 | 0.40 | 0.29 | pump |
 | vforce_leakage: off leakage into vctrl | at most 100 nA | 0.021 | 5.59 | 0.051 | pump |
 | pump_flatness: Icp over Vmid +- 0.2 V, codes 0, 14 and 31 | at most 3 % | 0.06 | 0.61 | 0.05 | pump |
@@ -198,10 +199,11 @@ The row of the drawn prescaler's own configuration, `signoff/prescaler.toml`, on
 |---|---|---|---|---|---|
 | prescaler_divides: wrong periods of the prescaler alone, divide-by-2 and divide-by-3 at 5.4 and 7.2 GHz | 0 | 0 | 0 | 0 | prescaler |
 
-Other figures the benches print: the supply pushing is -327, -317 and -406 MHz/V at tt, ss and ff (osc), the
-second-harmonic ripple on vtune 17.3, 15.6 and 21.1 mV (osc), the detector's reset pulse 151 to 157, 211 to 222 and
-112 to 117 ps (pump; the plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), and the divider's
-highest divided frequency 8.6, 7.2 and 8.6 GHz (divider).
+Other figures the benches print: the second-harmonic ripple on vtune is 3.7, 3.6 and 5.1 mV at tt, ss and ff
+(osc), the detector's reset pulse 150 to 157, 210 to 222 and 112 to 117 ps over the mismatch samples (pump; the
+plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), the lock voltage's distance from Vmid -47 and
+-39 mV at tt, +30 and -9 mV at ss and -16 and +35 mV at ff for N = 31 and 32 (model), and the divider's highest
+divided frequency 8.6, 7.2 and 8.6 GHz (divider).
 
 ### Model against transistors
 
@@ -233,16 +235,17 @@ within its last 20 comparisons, or that starts at its final value, fails instead
 
 | Run | Overshoot, transistors | Overshoot, model | Settling, transistors | Settling, model | overshoot_error_pct | settling_error_pct |
 |---|---|---|---|---|---|---|
-| loop, tt | 6.41 % | 5.21 % | 101.7 ns | 100.4 ns | 1.20 | 1.31 |
-| settle, tt | 14.84 % | 13.59 % | 92.6 ns | 97.3 ns | 1.25 | 4.81 |
-| settle, ss | 15.98 % | 11.82 % | 93.7 ns | 96.1 ns | 4.17 | 2.50 |
-| settle, ff | 16.35 % | 15.54 % | 92.2 ns | 95.8 ns | 0.81 | 3.71 |
+| loop, tt | 6.96 % | 5.13 % | 94.9 ns | 95.0 ns | 1.83 | 0.17 |
+| settle, tt | 13.63 % | 12.40 % | 91.7 ns | 94.8 ns | 1.23 | 3.34 |
+| settle, ss | 15.56 % | 10.78 % | 100.2 ns | 97.3 ns | 4.78 | 2.95 |
+| settle, ff | 14.74 % | 14.56 % | 90.8 ns | 95.3 ns | 0.18 | 4.78 |
 
-The loop bench presets band 3 and code 11 (the model bench's choice at tt for N = 31) with vctrl at 0.595 V, and
-its first comparison finds fb 213 ps ahead of ref. The logic's lock output is high at the end of the run, and
-the run settles to a mean error of 16.0 ps over its last 20 cycles, against the pump bench's nominal
-static error of 14.5 ps at tt. The settle bench starts each corner from 187 to 203 ps with the band and code of the
-model bench (3 and 11, 10 and 12 at tt, ss and ff).
+The loop bench presets band 3 and code 8 (the model bench's choice at tt for N = 31) with vctrl at 0.551 V, and
+its first comparison finds fb 217 ps ahead of ref. The logic's lock output is high at the end of the run, and
+the run ends with a mean error of 27.1 ps over its last 20 cycles, against the pump bench's nominal static error of
+14.9 ps at tt, because the type-II tail has not settled within the run's 0.43 us. The model, whose static offset is
+-3.7 ps, ends with a largest error of 44.1 ps over the same cycles. The settle bench starts each
+corner from 176 to 215 ps with the band and code of the model bench (3 and 8 at tt, ss and ff).
 
 ![Phase error of the whole loop](doc/plots/lock_transient.png)
 
@@ -266,22 +269,23 @@ oscillator phase noise give the method and each source.
 
 | Corner | Jitter, N = 31 / 32 | Three largest sources at the worse N | Spur, N = 31 / 32 | Spur with 10 mV on vdd, N = 31 / 32 |
 |---|---|---|---|---|
-| tt | 0.349 / 0.306 ps | supply pushing 261 fs, R3 120 fs, R1 105 fs | -109.3 / -108.8 dBc | -41.6 / -43.2 dBc |
-| ss | 0.439 / 0.467 ps | oscillator bias 319 fs, supply pushing 227 fs, pump 121 fs | -103.1 / -103.3 dBc | -41.6 / -42.9 dBc |
-| ff | 0.518 / 0.559 ps | oscillator bias 445 fs, supply pushing 284 fs, R3 88 fs | -110.5 / -110.2 dBc | -39.6 / -40.6 dBc |
+| tt | 0.299 / 0.287 ps | varactor bias 167 fs, R3 133 fs, R1 116 fs | -100.1 / -99.6 dBc | -66.1 / -65.5 dBc |
+| ss | 0.378 / 0.412 ps | oscillator bias 271 fs, varactor bias 162 fs, pump 128 fs | -95.4 / -95.4 dBc | -70.8 / -72.0 dBc |
+| ff | 0.403 / 0.433 ps | oscillator bias 356 fs, varactor bias 134 fs, R3 109 fs | -102.4 / -101.9 dBc | -59.7 / -59.4 dBc |
 
-The free-running oscillator gives about -112, -103 and -98 dBc/Hz at 1 MHz offset at tt, ss and ff (N = 31). At ss
-and ff the noise of the bias network that feeds the tail sets that figure, because the frequency moves 18 and 34
-times as far per mA of tail current as at tt. The loop removes most of it, so the jitter stays near the plan's 0.5 ps
-design target and well inside 1.5 ps.
+The noise of the bias network that feeds the tail gives -123, -104 and -99 dBc/Hz at 1 MHz offset by itself at tt,
+ss and ff (N = 31, vtune held), because at ss and ff the frequency moves much further per mA of tail current than at
+tt. The varactor bias item is the noise of vcoref and of the varactors' followers, which moves the varactors at their
+measured sensitivity to each bias node (design note on the noise of the varactor bias). The loop removes most of
+the oscillator's noise, so the jitter stays under the plan's 0.5 ps design target and well inside 1.5 ps.
 
 The spur comes from the pump's current over one reference period at the zero-charge offset (the model bench's
 detector run, real refbuf, PFD, pump, DAC, bias and vforce), through the fitted filter's transimpedance to vtune
-and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 2.7 to 7.8 uV. The
+and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 5.9 to 18.0 uV. The
 second figure (spur_supply_dbc) adds your ripple on vdd through the measured pushing, at the ripple's phase where
-the two add, and the supply sets it. It misses the plan's -60 dBc at every corner until the second version's
-varactor bias cuts the pushing (pending spur_supply_target). If your supply carries a different ripple at 200 MHz,
-scale the supply's part with it: 20 mV gives 6 dB more.
+the two add, and the supply sets it. With the varactors biased from vcoref it meets the plan's -60 dBc at tt and ss
+and misses it by 0.6 dB at ff, where the tail current follows vdd (pending spur_supply_target). If your supply
+carries a different ripple at 200 MHz, scale the supply's part with it: 20 mV gives 6 dB more.
 
 The oscillator's tail and bias reach the phase through the tail current's whole measured spectrum, white floor and
 flicker, through df/dI with vtune's mean held and through the varactors' charge on the real filter, summed with its
@@ -384,34 +388,35 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 28.7 minutes of wall time in
-all), where the IP's sign-off ran on seven cores and the prescaler's on the eighth. Command benches print their own
-figure; the decks' figures are the time from the start to the end of each single-threaded ngspice run.
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 43.5 minutes of wall time in
+all). The run shared the machine with model bench runs at four crossings and with `make sweep` on two cores, so its
+CPU minutes are higher than an idle machine's, and the growth from the CI run before these sources (a total of
+172 CPU minutes then against 236 now) mixes that load with the benches' own growth below. Command benches print their own figure; the decks' figures are the time
+from the start to the end of each single-threaded ngspice run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 22.6 | | |
-| settle | 7.2 | 6.4 | 7.6 |
-| cycles | 6.0 | 5.6 | 6.0 |
-| model, with the jitter budget | 7.0 | 6.7 | 7.4 |
-| pump, 31 runs a corner | 20.7 | 15.6 | 18.3 |
-| divider | 3.7 | 3.0 | 3.8 |
-| monitor | 2.8 | 2.9 | 2.8 |
-| osc | 1.6 | 1.3 | 1.4 |
-| outbuf | 0.6 | 0.6 | 0.6 |
-| prescaler (signoff/prescaler.toml) | 1.4 | 0.5 | 2.3 |
-| flow (no corner) | 5.2 | | |
+| loop (tt only) | 30.0 | | |
+| settle | 9.4 | 8.5 | 9.6 |
+| cycles | 8.8 | 8.1 | 9.3 |
+| model, with the jitter budget | 12.0 | 11.8 | 12.1 |
+| pump, 31 runs a corner | 33.5 | 20.2 | 20.1 |
+| divider | 4.0 | 3.5 | 4.2 |
+| monitor | 3.2 | 3.3 | 3.2 |
+| osc | 2.1 | 1.9 | 2.0 |
+| outbuf | 0.8 | 0.9 | 0.9 |
+| prescaler (signoff/prescaler.toml) | 1.2 | 1.9 | 2.4 |
+| flow (no corner) | 6.2 | | |
 
-The logic bench took about half a minute. The IP's spec check took 1413 s and its faults 258 s. The pump bench grew
-from 40.9 to 54.6 CPU minutes over its three corners, with the regulated cascode's amplifier and its bias in every one of its
-93 runs, against the plan's 10 % for any bench (pending pump_bench_cpu).
+The logic bench took about a minute. The IP's spec check took 2155 s and its faults 379 s. Three changes of these
+sources add work of their own: the model bench's six oscillator runs for the varactor bias item (1.1 to 1.3 CPU
+minutes a corner, 12 to 18 %), the cycles bench's longer runs near lock (about 11 % more simulated time), and the
+oscillator's followers and vcoref in every transistor bench; the first two exceed the plan's 10 % for any bench
+(pending bench_cpu_growth). The pump bench's second up switch pair costs nothing, because the bench now skips the
+plain Newton start that failed in every one of its operating points.
 
-The machine of this run was about 2.3 times as fast as that of the CI runs before it: the same loop, pump, osc and
-cycles simulations took 55.3 to 59.9, 28.8, 4.3 and 14.8 CPU minutes at tt there. On that machine the last CI run
-took 79.3 minutes, with the fault runs of the model bench taking 1040 s. The design note on CI's fault time gives
-the cause and the change, which cut the model bench from 8.2 to about 5 minutes of wall time a corner there (model
-bench, tt, scratch runs). Scaled by the same factor, this run would take about 66 minutes there, inside the 75
-minutes that the plan allows.
+The machine of this run was about 2.3 times as fast as that of the CI runs before the regulated cascode, where the
+last CI run took 79.3 minutes. This run was not repeated there.
 
 ## Planted faults
 
