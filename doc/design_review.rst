@@ -125,7 +125,7 @@ Review of the first transistor loop
      - The calibration measures a secant of Kv, while the loop runs at the local Kv.
      - serious
      - The model bench takes seven points a band, from 0.35 V to vdd - 0.35 V, in each band the search can keep, and its bandwidth and phase-margin rows use the local Kv at the lock voltage with the code that the logic chose.
-     - bandwidth_n31 and bandwidth_n32 at every corner: 2.034 and 1.984 MHz at tt, 2.099 and 2.006 at ss, 2.031 and 2.041 at ff; local Kv 429 and 365, 403 and 351, 449 and 382 MHz/V. The model sweep of bandwidth over the lock voltage (``make sweep``) spreads it by +-1.2 to +-6.9 % over Vmid +- 0.15 V, the widest at ss for N = 32, over the plan's +-6 % for curvature (pending vco_kv_curvature). At tt and -40 C the model locks 76 mV above Vmid with 2.439 MHz for N = 32, over the limit (pending bandwidth_cold).
+     - bandwidth_n31 and bandwidth_n32 at every corner: 2.034 and 1.984 MHz at tt, 2.099 and 2.006 at ss, 2.031 and 2.041 at ff; local Kv 429 and 365, 403 and 351, 449 and 382 MHz/V. With the varactors biased from vcoref the model sweep of bandwidth over the lock voltage (``make sweep``) spreads it by up to +-7.6 % over Vmid +- 0.15 V, the widest at tt for N = 32, over the plan's +-6 % for curvature (pending vco_kv_curvature), and from -40 to 125 C at tt the bandwidth stays within 2.016 to 2.196 MHz (2.439 MHz at -40 C with the varactors on vdd).
    * - RV-5
      - vforce's tap switches leaked 0.73 to 1.25 uA into vctrl at ff and 125 C with forcing off.
      - serious

@@ -17,4 +17,5 @@ The model bench now repeats a tuning run that stops with "Timestep too small" on
 so. The 3 ps step stays for every other run, so the figures at the CI corners do not change. With the repeat, the
 fit at tt and -40 C runs through and the temperature sweep has its -40 C result (``make sweep``, page of the model sweeps):
 band 3, code 14 and 2.264 MHz for N = 31, and band 5, code 20 and 2.439 MHz for N = 32, over the 2.4 MHz of the
-bandwidth rows. That miss is listed in the pending list (bandwidth_cold).
+bandwidth rows, with the varactors on vdd. With the varactors biased from vcoref the same sweep gives band 5, code
+11 and 2.060 MHz for N = 32 at -40 C.

@@ -323,14 +323,15 @@ spans 1.80 to 2.24 MHz for both N (-10.2 to +11.8 % from 2.0 MHz, against the pl
 estimate is at most 1.46 ps (fast and hot at 1.14 V), set by the noise of the oscillator's bias. vforce leaks
 6.67 nA at the fast and hot crossing, and with more latch gain the divider divides every case at every crossing. The
 supply pushing misses the row of the project's own at the two hot crossings (-249 and -259 MHz/V, pending
-pushing_hot_crossings). The page on the crossings gives every figure. The sweeps below come from the model of the
-first pump and oscillator and were not run again.
+pushing_hot_crossings). The page on the crossings gives every figure.
 
 `make sweep` runs the model over what CI holds fixed and records every result, failures too, in the page of the
-model sweeps. The gate phase at ff moves the bandwidth by +-2.0 % (N = 31) and +-2.9 % (N = 32). Over Vmid +- 0.15 V
-of lock voltage the bandwidth spreads by up to +-6.9 % (ss, N = 32). From 0 to 125 C at tt the codes run from 12 to 7
-(N = 31) and 17 to 9 (N = 32) with no CAL_FAIL, and at -40 C the model gives 2.439 MHz for N = 32, over the 2.4 MHz
-limit (pending bandwidth_cold). The lock time over the reference's phase at start is 74.0 to 74.8 us.
+model sweeps, here on the oscillator with its varactors biased from vcoref and the pump with its second up switch
+pair (model, fitted to the schematic benches at each corner and temperature). The gate phase at ff leaves the code
+and the bandwidth unchanged. Over Vmid +- 0.15 V of lock voltage the bandwidth spreads by up to +-7.6 % (tt,
+N = 32). From -40 to 125 C at tt the codes run from 9 to 6 (N = 31) and 11 to 8 (N = 32) with no CAL_FAIL, and the
+bandwidth stays within 2.016 to 2.196 MHz; at -40 C it is 2.060 MHz for N = 32, against 2.439 MHz with the
+varactors on vdd. The lock time over the reference's phase at start is 74.0 to 74.9 us.
 
 The datasheet (`make datasheet`) collects every figure of the last `make signoff` run with its limit, its corner and
 its source, and includes the plots. It is generated and committed with the sources that made it.
