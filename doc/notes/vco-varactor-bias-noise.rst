@@ -108,3 +108,9 @@ The longer filter resistors hold the MOS capacitors' gate leakage, and the follo
 ``shift_low`` by its Vgs, so each change needs the osc bench's rows again before it goes in. The sensitivities
 themselves are the varactors' tuning and stay near Kv, so the item falls only as the bias network's noise falls
 against R3's on vtune. The nearest allocation of the plan's jitter budget, that of the oscillator devices, is 60 fs.
+
+A lower follower of four 20 um by 1 um fingers on four sinks of 64 um by 8 um, four times the current at the same
+Vgs, was run in the oscillator itself at tt (osc bench and model bench, runs in a scratch clone). It cut the item to
+145.6 and 131.2 fs and the jitter to 0.290 ps, but its gates added 186 fF to vtune (310 against 124 fF,
+vtune_cap_ff), which cost the loop 1.1 degrees of phase margin, while vcoref's ``XMmirror_a`` alone still gave 23 to
+26 % of the item. It was not kept; the item's cure lies in vcoref's flicker first (pending varactor_bias_noise).
