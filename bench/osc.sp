@@ -286,6 +286,16 @@ else
   let dvt = vt_run[nbase+9] - vt_run[nbase+8]
   let pushing = 1e3*(df - local_kv*dvt)/0.06
 
+  * band step at Vmid, and the swing's spread over bands and the control range
+  let band_step = vector(7)*0
+  let code = 0
+  while code < 7
+    let band_step[code] = f_run[3*code+4] - f_run[3*code+1]
+    let code = code + 1
+  end
+  let band_step_max = 1e3*vecmax(band_step)
+  let band_step_min = 1e3*vecmin(band_step)
+
   let f_low = vecmin(f_lo)
   let f_high = vecmax(f_hi)
   let overlap_min = vecmin(overlap)
@@ -308,6 +318,10 @@ else
   echo pushing_mhz_per_v = $&pushing
   echo amp_diff_min_v = $&amp_min
   echo amp_diff_max_v = $&amp_max
+  let swing_spread = 100*(amp_max - amp_min)/(amp_max + amp_min)
+  echo swing_spread_pct = $&swing_spread
+  echo band_step_min_mhz = $&band_step_min
+  echo band_step_max_mhz = $&band_step_max
   echo tank_peak_above_vdd_v = $&peak_max
   echo vtune_ripple_mv = $&ripple_max
   echo vco_current_ma = $&current_max
