@@ -199,8 +199,9 @@ The row of the drawn prescaler's own configuration, `signoff/prescaler.toml`, on
 |---|---|---|---|---|---|
 | prescaler_divides: wrong periods of the prescaler alone, divide-by-2 and divide-by-3 at 5.4 and 7.2 GHz | 0 | 0 | 0 | 0 | prescaler |
 
-Other figures the benches print: the second-harmonic ripple on vtune is 3.7, 3.6 and 5.1 mV at tt, ss and ff
-(osc), the detector's reset pulse 150 to 157, 210 to 222 and 112 to 117 ps over the mismatch samples (pump; the
+Other figures the benches print: the swing spreads by 5.2, 4.1 and 6.1 % over bands and the control range at tt,
+ss and ff, and the band step at Vmid is 74 to 108, 81 to 119 and 67 to 98 MHz (osc; the plan's +-5 % and 60 MHz wait
+for the amplitude loop and the sixteen bands), the second-harmonic ripple on vtune is 3.7, 3.6 and 5.1 mV (osc), the detector's reset pulse 150 to 157, 210 to 222 and 112 to 117 ps over the mismatch samples (pump; the
 plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), the lock voltage's distance from Vmid -47 and
 -39 mV at tt, +30 and -9 mV at ss and -16 and +35 mV at ff for N = 31 and 32 (model), and the divider's highest
 divided frequency 8.6, 7.2 and 8.6 GHz (divider).
@@ -389,32 +390,33 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 43.5 minutes of wall time in
-all). The run shared the machine with model bench runs at four crossings and with `make sweep` on two cores, so its
-CPU minutes are higher than an idle machine's, and the growth from the CI run before these sources (a total of
-172 CPU minutes then against 236 now) mixes that load with the benches' own growth below. Command benches print their own figure; the decks' figures are the time
-from the start to the end of each single-threaded ngspice run.
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 43.3 minutes of wall time in
+all, with no other run on the machine). Command benches print their own figure; the decks' figures are the time from
+the start to the end of each single-threaded ngspice run. The IP's sign-off runs its benches side by side, so each
+figure includes the slowdown of sharing the machine with the others.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 30.0 | | |
-| settle | 9.4 | 8.5 | 9.6 |
-| cycles | 8.8 | 8.1 | 9.3 |
-| model, with the jitter budget | 12.0 | 11.8 | 12.1 |
-| pump, 31 runs a corner | 33.5 | 20.2 | 20.1 |
-| divider | 4.0 | 3.5 | 4.2 |
-| monitor | 3.2 | 3.3 | 3.2 |
-| osc | 2.1 | 1.9 | 2.0 |
-| outbuf | 0.8 | 0.9 | 0.9 |
-| prescaler (signoff/prescaler.toml) | 1.2 | 1.9 | 2.4 |
-| flow (no corner) | 6.2 | | |
+| loop (tt only) | 32.6 | | |
+| settle | 8.3 | 7.9 | 8.6 |
+| cycles | 7.5 | 7.2 | 8.3 |
+| model, with the jitter budget | 11.3 | 11.2 | 11.7 |
+| pump, 31 runs a corner | 27.7 | 21.9 | 25.8 |
+| divider | 5.3 | 3.8 | 5.1 |
+| monitor | 4.4 | 4.3 | 4.5 |
+| osc | 2.8 | 2.5 | 2.8 |
+| outbuf | 1.1 | 0.9 | 1.0 |
+| prescaler (signoff/prescaler.toml) | 1.1 | 1.6 | 2.0 |
+| flow (no corner) | 5.8 | | |
 
-The logic bench took about a minute. The IP's spec check took 2155 s and its faults 379 s. Three changes of these
-sources add work of their own: the model bench's six oscillator runs for the varactor bias item (1.1 to 1.3 CPU
-minutes a corner, 12 to 18 %), the cycles bench's longer runs near lock (about 11 % more simulated time), and the
-oscillator's followers and vcoref in every transistor bench; the first two exceed the plan's 10 % for any bench
-(pending bench_cpu_growth). The pump bench's second up switch pair costs nothing, because the bench now skips the
-plain Newton start that failed in every one of its operating points.
+The logic bench took under a minute. The IP's spec check took 2031 s and its faults 497 s. The total of 239 CPU
+minutes against 172 in the CI run before these sources also reflects a slower machine: the monitor and divider
+decks, whose circuits did not change, took 27 to 61 % longer. Three changes of these sources
+add work of their own: the model bench's six oscillator runs for the varactor bias item (1.1 to 1.3 CPU minutes a
+corner, 12 to 18 %), the cycles bench's longer runs near lock (about 11 % more simulated time), and the oscillator's
+followers and vcoref in every transistor bench; the first two exceed the plan's 10 % for any bench (pending
+bench_cpu_growth). The pump bench's second up switch pair costs nothing, because the bench now skips the plain
+Newton start that failed in every one of its operating points.
 
 The machine of this run was about 2.3 times as fast as that of the CI runs before the regulated cascode, where the
 last CI run took 79.3 minutes. This run was not repeated there.
