@@ -3,8 +3,8 @@ Prescaler latch gain at the tank's lowest swing
 
 The divider bench drives the buffer with 0.165 V a side, 0.33 V differential peak, the lowest tank swing over the
 CI corners and the crossings (the osc bench's amp_diff_min_v at slow_cold, Crossings of the ranges). It drove
-0.35 V a side before. With the varactors biased from vcoref the lowest swing is 0.326 V at slow_cold (osc bench),
-2 mV a side under the drive. At 0.16 V a side every divider case still divides at the four crossings, slow_cold
+0.35 V a side before. With the varactors biased from vcoref through 4.2 kOhm feeds the lowest swing is 0.316 V at
+slow_cold (osc bench, run osc5_x), 7 mV a side under the drive (pending divider_drive_margin). At 0.16 V a side every divider case still divides at the four crossings, slow_cold
 among them, and at tt and ff, but at ss N = 33 at 7.2 GHz gives 3 wrong periods (divider bench, runs div_x and
 div_ci). The tank swings 0.28 V a side at ss, so that case pairs the slow corner's speed with the cold crossing's
 swing, and the drive stays at 0.165 V. At this drive the first version's latches stayed at their balanced state over much of
