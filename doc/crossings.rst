@@ -223,8 +223,9 @@ at slow_cold, ff_slow_rc and fs (pending vco_kv_curvature). The model bench take
 Output buffer
 ~~~~~~~~~~~~~
 
-Command, schematic with the extracted prescaler:
-``signoff sim bench/crossings/ormeld.toml outbuf --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc -j 2``
+Command, schematic with the extracted prescaler, on the oscillator with its varactors biased from vcoref (run
+outbuf_x):
+``signoff sim bench/crossings/ormeld.toml outbuf --corner slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc,sf,fs -j 6``
 
 .. list-table::
    :header-rows: 1
@@ -235,12 +236,16 @@ Command, schematic with the extracted prescaler:
      - fast_hot_low
      - ss_fast_rc
      - ff_slow_rc
+     - sf
+     - fs
    * - output_swing (swing_mvpp)
      - at least 400 mV
-     - 646
-     - 739
-     - 587
-     - 1114
+     - 629
+     - 735
+     - 585
+     - 1101
+     - 840
+     - 912
 
 Phase monitor
 ~~~~~~~~~~~~~
@@ -677,20 +682,20 @@ ngspice run, and the model bench prints its own.
      - ff_slow_rc
      - sf
      - fs
-   * - osc
-     - 4.5
-     - 4.7
-     - 3.5
-     - 3.4
-     -
-     -
-   * - outbuf
-     - 1.4
-     - 1.4
-     - 1.2
-     - 1.4
-     -
-     -
+   * - osc, varactors biased from vcoref (run osc5_x)
+     - 2.1
+     - 2.1
+     - 2.8
+     - 3.3
+     - 2.8
+     - 2.7
+   * - outbuf, varactors biased from vcoref (run outbuf_x)
+     - 0.8
+     - 0.8
+     - 0.8
+     - 0.8
+     - 0.8
+     - 0.8
    * - monitor
      - 7.3
      - 7.2
@@ -719,14 +724,15 @@ ngspice run, and the model bench prints its own.
      - 0.8
      - 0.8
      - 0.7
-   * - model, with its noise budget, regulated cascode
-     - 8.2
-     - 6.4
-     - 6.1
-     - 6.0
-     - 6.9
-     - 6.8
+   * - model, with its noise budget, varactors biased from vcoref (runs model_x and model_x2)
+     - 10.9
+     - 9.9
+     - 11.3
+     - 11.2
+     - 13.4
+     - 11.1
 
-The osc, outbuf, monitor and divider runs come from the slower machine of the earlier CI runs, and the pump and
-model runs of the regulated cascode from a machine about 2.3 times as fast. The slow_cold model figure is that of
+The monitor and divider runs come from the slower machine of the earlier CI runs, the pump runs of the regulated
+cascode from a machine about 2.3 times as fast, and the osc, outbuf and model runs of the varactors biased from
+vcoref from that faster machine while other runs shared it. The slow_cold model figure is that of
 the run after the node-set fix.

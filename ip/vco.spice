@@ -62,7 +62,7 @@ XCvar_p tank_p var_p cap_cmim w=18.3u l=18.3u ; 0.5 pF, six times the group
 XCvar_n tank_n var_n cap_cmim w=18.3u l=18.3u
 XMvar_p shift var_p shift vss sg13_lv_nmos w=2u l=0.25u ng=1 m=10 rfmode=1
 XMvar_n shift var_n shift vss sg13_lv_nmos w=2u l=0.25u ng=1 m=10 rfmode=1
-XRvar_p var_p ref vss rppd w=0.5u l=8u b=0 ; 4.2 kOhm, settles within a reference cycle
+XRvar_p var_p ref vss rppd w=0.5u l=8u b=0 ; 4.2 kOhm, about 2.5 ns with the coupler, so the doublet lies far above the loop
 XRvar_n var_n ref vss rppd w=0.5u l=8u b=0
 
 * tuning varactors, lower group
