@@ -390,36 +390,33 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 43.3 minutes of wall time in
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 37.1 minutes of wall time in
 all, with no other run on the machine). Command benches print their own figure; the decks' figures are the time from
 the start to the end of each single-threaded ngspice run. The IP's sign-off runs its benches side by side, so each
 figure includes the slowdown of sharing the machine with the others.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 32.6 | | |
-| settle | 8.3 | 7.9 | 8.6 |
-| cycles | 7.5 | 7.2 | 8.3 |
-| model, with the jitter budget | 11.3 | 11.2 | 11.7 |
-| pump, 31 runs a corner | 27.7 | 21.9 | 25.8 |
-| divider | 5.3 | 3.8 | 5.1 |
-| monitor | 4.4 | 4.3 | 4.5 |
-| osc | 2.8 | 2.5 | 2.8 |
-| outbuf | 1.1 | 0.9 | 1.0 |
-| prescaler (signoff/prescaler.toml) | 1.1 | 1.6 | 2.0 |
-| flow (no corner) | 5.8 | | |
+| loop (tt only) | 28.4 | | |
+| settle | 9.0 | 8.4 | 9.2 |
+| cycles | 8.4 | 8.0 | 9.1 |
+| model, with the jitter budget | 11.0 | 10.7 | 10.9 |
+| pump, 31 runs a corner | 22.8 | 17.3 | 20.7 |
+| divider | 3.9 | 3.0 | 4.1 |
+| monitor | 3.0 | 3.1 | 3.0 |
+| osc | 2.0 | 1.8 | 1.9 |
+| outbuf | 0.8 | 0.7 | 0.8 |
+| prescaler (signoff/prescaler.toml) | 1.6 | 2.0 | 2.0 |
+| flow (no corner) | 5.7 | | |
 
-The logic bench took under a minute. The IP's spec check took 2031 s and its faults 497 s. The total of 239 CPU
-minutes against 172 in the CI run before these sources also reflects a slower machine: the monitor and divider
-decks, whose circuits did not change, took 27 to 61 % longer. Three changes of these sources
-add work of their own: the model bench's six oscillator runs for the varactor bias item (1.1 to 1.3 CPU minutes a
-corner, 12 to 18 %), the cycles bench's longer runs near lock (about 11 % more simulated time), and the oscillator's
-followers and vcoref in every transistor bench; the first two exceed the plan's 10 % for any bench (pending
-bench_cpu_growth). The pump bench's second up switch pair costs nothing, because the bench now skips the plain
-Newton start that failed in every one of its operating points.
-
-The machine of this run was about 2.3 times as fast as that of the CI runs before the regulated cascode, where the
-last CI run took 79.3 minutes. This run was not repeated there.
+The logic bench took under a minute. The IP's spec check took 1758 s and its faults 379 s. The total is 213 CPU
+minutes against 172 in the CI run before these sources, while the monitor and divider decks, which did not change,
+took 0 to 11 % longer. The growth is the benches' own: the oscillator's followers and vcoref sit in every
+transistor bench (loop +26 %, settle +25 %), the cycles bench's runs near lock are longer (+45 % with the
+oscillator's own growth), and the model bench makes six oscillator runs for the varactor bias item (+55 % with the
+oscillator's growth). Each exceeds the plan's 10 % for any bench (pending bench_cpu_growth). The pump bench grew by
+11 %, from its second up switch pair, although it now skips the plain Newton start that failed in every one of its
+operating points (pending pump_bench_cpu).
 
 ## Planted faults
 
