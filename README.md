@@ -411,7 +411,7 @@ figure includes the slowdown of sharing the machine with the others.
 
 The logic bench took under a minute. The IP's spec check took 1758 s and its faults 379 s. The total is 213 CPU
 minutes against 172 in the CI run before these sources, while the monitor and divider decks, which did not change,
-took 0 to 11 % longer. The growth is the benches' own: the oscillator's followers and vcoref sit in every
+took 0 to 8 % longer. The growth is the benches' own: the oscillator's followers and vcoref sit in every
 transistor bench (loop +26 %, settle +25 %), the cycles bench's runs near lock are longer (+45 % with the
 oscillator's own growth), and the model bench makes six oscillator runs for the varactor bias item (+55 % with the
 oscillator's growth). Each exceeds the plan's 10 % for any bench (pending bench_cpu_growth). The pump bench grew by
