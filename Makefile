@@ -30,7 +30,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 GDS := build/gds/prescaler.gds
 EXTRACTED := build/pex/prescaler.spice
 
-.PHONY: setup loop bench fit model test pytest signoff plots gds extract layout-plot check-corner check-n check-block datasheet sweep flow budget crossings
+.PHONY: setup loop bench fit model test pytest signoff plots gds extract layout-plot check-corner check-n check-block datasheet sweep flow budget crossings range
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -149,7 +149,7 @@ budget: $(EXTRACTED)
 # Each block's shortest bench once at the crossings of the ranges, outside CI, on two cores (about 2 hours)
 # The model bench runs two simulations of its own, and signoff sim starts two runs even with -j 1, so the model
 # bench gets one signoff sim for each crossing.
-CROSSINGS := slow_cold,fast_hot_low,ss_fast_rc,ff_slow_rc
+CROSSINGS := slow_cold,fast_hot_low,fast_hot_high,ss_fast_rc,ff_slow_rc
 comma := ,
 CROSSINGS_OUT ?= build/crossings
 crossings: $(EXTRACTED)
@@ -168,3 +168,15 @@ crossings: $(EXTRACTED)
 	  signoff sim bench/crossings/prescaler.toml prescaler --corner $(CROSSINGS) -j 2 \
 	    --out $(CROSSINGS_OUT)/prescaler || failed="$$failed prescaler"; \
 	  if [ -n "$$failed" ]; then echo "crossings: signoff sim failed for$$failed" >&2; exit 1; fi
+
+# The model bench, with its jitter estimate, at the other crossings of the supply and temperature ranges with tt,
+# ss and ff transistors, outside CI, one signoff sim for each (about 80 CPU minutes). With the CI corners and the
+# crossings above, every such crossing is run.
+RANGE := tt_cold_low tt_cold_high tt_hot_low tt_hot_high slow_cold_high slow_hot_high fast_cold_low
+RANGE_JOBS ?= 2
+range: $(EXTRACTED)
+	@$(MAKE) --no-print-directory setup
+	@mkdir -p $(CROSSINGS_OUT)
+	@printf '%s\n' $(RANGE) | xargs -P $(RANGE_JOBS) -I{} sh -c \
+	  'signoff sim bench/crossings/ormeld.toml model --corner {} -j 1 --out $(CROSSINGS_OUT)/model_{} \
+	    > $(CROSSINGS_OUT)/model_{}.log 2>&1 || { echo "range: signoff sim failed for model_{}" >&2; exit 1; }'

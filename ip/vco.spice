@@ -13,19 +13,19 @@ XMinv2n band2_inv band2 vss vss sg13_lv_nmos w=2u l=0.13u
 * cross-coupled pair and tail
 XMpair_p tank_p tank_n tail vss sg13_lv_nmos w=288u l=0.13u ng=144 ; low current density for gm/I, start-up gain 2.3 at ss
 XMpair_n tank_n tank_p tail vss sg13_lv_nmos w=288u l=0.13u ng=144
-XMtail tail bias_n vss vss sg13_lv_nmos w=10u l=0.5u ng=5 m=9 ; 9 times the reference, 2 mA in band 7
+XMtail tail bias_f vss vss sg13_lv_nmos w=10u l=0.5u ng=5 m=9 ; 9 times the reference, 2 mA in band 7
 Cw_tail tail vss 12f ; 60 um at 0.2 fF/um
 
 * add tail current with each closed bank switch
 * A bank capacitor lowers the frequency and the coil's parallel resistance with it, so each closed switch adds
 * current in proportion to its capacitor. The swing is then the same in every band, and so is the shape of Kv.
-XMstep0 step0 bias_n vss vss sg13_lv_nmos w=2u l=0.5u m=1 ; 43 uA
+XMstep0 step0 bias_f vss vss sg13_lv_nmos w=2u l=0.5u m=1 ; 43 uA
 XMstep0_sw tail band0_inv step0 vss sg13_lv_nmos w=1u l=0.13u m=1
-XMstep1 step1 bias_n vss vss sg13_lv_nmos w=2u l=0.5u m=3
+XMstep1 step1 bias_f vss vss sg13_lv_nmos w=2u l=0.5u m=3
 XMstep1_sw tail band1_inv step1 vss sg13_lv_nmos w=1u l=0.13u m=3
-XMstep2 step2 bias_n vss vss sg13_lv_nmos w=2u l=0.5u m=6
+XMstep2 step2 bias_f vss vss sg13_lv_nmos w=2u l=0.5u m=6
 XMstep2_sw tail band2_inv step2 vss sg13_lv_nmos w=1u l=0.13u m=6
-Cw_bias_n bias_n vss 8f ; 40 um along the tail row
+Cw_bias_f bias_f vss 8f ; 40 um along the tail row
 
 * bias the tail with a beta multiplier
 * Use this rather than a resistor to vdd, which left the ss corner with too little current to start.
@@ -36,6 +36,15 @@ XMmirror_b bias_n mirror vdd vdd sg13_lv_pmos w=40u l=0.3u ng=10
 XRdegen degen vss vss rppd w=2u l=4.6u b=0 ; sets 0.22 mA reference
 XRstart mirror vss vss rppd w=0.5u l=200u b=0 ; start-up leak, 6 uA
 XCbias bias_n vss cap_cmim w=10u l=10u
+
+* filter the bias into the tail gates
+* The tail copies the reference nine times and more, and at 125 C the frequency falls by over 100 MHz/mA with the
+* tail current, so the bias network's white and flicker noise would reach the tank around the loop's 2 MHz, where
+* the loop no longer removes it. The pole at 60 to 87 kHz over the corners takes it down by 27 to 30 dB there.
+* The resistor carries only the tail gates' leakage, under 2 nA, so the tail moves by under 0.2 %, and the gates
+* settle within 3 us time constants after power-up.
+XRbias_filter bias_n bias_f vss rppd w=0.5u l=385u b=0 ; 180 to 220 kohm over the corners
+XCbias_filter bias_f vss cap_cmim w=87u l=87u ; at least 10 pF at bcs, under the tail's row
 
 * varactor bias, referenced to vss
 * Every group is coupled to the tank through cap_cmim and biased from this reference, so a step of vdd moves no

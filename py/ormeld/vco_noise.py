@@ -64,7 +64,7 @@ TAIL_PER_DECADE = 5
 SOURCES = (
     ("pair", ("xmpair_",)),
     ("tail", ("xmtail", "xmstep")),
-    ("bias", ("xmref", "xmdeg", "xmmirror_", "xrdegen", "xrstart", "xcbias")),
+    ("bias", ("xmref", "xmdeg", "xmmirror_", "xrdegen", "xrstart", "xcbias", "xrbias_filter")),
     ("varactor", ("xmvar_", "xmlow_", "xmslice", "xrvar_", "xrlow", "xrslice", "xcvar_", "xccouple_",
                   "xcslice", "xc3", "xmfollow", "xmsink", "xcshift", "xvaractor_ref")),
     ("bank", ("xmswitch", "xrbank", "xcbank", "xminv", "xcfixed")),
