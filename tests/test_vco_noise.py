@@ -110,6 +110,24 @@ def test_delayed_edges_give_negative_steps():
     assert gamma[0] == pytest.approx(-1.0, rel=1e-3)
 
 
+def test_reference_edge_at_the_end_of_the_run():
+    print("the reference's last edge just before the end, the kicked run's just after")
+    period = 1 / F0
+    omega = 2 * math.pi * F0
+    centre = 2e-9
+    end = 24 * period + 0.008 * period
+    time = np.arange(0, end, STEP)
+    shift = np.where(time >= centre, -0.1, 0.0)
+    ref = np.sin(omega * time)
+    kicked = np.sin(omega * time + shift)
+    _, gamma, _ = isf_samples(time, ref, time, kicked, [centre], [1e-15], 1e-13, end)
+    assert gamma[0] == pytest.approx(-10.0, rel=1e-3)
+    # an edge missing inside the run is still refused
+    stopped = np.where((time > end - 2.5 * period) & (time < end - 1.5 * period), 1.0, kicked)
+    with pytest.raises(NoiseError, match="no kicked edge"):
+        isf_samples(time, ref, time, stopped, [centre], [1e-15], 1e-13, end)
+
+
 def test_linearity_error_catches_a_doubled_response():
     x = np.linspace(0, 2 * math.pi, 20, endpoint=False)
     coefficients = fourier_fit(x, 0.5 * np.cos(x))

@@ -336,7 +336,9 @@ def isf_samples(ref_time, ref_tank, kicked_time, kicked_tank, centres, charges, 
         raise NoiseError("the reference run has fewer than three rising edges after the first kick")
     period = float(np.mean(np.diff(rising[rising >= centres[0]])))
     window = window_periods * period
-    stops = list(centres[1:] - guard) + [end]
+    # the last window stops a quarter period short of the end, so that a kicked edge moved by less than that
+    # still lies inside the run
+    stops = list(centres[1:] - guard) + [end - period / 4]
     phases, steps, residuals = [], [], []
     for centre, stop in zip(centres, stops):
         before = _shift(ref, kicked, period, centre - guard - window, centre - guard)
