@@ -192,7 +192,7 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - At the fast and hot crossing the pair has 24 mV of drain-source voltage, the bias noise goes straight into frequency, and the budget drops the tail's white floor (about 1.85 ps in all).
      - serious
      - Tail gates behind at least 10 pF, 100 mV of margin on the pair, the whole tail spectrum in the budget.
-     - The budget carries the tail current's whole spectrum and prints its white and flicker parts (design note on the tail current's white floor); the amplitude loop's block puts the tail gates behind 11.5 pF and kept 101 mV on the pair at fast_hot_low in scratch runs, but the oscillator does not take it yet (pending v2_amplitude_loop); with the varactors off vdd the estimate at fast_hot_low is 1.464 ps against 1.5, 95 % of it from the bias network (model bench at the crossings, Crossings of the ranges).
+     - The budget carries the tail current's whole spectrum and prints its white and flicker parts (design note on the tail current's white floor). The oscillator's tail gates sit behind 200 kohm and 10 pF of cap_cmim, and the estimate is at most 0.443 ps over the crossings of the ranges (model bench, Crossings of the ranges; design note on the oscillator's bias noise at the hot crossings). The 100 mV on the pair rests on the amplitude loop, which the oscillator does not take yet (pending v2_amplitude_loop).
    * - RV-15
      - The oscillator's amplitude reaches vtune through the real filter, and no budget item covers it.
      - moderate
@@ -260,6 +260,24 @@ SV-5). The plan of the second version carries their fixes; the rows below say wh
      - serious
      - The flag takes a third fb edge while dn stays high.
      - Not built yet (pending v2_reference_loss).
+
+Faults found in later runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - At ff, 1.26 V and 125 C the tail's bias noise gave 1.627 ps of jitter.
+     - moderate
+     - A 200 kohm, 10 pF filter before the tail gates.
+     - Model bench at the crossings: at most 0.443 ps.
 
 The transistor loop
 -------------------

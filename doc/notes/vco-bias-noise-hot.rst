@@ -1,27 +1,72 @@
-Oscillator bias noise at the hot crossings with fast resistors
-==============================================================
+Oscillator bias noise at the hot crossings
+==========================================
 
-The jitter estimate of the model bench is 1.81 ps rms at fast_hot_low (ff, 1.14 V, 125 C, bcs passives) for N = 31,
-against the specification's 1.5 ps, and 1.49 ps at ss_fast_rc (ss, 1.14 V, 125 C, bcs passives) for N = 32. The
-oscillator's bias network gives 92 % and 90 % of it. The budget first took only the flicker of the tail current and
-gave 1.61 and 1.35 ps. With its whole spectrum, the white floor gives 816 fs and the flicker 1543 fs of the tail
-current's item at fast_hot_low (model bench runs ``cross_fast_hot_low`` and ``cross_ss_fast_rc``, with its noise
-budget, fitted to the schematic benches with the extracted prescaler, and the design note on the tail current's
-white floor). Like every figure of the budget, these are estimates from simulated sensitivities and device noise.
+The fault
+---------
 
-The budget takes the bias network's noise through the change of frequency with the tail current, measured with the
-tail device 5 % wider and vtune's mean held. At the N = 31 lock point that step moved the frequency by -19.7 MHz for
-164 uA at fast_hot_low and by -11.7 MHz for 147 uA at ss_fast_rc, against -2.5 to +3.3 MHz for 112 to 135 uA at the
-other crossings and -0.12 MHz for 0.12 mA at tt (vco noise runs of the model bench, and the design note on tail
-flicker).
-Two things add up at the hot crossings. The beta multiplier's current rises at 125 C and with the lower rppd of bcs,
-so the oscillator draws 4.66 mA in band 0 at fast_hot_low and 4.09 mA at ss_fast_rc, against 3.04 mA at tt, and the
-tank swings 0.67 to 0.75 V differential instead of 0.54 to 0.60 V (osc bench). The frequency also falls steeply with
-the swing there. A scratch copy of the tail step at fast_hot_low and 1.14 V gave 6.317 GHz at 0.54 V of swing with
-the tail at 0.65 of its size, and 6.195 GHz at 0.71 V with the full tail. Even at the smaller tail, 5 % more current
-moved the frequency by -8.4 MHz.
+The oscillator's tail copied the beta multiplier's current nine times and more with nothing between them. At
+125 C the bias noise that this carried into the tank set the jitter estimate. With fast transistors at 1.26 V and
+125 C and bcs passives (fast_hot_high), a crossing that no run had taken, the model bench gave 1.627 ps rms at
+N = 31 and 1.624 ps at N = 32, against the specification's 1.5 ps. The oscillator's bias item was 1600 fs, 97 % of
+the sum. The tail current's white part gave 754 fs and its flicker 1415 fs, through -113.7 MHz/mA (N = 31) and
+-125.9 MHz/mA (N = 32) with vtune held. The crossing at 1.14 V (fast_hot_low) had given 1.464 ps, and earlier
+1.81 ps, before the varactors were biased from vcoref. These figures come from the model bench with its noise
+budget, fitted to the schematic benches with the extracted prescaler (run base_fhh on commit 67b0180). Like every
+figure of the budget, they are estimates from simulated sensitivities and device noise.
 
-A cure must hold the tail current flatter over temperature and the resistor corner, or regulate the swing, or make
-the varactors' mean capacitance depend less on the swing. Each changes the oscillator's CI figures (range, band
-overlap, tank peak, start-up gain at ss, Kv), so none is made here, and the jitter row at fast_hot_low stands as a
-listed miss of the crossings.
+Cause
+-----
+
+Two things add up at 125 C:
+
+- The beta multiplier's current rises with temperature, with the lower rppd of bcs and with vdd. The oscillator
+  draws 5.14 mA in band 0 at fast_hot_high, against 3.04 mA at tt (osc bench).
+- The tank then swings 0.71 to 0.78 V differential, and the frequency falls steeply with the swing. At 27 C (tt,
+  sf and fs), 5 % more tail current, about 120 uA, moves the frequency by +0.1 to -2.7 MHz. At the 125 C crossings,
+  144 to 184 uA move it by -9.7 to -22.4 MHz (vco noise runs of the model bench at the crossings).
+
+The bias network's current noise, the mirrors' and the reference device's flicker and white noise, therefore
+became frequency noise. Around the loop's 2 MHz, the loop no longer removes it. In the device deck of the model
+bench at fast_hot_high (N = 31), the two mirror devices and the reference device each put 240 to 390 pA/sqrt(Hz)
+into the tank at 1.6 MHz.
+
+Fix
+---
+
+The tail's gates and the bank's tail steps now sit behind a filter, 200 kohm of rppd (180 to 220 kohm over the
+corners) and 10 pF of cap_cmim (10.2 pF at bcs). The pole lies at 58 to 87 kHz, which takes the network's noise down
+by 27 to 31 dB at 2 MHz. This is the filter that the plan of the second version asks for: tail gates behind at
+least 10 pF. Only the tail gates' leakage flows in the resistor, 0.29 mV at fast_hot_high, so the tail moves by
+0.13 % and the oscillator's DC operating point stays where it was. Over the corners the gates settle with a time
+constant of at most 2.8 us after power-up, inside the 20 us for which rst_n is held.
+
+At fast_hot_high the model bench now gives 0.443 ps at N = 31 and 0.425 ps at N = 32 (run model_fast_hot_high of
+the crossings). The oscillator's bias item is 320 fs. Most of what is left is the filter resistor's own noise above
+the pole. At 1.6 MHz it puts 53 pA/sqrt(Hz) into the tank, against at most 20 pA/sqrt(Hz) from each device of the
+network and 37 pA/sqrt(Hz) from the tail device itself. Over the CI corners and every crossing of the supply and
+temperature ranges with tt, ss and ff transistors, the estimate is at most 0.443 ps (Crossings of the ranges). This
+was the first attempt.
+
+Side effects
+------------
+
+The filter also keeps the oscillation off the beta multiplier. In a scratch transient of the oscillator alone at
+slow_cold (band 3) at vdd +- 30 mV, the oscillation lifted the beta multiplier's node by 1.1 to 1.2 mV through
+the tail's gate-drain capacitance before the filter. With the filter the tail gates moved by 0.24 to 0.27 mV within
+the 3.4 ns run, and the beta multiplier's node did not move. The osc bench's supply pushing moved by -0.9 to
++6.3 MHz/V at the crossings: +53.2 MHz/V at slow_cold against +49.6, and +58.6 MHz/V at ff_slow_rc against +54.5,
+within the row's +-60. The cause of that change was not traced further. At fast_hot_low it moved from -248.7 to -249.6 MHz/V and at ss_fast_rc from -258.9 to
+-253.7 MHz/V (pending pushing_hot_crossings).
+
+Left as it was
+--------------
+
+A flatter tail current over temperature, or the amplitude loop that sets the tail from a reference, would also
+lower df/dI at 125 C. Each changes the oscillator's swing, start-up gain and Kv at every corner. The amplitude loop
+is a part of the second version of its own (pending v2_amplitude_loop), so neither was tried for this fault.
+
+The new crossing shows a tank peak of 0.414 V above vdd against the row's 0.4 V. It showed the same figure before
+the filter (pending crossing_tank_peak). The model bench at tt_cold_low then stopped in the oscillator's impulse
+sensitivity runs. The reference run's last rising edge fell 0.2 ps before the run's end, and the kicked run's
+matching edge fell after it. The last kick's window now ends a quarter period before the run's end, and a test
+covers that case.

@@ -34,7 +34,7 @@ through the kit's stock OpenROAD flow (`flow/`).
 | cpdac, bias | Pump current Iu x (10 + code) from a weak-inversion beta multiplier set by the filter's resistor unit |
 | lpf | Passive filter: R1 = 7 kohm, C1 = 60 pF, C2 = 1.5 pF, R3 = 8 kohm; C3 = 0.25 pF sits in the oscillator |
 | vforce | One select, force, ties vctrl to Vmid = vdd/2 through Rcal; T-switches split by polarity in the divider's supply legs |
-| vco, coil | NMOS LC oscillator, 3-bit bank with switched varactor slices and a tail current stepped with the bank, C3 as the varactors' RF ground, coil as a pi model with Q = 10; every varactor group is coupled through cap_cmim with its gates biased from vcoref and its channels on source followers of vtune, so that no varactor sees vdd |
+| vco, coil | NMOS LC oscillator, 3-bit bank with switched varactor slices and a tail current stepped with the bank, its gates behind a 200 kohm, 10 pF filter from the bias, C3 as the varactors' RF ground, coil as a pi model with Q = 10; every varactor group is coupled through cap_cmim with its gates biased from vcoref and its channels on source followers of vtune, so that no varactor sees vdd |
 | vcoref | Varactor bias reference: a weak-inversion beta multiplier degenerated with rsil, a rppd ladder and 100 kHz filters, started by kicks that a detector switches off |
 | vcobuf, outbuf | CML buffers to the prescaler and to the 100 fF output load |
 | prescaler, counters | CML 2/3 prescaler, drawn and simulated from its extracted layout, and TSPC counters, N = 30 + 2 s1 + s0 |
@@ -317,14 +317,18 @@ plan's 1.2 mW (pending logic_power).
 ### Crossings and sweeps
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: slow and
-cold, fast and hot at 1.14 V, slow transistors with fast resistors and capacitors and the reverse, and sf and fs
-for the pump and the model (`make crossings`, about 200 CPU minutes). Every block works at every crossing. With the
-varactors biased from vcoref the calibrated code stays 7 or more codes from a clamp with CAL_FAIL low, the bandwidth
-spans 1.80 to 2.24 MHz for both N (-10.2 to +11.8 % from 2.0 MHz, against the plan's +-10 %), and the jitter
-estimate is at most 1.46 ps (fast and hot at 1.14 V), set by the noise of the oscillator's bias. vforce leaks
-6.67 nA at the fast and hot crossing, and with more latch gain the divider divides every case at every crossing. The
-supply pushing misses the row of the project's own at the two hot crossings (-249 and -259 MHz/V, pending
-pushing_hot_crossings). The page on the crossings gives every figure.
+cold, fast and hot at 1.14 and at 1.26 V, slow transistors with fast resistors and capacitors and the reverse, and
+sf and fs for the pump and the model (`make crossings`, about 225 CPU minutes). `make range` runs the model bench
+at the seven other corners of the supply and temperature ranges with tt, ss and ff transistors (about 70 CPU
+minutes). Every block works at every crossing. With the tail's gates behind their bias filter, the jitter estimate
+is at most 0.443 ps (fast and hot at 1.26 V), so it meets 1.5 ps at every corner of the supply and temperature
+ranges with tt, ss and ff transistors. The calibrated code stays 6 or more codes from a clamp with CAL_FAIL low.
+The bandwidth spans 1.79 to 2.24 MHz for both N at the crossings of `make crossings` (-10.5 to +12.2 % from
+2.0 MHz, against the plan's +-10 %), but misses 1.6 MHz with tt transistors at 1.26 V and -40 C (1.488 and
+1.581 MHz, pending crossing_bandwidth). vforce leaks at most 7.68 nA, and with more latch gain the divider divides
+every case at every crossing. The supply pushing misses the row of the project's own at the three hot crossings
+(-220 to -254 MHz/V, pending pushing_hot_crossings), and fast and hot at 1.26 V the tank peaks 0.414 V above vdd
+against the tank_peak row's 0.4 V (pending crossing_tank_peak). The page on the crossings gives every figure.
 
 `make sweep` runs the model over what CI holds fixed and records every result, failures too, in the page of the
 model sweeps, here on the oscillator with its varactors biased from vcoref and the pump with its second up switch
@@ -453,6 +457,7 @@ the apt packages).
 | `make datasheet` | Collects every figure of the last `make signoff` run, with its limit, corners and source, into doc/datasheet.rst (it runs `make signoff` first when there is no run) |
 | `make sweep` | Runs the long model sweeps (gate phase at ff, lock voltage, temperature, reference phase at start) and records them, failures too, in doc/sweeps.rst |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI, for the page on the crossings |
+| `make range` | Runs the model bench at the other crossings of the supply and temperature ranges with tt, ss and ff transistors, outside CI, for the same page |
 | `make plots` | Redraws the committed plots from the last sign-off run |
 
 CORNER is tt, ss or ff, and N is 31 or 32.
