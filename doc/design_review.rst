@@ -283,7 +283,7 @@ The transistor loop
 -------------------
 
 The whole loop on transistors with the logic in d_cosim, and the settle and cycles benches (schematic, CI run of the
-oscillator with its varactors biased from vcoref):
+oscillator with its tail's bias filter):
 
 .. list-table::
    :header-rows: 1
@@ -294,12 +294,12 @@ oscillator with its varactors biased from vcoref):
      - ff
      - Bench
    * - Phase error at the first comparison
-     - 216.91 ps
+     - 216.35 ps
      - run at tt only
      - run at tt only
      - loop
    * - Largest phase error over the last 20 cycles
-     - 32.51 ps
+     - 33.74 ps
      -
      -
      - loop
@@ -309,7 +309,7 @@ oscillator with its varactors biased from vcoref):
      -
      - loop
    * - Overshoot and settling against the model
-     - 1.83 and 0.17 %
+     - 1.78 and 0.43 %
      -
      -
      - loop
@@ -319,14 +319,14 @@ oscillator with its varactors biased from vcoref):
      -
      - loop
    * - Phase error at the first comparison
-     - 215.09 ps
-     - 176.06 ps
-     - 200.10 ps
+     - 199.13 ps
+     - 203.72 ps
+     - 189.36 ps
      - settle
    * - Largest phase error over the last 20 cycles
-     - 1.65 ps
-     - 7.80 ps
-     - 1.52 ps
+     - 0.82 ps
+     - 7.74 ps
+     - 1.82 ps
      - settle
    * - Lock output of the logic
      - 1
@@ -334,9 +334,9 @@ oscillator with its varactors biased from vcoref):
      - 1
      - settle
    * - Overshoot and settling against the model
-     - 1.23 and 3.34 %
-     - 4.78 and 2.95 %
-     - 0.18 and 4.78 %
+     - 1.28 and 3.53 %
+     - 2.72 and 3.51 %
+     - 1.07 and 3.24 %
      - settle
    * - Count errors and wrong-way corrections, N = 31 and 32, 60 ps of each sign
      - 0 and 0

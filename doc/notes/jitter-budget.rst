@@ -189,10 +189,11 @@ Pushing at 200 MHz          The static pushing          Measured from steps of +
 Results
 -------
 
-With the varactors biased from vcoref the CI run of those sources gives 0.299 / 0.287 ps at tt, 0.378 / 0.412 ps at
-ss and 0.403 / 0.433 ps at ff for N = 31 / 32. The supply pushing's item has gone, and the varactor bias item (design
-note on the noise of the varactor bias) is the largest at tt (167 fs) and the second at ss and ff (162 and 134 fs,
-behind the oscillator bias's 271 and 356 fs). The table below is from the varactors on vdd.
+With the varactors biased from vcoref and the tail's gates behind their bias filter, the CI run of those sources
+gives 0.297 / 0.277 ps at tt, 0.329 / 0.313 ps at ss and 0.261 / 0.256 ps at ff for N = 31 / 32. The supply
+pushing's item has gone, the filter has taken the oscillator bias out of the three largest items (design note on the
+oscillator's bias noise at the hot crossings), and the varactor bias item (design note on the noise of the varactor
+bias) is the largest at every corner: 166, 175 and 136 fs. The table below is from the varactors on vdd.
 
 Model bench runs (``signoff sim signoff/ormeld.toml model --corner C``, run folders ``final_tt``, ``final_ss`` and
 ``final_ff``), schematic with junction areas and estimated wire loads and the prescaler's extracted layout, with the

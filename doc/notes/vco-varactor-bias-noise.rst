@@ -5,8 +5,9 @@ Every varactor group takes its DC levels from the followers' outputs ``shift`` a
 and from vcoref's outputs on its gates. Noise on those nodes moves the frequency directly, by the frequency's
 sensitivity to each node, so it is frequency noise that the impulse sensitivity of the held tank does not see. The
 budget left it out until the row ``varactor bias`` was added (design note on the jitter budget, section Varactor
-bias). That row is now the largest item at tt and the second at ss and ff, and no allocation of the plan's jitter
-budget covers it. Every figure below is an estimate from simulated sensitivities and device noise (model bench runs
+bias). That row was the largest item at tt and the second at ss and ff in the runs below. With the tail's gates behind
+their bias filter it is the largest at every CI corner (166, 175 and 136 fs at tt, ss and ff in the CI run), and no
+allocation of the plan's jitter budget covers it. Every figure below is an estimate from simulated sensitivities and device noise (model bench runs
 ``bias_tt``, ``bias_ss`` and ``bias_ff``, schematic with the prescaler's extracted layout).
 
 =======  =====================  ==============================  ===================================
@@ -20,7 +21,8 @@ ff       142.9 / 134.5 fs       0.4010 / 0.3746 ps at N = 31    oscillator bias 
                                 0.4324 / 0.4110 ps at N = 32    bias 135 fs, R3 109 fs (N = 32)
 =======  =====================  ==============================  ===================================
 
-At tt the jitter is now 0.2986 ps, 1.4 fs under the 0.3 ps that the plan sets for every CI corner.
+At tt the jitter was 0.2986 ps in these runs, 1.4 fs under the 0.3 ps that the plan sets for every CI corner. With
+the tail's bias filter the CI run gives 0.297, 0.329 and 0.261 ps at tt, ss and ff, so only ss stays over it.
 
 Sensitivities and node noise
 ----------------------------

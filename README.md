@@ -143,17 +143,17 @@ PASS for both configurations.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 32.51 | run at tt only | run at tt only | loop |
-| lock_typical_start: phase error at the first comparison | at least 150 ps | 216.91 | | | loop |
+| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 33.74 | run at tt only | run at tt only | loop |
+| lock_typical_start: phase error at the first comparison | at least 150 ps | 216.35 | | | loop |
 | lock_typical_flag: the logic's lock output | 1 | 1 | | | loop |
-| model_typical_overshoot | at most 20 % | 1.83 | | | loop |
-| model_typical_settling | at most 20 % | 0.17 | | | loop |
+| model_typical_overshoot | at most 20 % | 1.78 | | | loop |
+| model_typical_settling | at most 20 % | 0.43 | | | loop |
 | power: 1.2 V supply, locked, output buffer included | at most 36 mW | 22.71 mW | | | loop |
-| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 1.65 | 7.80 | 1.52 | settle |
-| lock_corners_start | at least 150 ps | 215.09 | 176.06 | 200.10 | settle |
+| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 0.82 | 7.74 | 1.82 | settle |
+| lock_corners_start | at least 150 ps | 199.13 | 203.72 | 189.36 | settle |
 | lock_detect | 1 | 1 | 1 | 1 | settle |
-| model_overshoot | at most 20 % | 1.23 | 4.78 | 0.18 | settle |
-| model_settling | at most 20 % | 3.34 | 2.95 | 4.78 | settle |
+| model_overshoot | at most 20 % | 1.28 | 2.72 | 1.07 | settle |
+| model_settling | at most 20 % | 3.53 | 3.51 | 3.24 | settle |
 | lock_count: cycles whose count differs from N | 0 | 0 | 0 | 0 | cycles |
 | lock_correction: cycles that correct the wrong way | 0 | 0 | 0 | 0 | cycles |
 | logic_bench: failed checks | 0 | 0 | | | logic (no corner) |
@@ -162,29 +162,29 @@ PASS for both configurations.
 | slack_setup_slow, slack_hold_slow | at least 0 ns | 1.628 / 0.288 | | | flow (no corner) |
 | slack_setup_fast, slack_hold_fast | at least 0 ns | 3.191 / 0.122 | | | flow (no corner) |
 | route_violations | 0 | 0 | | | flow (no corner) |
-| bandwidth_n31 | 1.6 to 2.4 MHz | 2.124 | 2.089 | 2.118 | model |
-| bandwidth_n32 | 1.6 to 2.4 MHz | 2.176 | 2.040 | 2.152 | model |
-| phase_margin_n31 | at least 55 deg | 66.55 | 66.07 | 66.33 | model |
-| phase_margin_n32 | at least 55 deg | 66.48 | 66.22 | 66.36 | model |
+| bandwidth_n31 | 1.6 to 2.4 MHz | 2.114 | 2.086 | 2.211 | model |
+| bandwidth_n32 | 1.6 to 2.4 MHz | 2.167 | 2.037 | 2.147 | model |
+| phase_margin_n31 | at least 55 deg | 66.56 | 66.07 | 66.35 | model |
+| phase_margin_n32 | at least 55 deg | 66.50 | 66.22 | 66.36 | model |
 | reference_spur | at most -40 dBc | -99.6 | -95.4 | -101.9 | model |
-| jitter, an estimate from the noise budget (stretch 1.1) | at most 1.5 ps rms | 0.299 | 0.412 | 0.433 | model |
-| lock_time | at most 100 us | 74.72 | 74.77 | 74.67 | model |
+| jitter, an estimate from the noise budget (stretch 1.1) | at most 1.5 ps rms | 0.297 | 0.329 | 0.261 | model |
+| lock_time | at most 100 us | 74.81 | 74.81 | 74.61 | model |
 | static_phase_error, worst of 30 mismatch samples | at most 50 ps | 27.7 | 28.0 | 32.0 | pump |
-| range_low: lowest frequency over all bands | 5.4 to 6.2 GHz | 5.895 | 5.861 | 5.892 | osc |
-| range_high: highest frequency over all bands | 6.4 to 7.2 GHz | 6.713 | 6.699 | 6.675 | osc |
-| band_overlap: least overlap of adjacent bands | at least 20 % | 50.7 | 28.8 | 61.8 | osc |
+| range_low: lowest frequency over all bands | 5.4 to 6.2 GHz | 5.897 | 5.863 | 5.896 | osc |
+| range_high: highest frequency over all bands | 6.4 to 7.2 GHz | 6.715 | 6.700 | 6.678 | osc |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 50.8 | 28.9 | 61.9 | osc |
 | monitor_threshold_up | 50 to 250 ps | 140 | 190 | 100 | monitor |
 | monitor_threshold_dn | 50 to 250 ps | 120 | 180 | 90 | monitor |
 | monitor_quiet, monitor_flags, monitor_count | 0 | 0 | 0 | 0 | monitor |
 | divider_ratio: wrong periods, 5.4 to 7.2 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | divider |
-| output_swing at 6.4 GHz into 100 fF per side | at least 400 mV | 894 | 612 | 1133 | outbuf |
+| output_swing at 6.4 GHz into 100 fF per side | at least 400 mV | 896 | 613 | 1134 | outbuf |
 
 Rows of the project's own, beside the specification's:
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| tank_peak: tank above vdd | at most 0.4 V | 0.303 | 0.305 | 0.325 | osc |
-| supply_pushing: frequency per volt of vdd at Vmid, band nearest 6.2 GHz | -60 to 60 MHz/V | +11.3 | -6.8 | -45.9 | osc |
+| tank_peak: tank above vdd | at most 0.4 V | 0.304 | 0.305 | 0.327 | osc |
+| supply_pushing: frequency per volt of vdd at Vmid, band nearest 6.2 GHz | -60 to 60 MHz/V | +17.5 | -1.1 | -40.0 | osc |
 | cal_step: V+ - V- against 2 Icp Rcal | at most 5 % | 0.02 | 0.40 | 0.29 | pump |
 | vforce_leakage: off leakage into vctrl | at most 100 nA | 0.021 | 5.59 | 0.051 | pump |
 | pump_flatness: Icp over Vmid +- 0.2 V, codes 0, 14 and 31 | at most 3 % | 0.06 | 0.61 | 0.05 | pump |
@@ -200,10 +200,10 @@ The row of the drawn prescaler's own configuration, `signoff/prescaler.toml`, on
 | prescaler_divides: wrong periods of the prescaler alone, divide-by-2 and divide-by-3 at 5.4 and 7.2 GHz | 0 | 0 | 0 | 0 | prescaler |
 
 Other figures the benches print: the swing spreads by 5.2, 4.1 and 6.1 % over bands and the control range at tt,
-ss and ff, and the band step at Vmid is 74 to 108, 81 to 119 and 67 to 98 MHz (osc; the plan's +-5 % and 60 MHz wait
-for the amplitude loop and the sixteen bands), the second-harmonic ripple on vtune is 3.7, 3.6 and 5.1 mV (osc), the detector's reset pulse 150 to 157, 210 to 222 and 112 to 117 ps over the mismatch samples (pump; the
-plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), the lock voltage's distance from Vmid -47 and
--39 mV at tt, +30 and -9 mV at ss and -16 and +35 mV at ff for N = 31 and 32 (model), and the divider's highest
+ss and ff, and the band step at Vmid is 74 to 108, 81 to 119 and 66 to 98 MHz (osc; the plan's +-5 % and 60 MHz wait
+for the amplitude loop and the sixteen bands), the second-harmonic ripple on vtune is 3.8, 3.6 and 5.2 mV (osc), the detector's reset pulse 150 to 157, 210 to 222 and 112 to 117 ps over the mismatch samples (pump; the
+plan's 120 to 180 ps is missed at ss and ff, pending pfd_reset_pulse), the lock voltage's distance from Vmid -52 and
+-44 mV at tt, +26 and -13 mV at ss and -22 and +29 mV at ff for N = 31 and 32 (model), and the divider's highest
 divided frequency 8.6, 7.2 and 8.6 GHz (divider).
 
 ### Model against transistors
@@ -270,22 +270,23 @@ oscillator phase noise give the method and each source.
 
 | Corner | Jitter, N = 31 / 32 | Three largest sources at the worse N | Spur, N = 31 / 32 | Spur with 10 mV on vdd, N = 31 / 32 |
 |---|---|---|---|---|
-| tt | 0.299 / 0.287 ps | varactor bias 167 fs, R3 133 fs, R1 116 fs | -100.1 / -99.6 dBc | -66.1 / -65.5 dBc |
-| ss | 0.378 / 0.412 ps | oscillator bias 271 fs, varactor bias 162 fs, pump 128 fs | -95.4 / -95.4 dBc | -70.8 / -72.0 dBc |
-| ff | 0.403 / 0.433 ps | oscillator bias 356 fs, varactor bias 134 fs, R3 109 fs | -102.4 / -101.9 dBc | -59.7 / -59.4 dBc |
+| tt | 0.297 / 0.277 ps | varactor bias 166 fs, R3 133 fs, R1 115 fs | -100.2 / -99.6 dBc | -64.4 / -64.0 dBc |
+| ss | 0.329 / 0.313 ps | varactor bias 175 fs, pump 137 fs, R3 136 fs | -95.4 / -95.4 dBc | -74.0 / -75.6 dBc |
+| ff | 0.261 / 0.256 ps | varactor bias 136 fs, R3 116 fs, R1 102 fs | -102.0 / -101.9 dBc | -60.7 / -60.3 dBc |
 
-The noise of the bias network that feeds the tail gives -123, -104 and -99 dBc/Hz at 1 MHz offset by itself at tt,
-ss and ff (N = 31, vtune held), because at ss and ff the frequency moves much further per mA of tail current than at
-tt. The varactor bias item is the noise of vcoref and of the varactors' followers, which moves the varactors at their
+The noise of the bias network that feeds the tail gives -147, -125 and -115 dBc/Hz at 1 MHz offset by itself at tt,
+ss and ff (N = 31, vtune held). At ss and ff the frequency moves much further per mA of tail current than at tt, and
+the tail's gates sit behind a 200 kohm, 10 pF filter whose pole at 58 to 87 kHz takes that noise down by 27 to
+31 dB near the loop's bandwidth (design note on the oscillator's bias noise at the hot crossings). The varactor bias item is the noise of vcoref and of the varactors' followers, which moves the varactors at their
 measured sensitivity to each bias node (design note on the noise of the varactor bias). The loop removes most of
 the oscillator's noise, so the jitter stays under the plan's 0.5 ps design target and well inside 1.5 ps.
 
 The spur comes from the pump's current over one reference period at the zero-charge offset (the model bench's
 detector run, real refbuf, PFD, pump, DAC, bias and vforce), through the fitted filter's transimpedance to vtune
-and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 5.9 to 18.0 uV. The
+and the local Kv, as the narrow-band FM sideband at 200 MHz. The ripple at 200 MHz on vtune is 6.2 to 18.0 uV. The
 second figure (spur_supply_dbc) adds your ripple on vdd through the measured pushing, at the ripple's phase where
-the two add, and the supply sets it. With the varactors biased from vcoref it meets the plan's -60 dBc at tt and ss
-and misses it by 0.6 dB at ff, where the tail current follows vdd (pending spur_supply_target). If your supply
+the two add, and the supply sets it. It meets the plan's -60 dBc at tt, ss and ff, by 0.3 dB at ff, and misses it at
+the crossings other than sf and fs, where the tail current follows vdd (pending spur_supply_target). If your supply
 carries a different ripple at 200 MHz, scale the supply's part with it: 20 mV gives 6 dB more.
 
 The oscillator's tail and bias reach the phase through the tail current's whole measured spectrum, white floor and
@@ -394,33 +395,33 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 37.1 minutes of wall time in
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 37.6 minutes of wall time in
 all, with no other run on the machine). Command benches print their own figure; the decks' figures are the time from
 the start to the end of each single-threaded ngspice run. The IP's sign-off runs its benches side by side, so each
 figure includes the slowdown of sharing the machine with the others.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 28.4 | | |
-| settle | 9.0 | 8.4 | 9.2 |
-| cycles | 8.4 | 8.0 | 9.1 |
-| model, with the jitter budget | 11.0 | 10.7 | 10.9 |
-| pump, 31 runs a corner | 22.8 | 17.3 | 20.7 |
-| divider | 3.9 | 3.0 | 4.1 |
-| monitor | 3.0 | 3.1 | 3.0 |
-| osc | 2.0 | 1.8 | 1.9 |
-| outbuf | 0.8 | 0.7 | 0.8 |
-| prescaler (signoff/prescaler.toml) | 1.6 | 2.0 | 2.0 |
-| flow (no corner) | 5.7 | | |
+| loop (tt only) | 28.9 | | |
+| settle | 8.6 | 8.1 | 8.9 |
+| cycles | 8.0 | 7.5 | 8.5 |
+| model, with the jitter budget | 10.6 | 9.5 | 10.1 |
+| pump, 31 runs a corner | 22.3 | 17.7 | 20.6 |
+| divider | 4.5 | 3.5 | 4.5 |
+| monitor | 3.5 | 3.5 | 3.4 |
+| osc | 2.1 | 2.1 | 2.3 |
+| outbuf | 1.0 | 0.9 | 0.9 |
+| prescaler (signoff/prescaler.toml) | 1.2 | 1.6 | 2.2 |
+| flow (no corner) | 5.5 | | |
 
-The logic bench took under a minute. The IP's spec check took 1758 s and its faults 379 s. The total is 213 CPU
-minutes against 172 in the CI run before these sources, while the monitor and divider decks, which did not change,
-took 0 to 8 % longer. The growth is the benches' own: the oscillator's followers and vcoref sit in every
-transistor bench (loop +26 %, settle +25 %), the cycles bench's runs near lock are longer (+45 % with the
-oscillator's own growth), and the model bench makes six oscillator runs for the varactor bias item (+55 % with the
-oscillator's growth). Each exceeds the plan's 10 % for any bench (pending bench_cpu_growth). The pump bench grew by
-11 %, from its second up switch pair, although it now skips the plain Newton start that failed in every one of its
-operating points (pending pump_bench_cpu).
+The logic bench took under a minute. The IP's spec check took 1790 s and its faults 403 s. The total is 212 CPU
+minutes, against 213 in the CI run before the tail's bias filter. The osc and outbuf decks, which hold the filter,
+took 5 to 29 % longer, at most 0.4 minutes a run, and the unchanged monitor and divider decks 10 to 17 % longer. Against the CI run before the varactors were biased from
+vcoref, the growth is the benches' own: the oscillator's followers and vcoref sit in every transistor bench, the
+cycles bench's runs near lock are longer, and the model bench makes six oscillator runs for the varactor bias item,
+so the loop, settle, cycles and model benches each exceed the plan's 10 % for any bench (pending bench_cpu_growth).
+The pump bench grew by 11 % from its second up switch pair, although it skips the plain Newton start that failed in
+every one of its operating points (pending pump_bench_cpu).
 
 ## Planted faults
 
