@@ -112,7 +112,7 @@ Running the crossings
 ---------------------
 
 ``make crossings`` runs every bench at its crossings, one ``signoff sim`` at a time on two cores, into
-``build/crossings/BENCH`` (set ``CROSSINGS_OUT`` to move it). It takes about 200 CPU minutes and 2 hours of wall
+``build/crossings/BENCH`` (set ``CROSSINGS_OUT`` to move it). It takes about 225 CPU minutes and 2 hours of wall
 time. It keeps going after a bench whose ``signoff sim`` exits non-zero, as it does for a missed row, and at the end
 names those benches and fails. While the misses below stand, it names the osc bench, and the divider bench, whose
 prescaler_power row belongs to tt but is judged at fast_hot_high too. ``make range`` runs the model bench at the
@@ -216,8 +216,7 @@ Command, schematic with the extracted prescaler:
 Every row is met except the supply pushing at the three hot crossings and the tank peak at fast_hot_high. There
 the tail current, whose beta multiplier follows vdd and temperature, is largest (5.14 mA in band 0 at
 fast_hot_high): it moves the frequency by itself and lifts the tank 0.414 V above vdd, against the row's 0.4 V
-(pending pushing_hot_crossings and crossing_tank_peak). The amplitude loop is to remove both. The tank peak was
-0.414 V at fast_hot_high before the tail's bias filter too (run base_osc_fhh on commit 67b0180). At fast_hot_low
+(pending pushing_hot_crossings and crossing_tank_peak). The amplitude loop is to remove both. At fast_hot_low
 the highest frequency is 100 MHz above 6.4 GHz and 6.4 GHz needs band 7. The figures that have no row are given
 for reference.
 
@@ -753,9 +752,8 @@ The logic keeps a band that the fit expects or its neighbour in the near ties (d
 every crossing.
 
 The spur and jitter figures, like every figure of the noise budget, are estimates from simulated sensitivities and
-device noise. The jitter is at most 0.443 ps, at fast_hot_high. Before the tail's bias filter it was 1.627 ps
-there, 1.464 ps at fast_hot_low and 1.019 ps at ss_fast_rc, from the bias network's noise (design note on the
-oscillator's bias noise at the hot crossings). At the hot crossings the tail and its bias network, through df/dI,
+device noise. The jitter is at most 0.443 ps, at fast_hot_high, with the tail's gates behind their bias filter
+(design note on the oscillator's bias noise at the hot crossings). At the hot crossings the tail and its bias network, through df/dI,
 are still among the two largest items, and at fast_hot_high most of theirs is the filter resistor's own noise. At
 the others the varactor bias leads (pending varactor_bias_noise). The supply spur takes the user's 10 mV of 200 MHz ripple on vdd through the measured
 pushing and misses the plan's -60 dBc at slow_cold, fast_hot_low, fast_hot_high, ss_fast_rc and ff_slow_rc, where
@@ -950,10 +948,9 @@ filter (run filter_x; tt_cold_low on commit 7ce6c56): ``make range``
 The jitter is at most 0.417 ps (tt_hot_high), so with the CI corners and the crossings above, the estimate meets
 1.5 ps at every corner of the supply and temperature ranges with tt, ss and ff transistors. Every row is met except
 the bandwidth at tt_cold_high, 1.488 MHz for N = 31 and 1.581 MHz for N = 32 against 1.6 MHz. There both N lock
-over 110 mV above Vmid, where the cold Kv curve has fallen to 353 and 355 MHz/V. Before the tail's bias filter, N = 31
-took band 4 of a near tie at that crossing, locked 110 mV below Vmid and gave 2.328 MHz, and N = 32 gave 1.559 MHz
-(run base_tt_cold_high on commit 67b0180). The sixteen bands, which keep the lock near Vmid, are the cure (pending
-crossing_bandwidth). The supply spur misses the plan's -60 dBc at all seven.
+over 110 mV above Vmid, where the cold Kv curve has fallen to 353 and 355 MHz/V; for N = 31 bands 3 and 4 are a
+near tie there, and band 4 locks about 110 mV below Vmid, where the local Kv is higher and the bandwidth near
+2.4 MHz. The sixteen bands, which keep the lock near Vmid, are the cure (pending crossing_bandwidth). The supply spur misses the plan's -60 dBc at all seven.
 
 Misses
 ------
@@ -974,8 +971,8 @@ Misses
    * - tank_peak
      - fast_hot_high
      - 0.414 V above vdd against 0.4 V
-     - The tail current is largest there, 5.14 mA in band 0. The same figure stood before the tail's bias filter.
-       The amplitude loop is the cure (pending crossing_tank_peak).
+     - The tail current is largest there, 5.14 mA in band 0. The amplitude loop is the cure (pending
+       crossing_tank_peak).
    * - bandwidth_n31, bandwidth_n32
      - tt_cold_high
      - 1.488 and 1.581 MHz against 1.6 to 2.4 MHz, from the model fitted to the schematic

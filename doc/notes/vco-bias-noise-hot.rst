@@ -65,8 +65,14 @@ A flatter tail current over temperature, or the amplitude loop that sets the tai
 lower df/dI at 125 C. Each changes the oscillator's swing, start-up gain and Kv at every corner. The amplitude loop
 is a part of the second version of its own (pending v2_amplitude_loop), so neither was tried for this fault.
 
-The new crossing shows a tank peak of 0.414 V above vdd against the row's 0.4 V. It showed the same figure before
-the filter (pending crossing_tank_peak). The model bench at tt_cold_low then stopped in the oscillator's impulse
+The new crossing shows a tank peak of 0.414 V above vdd against the row's 0.4 V, the same figure as before the
+filter (run base_osc_fhh on commit 67b0180, pending crossing_tank_peak). At tt_cold_high, one of the seven
+crossings that make range adds, the bandwidth misses 1.6 MHz: 1.488 MHz for N = 31 and 1.581 MHz for N = 32. Both
+lock over 110 mV above Vmid on the cold Kv curve. Before the filter, N = 31 took band 4 of a near tie there, locked
+110 mV below Vmid and gave 2.328 MHz, and N = 32 gave 1.559 MHz (run base_tt_cold_high on commit 67b0180). At Vmid
+bands 3 and 4 lie 54 and 56 MHz either side of 6.2 GHz there, and the filter raised both by about 2.3 MHz, which
+swapped the nearer one (fits of the two model bench runs). The sixteen bands are the cure (pending
+crossing_bandwidth). The model bench at tt_cold_low then stopped in the oscillator's impulse
 sensitivity runs. The reference run's last rising edge fell 0.2 ps before the run's end, and the kicked run's
 matching edge fell after it. The last kick's window now ends a quarter period before the run's end, and a test
 covers that case.

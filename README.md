@@ -332,12 +332,12 @@ every case at every crossing. The supply pushing misses the row of the project's
 against the tank_peak row's 0.4 V (pending crossing_tank_peak). The page on the crossings gives every figure.
 
 `make sweep` runs the model over what CI holds fixed and records every result, failures too, in the page of the
-model sweeps, here on the oscillator with its varactors biased from vcoref and the pump with its second up switch
-pair (model, fitted to the schematic benches at each corner and temperature). The gate phase at ff leaves the code
-and the bandwidth unchanged. Over Vmid +- 0.15 V of lock voltage the bandwidth spreads by up to +-7.6 % (tt,
-N = 32). From -40 to 125 C at tt the codes run from 9 to 6 (N = 31) and 11 to 8 (N = 32) with no CAL_FAIL, and the
-bandwidth stays within 2.016 to 2.196 MHz; at -40 C it is 2.060 MHz for N = 32, against 2.439 MHz with the
-varactors on vdd. The lock time over the reference's phase at start is 74.0 to 74.9 us.
+model sweeps, here on the oscillator with its tail's bias filter (model, fitted to the schematic benches at each
+corner and temperature). The gate phase at ff moves the code for N = 31 between 8 and 9 in 56 of 256 start-ups, so
+its bandwidth spans 2.107 to 2.211 MHz (+-2.4 %), and leaves N = 32 unchanged. Over Vmid +- 0.15 V of lock voltage
+the bandwidth spreads by up to +-7.5 % (tt, N = 32). From -40 to 125 C at tt the codes run from 9 to 6 (N = 31) and
+11 to 8 (N = 32) with no CAL_FAIL, and the bandwidth stays within 2.022 to 2.168 MHz. The lock time over the
+reference's phase at start is 74.0 to 74.9 us.
 
 The datasheet (`make datasheet`) collects every figure of the last `make signoff` run with its limit, its corner and
 its source, and includes the plots. It is generated and committed with the sources that made it.
