@@ -40,7 +40,8 @@ XCbias bias_n vss cap_cmim w=10u l=10u
 * filter the bias into the tail gates
 * The tail copies the reference nine times and more, and at 125 C the frequency falls by 14 to 127 MHz/mA with the
 * tail current over the corners and crossings, so the bias network's white and flicker noise would reach the tank
-* around the loop's 2 MHz, where the loop no longer removes it. The pole at 58 to 87 kHz over the corners takes it down by 27 to 31 dB there.
+* around the loop's 2 MHz, where the loop no longer removes it. The pole at 58 to 87 kHz over the corners takes it
+* down by 27 to 31 dB there.
 * The resistor carries only the tail gates' leakage, under 2 nA, so the tail moves by under 0.2 %, and the gates
 * settle with a time constant of at most 2.8 us after power-up.
 XRbias_filter bias_n bias_f vss rppd w=0.5u l=385u b=0 ; 180 to 220 kohm over the corners
