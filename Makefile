@@ -152,6 +152,11 @@ budget: $(EXTRACTED)
 CROSSINGS := slow_cold,fast_hot_low,fast_hot_high,ss_fast_rc,ff_slow_rc
 comma := ,
 CROSSINGS_OUT ?= build/crossings
+# the model bench at each crossing of a list, one signoff sim each, adding the failed ones to the shell variable failed
+model_at = for corner in $(1); do \
+	    signoff sim bench/crossings/ormeld.toml model --corner $$corner -j 1 --out $(CROSSINGS_OUT)/model_$$corner \
+	      || failed="$$failed model_$$corner"; \
+	  done
 crossings: $(EXTRACTED)
 	@$(MAKE) --no-print-directory setup
 	@failed=""; \
@@ -161,22 +166,17 @@ crossings: $(EXTRACTED)
 	  done; \
 	  signoff sim bench/crossings/ormeld.toml pump --samples 0 --corner $(CROSSINGS),sf,fs -j 2 \
 	    --out $(CROSSINGS_OUT)/pump || failed="$$failed pump"; \
-	  for corner in $(subst $(comma), ,$(CROSSINGS)) sf fs; do \
-	    signoff sim bench/crossings/ormeld.toml model --corner $$corner -j 1 --out $(CROSSINGS_OUT)/model_$$corner \
-	      || failed="$$failed model_$$corner"; \
-	  done; \
+	  $(call model_at,$(subst $(comma), ,$(CROSSINGS)) sf fs); \
 	  signoff sim bench/crossings/prescaler.toml prescaler --corner $(CROSSINGS) -j 2 \
 	    --out $(CROSSINGS_OUT)/prescaler || failed="$$failed prescaler"; \
 	  if [ -n "$$failed" ]; then echo "crossings: signoff sim failed for$$failed" >&2; exit 1; fi
 
 # The model bench, with its jitter estimate, at the other crossings of the supply and temperature ranges with tt,
-# ss and ff transistors, outside CI, one signoff sim for each (about 80 CPU minutes). With the CI corners and the
+# ss and ff transistors, outside CI, one signoff sim at a time (about 70 CPU minutes). With the CI corners and the
 # crossings above, every such crossing is run.
 RANGE := tt_cold_low tt_cold_high tt_hot_low tt_hot_high slow_cold_high slow_hot_high fast_cold_low
-RANGE_JOBS ?= 2
 range: $(EXTRACTED)
 	@$(MAKE) --no-print-directory setup
-	@mkdir -p $(CROSSINGS_OUT)
-	@printf '%s\n' $(RANGE) | xargs -P $(RANGE_JOBS) -I{} sh -c \
-	  'signoff sim bench/crossings/ormeld.toml model --corner {} -j 1 --out $(CROSSINGS_OUT)/model_{} \
-	    > $(CROSSINGS_OUT)/model_{}.log 2>&1 || { echo "range: signoff sim failed for model_{}" >&2; exit 1; }'
+	@failed=""; \
+	  $(call model_at,$(RANGE)); \
+	  if [ -n "$$failed" ]; then echo "range: signoff sim failed for$$failed" >&2; exit 1; fi

@@ -116,8 +116,9 @@ Running the crossings
 time. It keeps going after a bench whose ``signoff sim`` exits non-zero, as it does for a missed row, and at the end
 names those benches and fails. While the misses below stand, it names the osc bench, and the divider bench, whose
 prescaler_power row belongs to tt but is judged at fast_hot_high too. ``make range`` runs the model bench at the
-seven crossings that only it takes, two at a time, into ``build/crossings/model_CROSSING``, with each run's output
-in ``model_CROSSING.log`` beside it (about 70 CPU minutes). It names tt_cold_high while the bandwidth misses there.
+seven crossings that only it takes, one ``signoff sim`` at a time, into ``build/crossings/model_CROSSING`` (about
+70 CPU minutes). It names tt_cold_high while the bandwidth misses there. The runs below were started four at a time
+by hand with the same commands.
 
 The crossings are corners in ``bench/crossings/corners.toml``. ``bench/crossings/ormeld.toml`` adds them to
 ``signoff/ormeld.toml`` by include, and ``bench/crossings/prescaler.toml`` adds them to ``signoff/prescaler.toml``,

@@ -40,12 +40,13 @@ XCbias bias_n vss cap_cmim w=10u l=10u
 * filter the bias into the tail gates
 * The tail copies the reference nine times and more, and at 125 C the frequency falls by 14 to 127 MHz/mA with the
 * tail current over the corners and crossings, so the bias network's white and flicker noise would reach the tank
-* around the loop's 2 MHz, where the loop no longer removes it. The pole at 58 to 87 kHz over the corners takes it
+* around the loop's 2 MHz, where the loop no longer removes it. The pole at 58 to 89 kHz over the corners takes it
 * down by 27 to 31 dB there.
 * The resistor carries only the tail gates' leakage, under 2 nA, so the tail moves by under 0.2 %, and the gates
 * settle with a time constant of at most 2.8 us after power-up.
-XRbias_filter bias_n bias_f vss rppd w=0.5u l=385u b=0 ; 180 to 220 kohm over the corners
+XRbias_filter bias_n bias_f vss rppd w=0.5u l=385u b=0 ; 174 to 220 kohm over the corners
 XCbias_filter bias_f vss cap_cmim w=87u l=87u ; at least 10 pF at bcs, under the tail's row
+Cw_bias_n bias_n vss 2f ; 10 um from the reference to the filter
 
 * varactor bias, referenced to vss
 * Every group is coupled to the tank through cap_cmim and biased from this reference, so a step of vdd moves no

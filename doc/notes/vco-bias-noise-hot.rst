@@ -33,8 +33,8 @@ into the tank at 1.6 MHz.
 Fix
 ---
 
-The tail's gates and the bank's tail steps now sit behind a filter, 200 kohm of rppd (180 to 220 kohm over the
-corners) and 10 pF of cap_cmim (10.2 pF at bcs). The pole lies at 58 to 87 kHz, which takes the network's noise down
+The tail's gates and the bank's tail steps now sit behind a filter, 200 kohm of rppd (174 to 220 kohm over the
+corners) and 10 pF of cap_cmim (10.2 pF at bcs). The pole lies at 58 to 89 kHz, which takes the network's noise down
 by 27 to 31 dB at 2 MHz. This is the filter that the plan of the second version asks for: tail gates behind at
 least 10 pF. Only the tail gates' leakage flows in the resistor, 0.29 mV at fast_hot_high, so the tail moves by
 0.13 % and the oscillator's DC operating point stays where it was. Over the corners the gates settle with a time
@@ -72,7 +72,5 @@ lock over 110 mV above Vmid on the cold Kv curve. Before the filter, N = 31 took
 110 mV below Vmid and gave 2.328 MHz, and N = 32 gave 1.559 MHz (run base_tt_cold_high on commit 67b0180). At Vmid
 bands 3 and 4 lie 54 and 56 MHz either side of 6.2 GHz there, and the filter raised both by about 2.3 MHz, which
 swapped the nearer one (fits of the two model bench runs). The sixteen bands are the cure (pending
-crossing_bandwidth). The model bench at tt_cold_low then stopped in the oscillator's impulse
-sensitivity runs. The reference run's last rising edge fell 0.2 ps before the run's end, and the kicked run's
-matching edge fell after it. The last kick's window now ends a quarter period before the run's end, and a test
-covers that case.
+crossing_bandwidth). The model bench at tt_cold_low first stopped in the oscillator's impulse
+sensitivity runs (design note on the impulse-sensitivity window at the end of the run).

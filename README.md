@@ -276,7 +276,7 @@ oscillator phase noise give the method and each source.
 
 The noise of the bias network that feeds the tail gives -147, -125 and -115 dBc/Hz at 1 MHz offset by itself at tt,
 ss and ff (N = 31, vtune held). At ss and ff the frequency moves much further per mA of tail current than at tt, and
-the tail's gates sit behind a 200 kohm, 10 pF filter whose pole at 58 to 87 kHz takes that noise down by 27 to
+the tail's gates sit behind a 200 kohm, 10 pF filter whose pole at 58 to 89 kHz takes that noise down by 27 to
 31 dB near the loop's bandwidth (design note on the oscillator's bias noise at the hot crossings). The varactor bias item is the noise of vcoref and of the varactors' followers, which moves the varactors at their
 measured sensitivity to each bias node (design note on the noise of the varactor bias). The loop removes most of
 the oscillator's noise, so the jitter stays under the plan's 0.5 ps design target and well inside 1.5 ps.
