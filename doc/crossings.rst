@@ -149,6 +149,11 @@ it needed (design note on the oscillator's bias noise at the hot crossings). The
 pump benches, whose blocks did not change, ran at fast_hot_high in run filter_x; their other crossings come from
 the earlier runs that each section names.
 
+The osc bench ran again at every crossing on commit 78b603d, which adds a 2 fF wire estimate on the node between the
+tail's bias and its filter (run wire_x). No figure in the tables below moved at the precision given, and the
+largest change was 0.01 points of Kv curvature at slow_cold. The outbuf and model benches were not run again on that
+commit.
+
 Oscillator
 ~~~~~~~~~~
 
