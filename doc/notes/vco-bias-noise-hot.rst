@@ -35,10 +35,12 @@ Fix
 
 The tail's gates and the bank's tail steps now sit behind a filter, 200 kohm of rppd (174 to 220 kohm over the
 corners) and 10 pF of cap_cmim (10.2 pF at bcs). The pole lies at 58 to 89 kHz, which takes the network's noise down
-by 27 to 31 dB at 2 MHz. This is the filter that the plan of the second version asks for: tail gates behind at
-least 10 pF. Only the tail gates' leakage flows in the resistor, 0.29 mV at fast_hot_high, so the tail moves by
-0.13 % and the oscillator's DC operating point stays where it was. Over the corners the gates settle with a time
-constant of at most 2.8 us after power-up, inside the 20 us for which rst_n is held.
+by 27 to 31 dB at 2 MHz (scratch decks of the resistor and the capacitor alone, kit models, at tt and with bcs and
+wcs passives at -40 and 125 C). This is the filter that the plan of the second version asks for: tail gates behind
+at least 10 pF. Only the tail gates' leakage flows in the resistor, 0.29 mV at fast_hot_high (scratch operating
+point of the oscillator), so the tail moves by 0.13 % and the oscillator's DC operating point stays where it was.
+Over the corners the gates settle with a time constant of at most 2.8 us after power-up, inside the 20 us for which
+rst_n is held.
 
 At fast_hot_high the model bench now gives 0.443 ps at N = 31 and 0.425 ps at N = 32 (run model_fast_hot_high of
 the crossings). The oscillator's bias item is 320 fs. Most of what is left is the filter resistor's own noise above
