@@ -53,6 +53,11 @@ TAIL = 0.35e-9
 GAP = 0.4e-9
 WINDOW = 0.5e-9
 HOLD = 1e-12
+# Node sets for the first operating point, where no earlier run gives one: the oscillator's tail bias near its
+# running state over the corners (bias_n 0.47 to 0.62 V, the mirror 0.54 to 0.71 V). Without them the source
+# stepping of the whole IP at ff failed on a netlist that differed by one 2 fF capacitor, and the transient
+# operating point that followed did not finish in 40 minutes.
+FIRST_NODESETS = {"xdut.xvco.bias_n": 0.55, "xdut.xvco.bias_f": 0.55, "xdut.xvco.mirror": 0.62}
 PROBLEM = re.compile(r"\berror\b|non-existent|timestep too small|aborted|segmentation", re.IGNORECASE)
 
 
@@ -277,6 +282,8 @@ class Bench:
                 continue
             free = node in self.design.oscillator_nodes or node in self.design.unpinned
             lines.append(f".{'nodeset' if free else 'ic'} v({node})={value:.9g}")
+        if not operating:
+            lines += [f".nodeset v({node})={value:g}" for node, value in FIRST_NODESETS.items()]
         return lines
 
     def state(self, data, start, stop):
