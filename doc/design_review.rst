@@ -294,12 +294,12 @@ oscillator with its tail's bias filter):
      - ff
      - Bench
    * - Phase error at the first comparison
-     - 216.35 ps
+     - 216.27 ps
      - run at tt only
      - run at tt only
      - loop
    * - Largest phase error over the last 20 cycles
-     - 33.74 ps
+     - 33.73 ps
      -
      -
      - loop
@@ -319,14 +319,14 @@ oscillator with its tail's bias filter):
      -
      - loop
    * - Phase error at the first comparison
-     - 199.13 ps
-     - 203.72 ps
-     - 189.36 ps
+     - 199.96 ps
+     - 183.58 ps
+     - 206.24 ps
      - settle
    * - Largest phase error over the last 20 cycles
-     - 0.82 ps
-     - 7.74 ps
-     - 1.82 ps
+     - 1.39 ps
+     - 7.48 ps
+     - 2.02 ps
      - settle
    * - Lock output of the logic
      - 1
@@ -334,9 +334,9 @@ oscillator with its tail's bias filter):
      - 1
      - settle
    * - Overshoot and settling against the model
-     - 1.28 and 3.53 %
-     - 2.72 and 3.51 %
-     - 1.07 and 3.24 %
+     - 1.29 and 3.58 %
+     - 4.06 and 0.47 %
+     - 0.77 and 3.61 %
      - settle
    * - Count errors and wrong-way corrections, N = 31 and 32, 60 ps of each sign
      - 0 and 0

@@ -143,17 +143,17 @@ PASS for both configurations.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 33.74 | run at tt only | run at tt only | loop |
-| lock_typical_start: phase error at the first comparison | at least 150 ps | 216.35 | | | loop |
+| lock_typical: largest phase error over the last 20 cycles, whole loop | at most 50 ps | 33.73 | run at tt only | run at tt only | loop |
+| lock_typical_start: phase error at the first comparison | at least 150 ps | 216.27 | | | loop |
 | lock_typical_flag: the logic's lock output | 1 | 1 | | | loop |
 | model_typical_overshoot | at most 20 % | 1.78 | | | loop |
 | model_typical_settling | at most 20 % | 0.43 | | | loop |
 | power: 1.2 V supply, locked, output buffer included | at most 36 mW | 22.71 mW | | | loop |
-| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 0.82 | 7.74 | 1.82 | settle |
-| lock_corners_start | at least 150 ps | 199.13 | 203.72 | 189.36 | settle |
+| lock_corners: largest phase error over the last 20 cycles | at most 50 ps | 1.39 | 7.48 | 2.02 | settle |
+| lock_corners_start | at least 150 ps | 199.96 | 183.58 | 206.24 | settle |
 | lock_detect | 1 | 1 | 1 | 1 | settle |
-| model_overshoot | at most 20 % | 1.28 | 2.72 | 1.07 | settle |
-| model_settling | at most 20 % | 3.53 | 3.51 | 3.24 | settle |
+| model_overshoot | at most 20 % | 1.29 | 4.06 | 0.77 | settle |
+| model_settling | at most 20 % | 3.58 | 0.47 | 3.61 | settle |
 | lock_count: cycles whose count differs from N | 0 | 0 | 0 | 0 | cycles |
 | lock_correction: cycles that correct the wrong way | 0 | 0 | 0 | 0 | cycles |
 | logic_bench: failed checks | 0 | 0 | | | logic (no corner) |
@@ -395,28 +395,29 @@ first miss is at 7.6 GHz at ss.
 
 ### CPU
 
-CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 37.6 minutes of wall time in
+CPU minutes of each bench in the CI run of these sources (`.ci/run` on a clean clone, 38.7 minutes of wall time in
 all, with no other run on the machine). Command benches print their own figure; the decks' figures are the time from
 the start to the end of each single-threaded ngspice run. The IP's sign-off runs its benches side by side, so each
 figure includes the slowdown of sharing the machine with the others.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt only) | 28.9 | | |
-| settle | 8.6 | 8.1 | 8.9 |
-| cycles | 8.0 | 7.5 | 8.5 |
-| model, with the jitter budget | 10.6 | 9.5 | 10.1 |
-| pump, 31 runs a corner | 22.3 | 17.7 | 20.6 |
-| divider | 4.5 | 3.5 | 4.5 |
-| monitor | 3.5 | 3.5 | 3.4 |
-| osc | 2.1 | 2.1 | 2.3 |
-| outbuf | 1.0 | 0.9 | 0.9 |
-| prescaler (signoff/prescaler.toml) | 1.2 | 1.6 | 2.2 |
-| flow (no corner) | 5.5 | | |
+| loop (tt only) | 30.2 | | |
+| settle | 9.2 | 8.5 | 9.4 |
+| cycles | 8.9 | 8.2 | 9.3 |
+| model, with the jitter budget | 12.0 | 10.4 | 11.2 |
+| pump, 31 runs a corner | 24.0 | 18.0 | 22.9 |
+| divider | 4.0 | 3.3 | 4.0 |
+| monitor | 3.3 | 3.4 | 3.2 |
+| osc | 2.2 | 2.0 | 2.1 |
+| outbuf | 0.8 | 0.8 | 0.8 |
+| prescaler (signoff/prescaler.toml) | 1.4 | 2.0 | 2.2 |
+| flow (no corner) | 6.1 | | |
 
-The logic bench took under a minute. The IP's spec check took 1790 s and its faults 403 s. The total is 212 CPU
+The logic bench took under a minute. The IP's spec check took 1881 s and its faults 401 s. The total is 224 CPU
 minutes, against 213 in the CI run before the tail's bias filter. The osc and outbuf decks, which hold the filter,
-took 5 to 29 % longer, at most 0.4 minutes a run, and the unchanged monitor and divider decks 10 to 17 % longer. Against the CI run before the varactors were biased from
+took 0 to 14 % longer, at most 0.2 minutes a run, and the unchanged monitor and divider decks -2 to +10 % longer;
+the loop, settle, cycles, model and pump benches -3 to +11 %. Against the CI run before the varactors were biased from
 vcoref, the growth is the benches' own: the oscillator's followers and vcoref sit in every transistor bench, the
 cycles bench's runs near lock are longer, and the model bench makes six oscillator runs for the varactor bias item,
 so the loop, settle, cycles and model benches each exceed the plan's 10 % for any bench (pending bench_cpu_growth).
