@@ -93,9 +93,15 @@ the varactor reference), so hold rst_n low, or leave enable clear, for 20 us aft
 Writing CTRL with enable set and override clear starts the sequence: vctrl is forced to Vmid with the detector off,
 a binary search from band 4 keeps the band whose fb count over a 2 us gate is nearest the target, the gain step
 counts fb for 30 us with cal_dn on and then with cal_up on, the code follows from the count difference, and the loop
-acquires from Vmid. Lock needs 64 flag-free reference cycles from the last flag, and a flag in each of four windows of
-64 drops it. With override set the logic takes BAND and CODE as written and closes the loop at once. The design note
-on the control logic gives each phase's length.
+acquires from Vmid. Band and code are set for the temperature at which the sequence runs, and the logic does not
+retrim them while the loop is locked, so the loop's rows hold near that temperature. After the die temperature has
+moved, run the sequence again by writing CTRL with enable clear and then with enable set; a write with enable set
+and n_sel and override unchanged leaves a locked loop as it is. With auto_relock set, a loss of lock restarts the
+sequence, but lock watches only the phase flags, so a loop whose bandwidth has drifted can stay locked. The
+background retrim that would follow the drift is later work (pending v2_retrim). Lock needs 64 flag-free reference
+cycles from the last flag, and a flag in each of four windows of 64 drops it. With override set the logic takes
+BAND and CODE as written and closes the loop at once. The design note on the control logic gives each phase's
+length.
 
 The band that the search keeps sits at these frequencies with vctrl forced to Vmid (model bench, schematic; Vmid is
 0.598 V at tt, 0.568 V at ss and 0.629 V at ff).
@@ -336,8 +342,9 @@ model sweeps, here on the oscillator with its tail's bias filter (model, fitted 
 corner and temperature). The gate phase at ff moves the code for N = 31 between 8 and 9 in 56 of 256 start-ups, so
 its bandwidth spans 2.107 to 2.211 MHz (+-2.4 %), and leaves N = 32 unchanged. Over Vmid +- 0.15 V of lock voltage
 the bandwidth spreads by up to +-7.5 % (tt, N = 32). From -40 to 125 C at tt the codes run from 9 to 6 (N = 31) and
-11 to 8 (N = 32) with no CAL_FAIL, and the bandwidth stays within 2.022 to 2.168 MHz. The lock time over the
-reference's phase at start is 74.0 to 74.9 us.
+11 to 8 (N = 32) with no CAL_FAIL, and the bandwidth stays within 2.022 to 2.168 MHz. Each of these rows is a new
+calibration at its temperature, a start-up run there from reset, not a loop started once while the temperature
+moves. The lock time over the reference's phase at start is 74.0 to 74.9 us.
 
 The datasheet (`make datasheet`) collects every figure of the last `make signoff` run with its limit, its corner and
 its source, and includes the plots. It is generated and committed with the sources that made it.
