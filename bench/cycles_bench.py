@@ -54,9 +54,8 @@ GAP = 0.4e-9
 WINDOW = 0.5e-9
 HOLD = 1e-12
 # Node sets for the first operating point, where no earlier run gives one: the oscillator's tail bias near its
-# running state over the corners (bias_n 0.47 to 0.62 V, the mirror 0.54 to 0.71 V). Without them the source
-# stepping of the whole IP at ff failed on a netlist that differed by one 2 fF capacitor, and the transient
-# operating point that followed did not finish in 40 minutes.
+# running state over the corners (bias_n 0.47 to 0.62 V, the mirror 0.54 to 0.71 V), which source stepping of the
+# whole IP does not find unaided at ff (design note on the cycles bench's first operating point at ff).
 FIRST_NODESETS = {"xdut.xvco.bias_n": 0.55, "xdut.xvco.bias_f": 0.55, "xdut.xvco.mirror": 0.62}
 PROBLEM = re.compile(r"\berror\b|non-existent|timestep too small|aborted|segmentation", re.IGNORECASE)
 

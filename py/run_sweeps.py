@@ -357,10 +357,9 @@ def write_temperature(out, outcomes, fits, fit_failures):
         f"The model bench was fitted at {TEMPERATURE_CORNER} with the temperature set to each value "
         f"(``signoff sim {CONFIG} model --corner {TEMPERATURE_CORNER} --at temp=T``, the fit only), and the model "
         f"ran from reset at each fit ({SOURCE.format(TEMPERATURE_CORNER)} and that temperature). Each row is "
-        f"therefore a new calibration at its temperature: the band search and the gain step ran there, so the "
-        f"rows give the loop after a start at each temperature, not a loop started once while the temperature "
-        f"moves, which the logic does not retrim. The clearance is the distance of the code from the nearer "
-        f"clamp (0 or {fit.CODES - 1}), which must be at least {sweep.CODE_GUARD}.\n\n")
+        f"therefore a new calibration at its temperature, not a loop started once while the temperature moves. "
+        f"The clearance is the distance of the code from the nearer clamp (0 or {fit.CODES - 1}), which must be "
+        f"at least {sweep.CODE_GUARD}.\n\n")
     rows = []
     for temperature in TEMPERATURES:
         if temperature in fit_failures:

@@ -92,10 +92,9 @@ so the flags it raises on purpose never drop lock. A loop that never locks stays
 Band and code are set for the temperature at which the sequence runs, and the logic does not retrim them while the
 loop is locked, so the loop's rows hold near that temperature. Lock watches only the phase flags, so a loop whose
 bandwidth has drifted with the temperature stays locked as long as the flags stay quiet. After the temperature has
-moved, run the sequence again by writing CTRL with enable clear and then with enable set. A write of CTRL with enable
-set, n_sel and override unchanged, leaves a locked loop as it is (the selftest cases write it so, and lock stays
-high). With auto_relock set, a loss of lock restarts the sequence. The background retrim that would follow the drift
-is later work.
+moved, run the sequence again by writing CTRL with enable clear and then with enable set; a write with enable set to
+a locked loop restarts nothing (Register writes). With auto_relock set, a loss of lock restarts the sequence. The
+background retrim that would follow the drift is later work.
 
 Register writes
 ---------------
@@ -117,7 +116,8 @@ Register writes
    * - CTRL with enable set after NO_BAND or a loss with auto_relock clear
      - The sequence starts again
    * - CTRL with enable set while running or locked, n_sel and override unchanged
-     - Nothing restarts. auto_relock and selftest_start take effect.
+     - Nothing restarts. auto_relock and selftest_start take effect. The selftest cases write CTRL so while
+       locked, and lock stays high.
    * - CTRL with selftest_start set
      - The self-test, or selftest_fail at once if lock is low
 

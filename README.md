@@ -95,13 +95,12 @@ a binary search from band 4 keeps the band whose fb count over a 2 us gate is ne
 counts fb for 30 us with cal_dn on and then with cal_up on, the code follows from the count difference, and the loop
 acquires from Vmid. Band and code are set for the temperature at which the sequence runs, and the logic does not
 retrim them while the loop is locked, so the loop's rows hold near that temperature. After the die temperature has
-moved, run the sequence again by writing CTRL with enable clear and then with enable set; a write with enable set
-and n_sel and override unchanged leaves a locked loop as it is. With auto_relock set, a loss of lock restarts the
-sequence, but lock watches only the phase flags, so a loop whose bandwidth has drifted can stay locked. The
-background retrim that would follow the drift is later work (pending v2_retrim). Lock needs 64 flag-free reference
-cycles from the last flag, and a flag in each of four windows of 64 drops it. With override set the logic takes
-BAND and CODE as written and closes the loop at once. The design note on the control logic gives each phase's
-length.
+moved, run the sequence again by writing CTRL with enable clear and then with enable set (a write with enable set to
+a locked loop restarts nothing). With auto_relock set, a loss of lock restarts the sequence, but lock falls only on
+phase flags, not on a drift of bandwidth (design note on the control logic, Lock and loss of lock). The background
+retrim that would follow the drift is later work (pending v2_retrim). Lock needs 64 flag-free reference cycles from
+the last flag, and a flag in each of four windows of 64 drops it. With override set the logic takes BAND and CODE as
+written and closes the loop at once. The design note on the control logic gives each phase's length.
 
 The band that the search keeps sits at these frequencies with vctrl forced to Vmid (model bench, schematic; Vmid is
 0.598 V at tt, 0.568 V at ss and 0.629 V at ff).
